@@ -1,0 +1,28 @@
+* ermlc bias: tail filter, enable and buffer bias
+
+.subckt ermlc_bias vdd vss en iref tailg vbn
+
+* buffer en twice for sharp switch edges
+XMi1n enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMi1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMi2n enbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMi2p enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* RC filter from the mirror reference
+* about 1.3 kohm with 20 pF: 28 ns, a corner near 6 MHz
+XRf iref vf vss sky130_fd_pr__res_high_po w=1 l=2
+XCf vdd vf sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* tail gate switches
+* The pass nfet turns on above about 1.2 V of en and the pull-up pfet off below about 0.9 V,
+* so the two thresholds give break-before-make without a delay chain.
+XMsw vf enbuf tailg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpu tailg enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* buffer bias leg, off with the tail
+* W 10 um L 0.5 um: about 50 uA into the sink reference
+XMleg vbn tailg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMdio vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpd vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends ermlc_bias

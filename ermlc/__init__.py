@@ -1,0 +1,1 @@
+"""ermlc measurement and design scripts."""

@@ -1,0 +1,585 @@
+"""Cv-Wn design locus of the ermlc VCO."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+# Tank, from "Design of a radio-frequency oscillator integrated in CMOS technology", sections 2 and 3
+INDUCTANCE = 1.34e-9  # differential, fixed first
+SERIES_RESISTANCE_27C = 3.31  # Q 6.1 at 2.4 GHz
+INDUCTOR_TC1 = 3.5e-3
+FREQUENCY = 2.44e9
+OMEGA = 2 * math.pi * FREQUENCY
+TAIL_CURRENT = 4e-3
+DEVICE_CURRENT = TAIL_CURRENT / 2  # each quad device at balance
+LOAD_CONDUCTANCE = 1e-3  # bank and buffer, differential
+BANK_CAPACITANCE = 0.35e-12  # mid code, differential
+BUFFER_CAPACITANCE = 0.15e-12  # buffer input and wires
+GAIN_REQUIRED = 2.0
+GAIN_TARGET = 2.5  # margin over the required 2 for layout parasitics
+TUNING_FRACTION = 0.13
+
+# Quad devices
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+PFET = "sky130_fd_pr__pfet_01v8"
+QUAD_LENGTH = 0.15  # minimum
+QUAD_FINGER = 5.0
+NFET_VDS = 0.6  # about the tank common mode
+PFET_VSD = 0.7
+SWEEP_WIDTH = 10.0
+SWEEP_FINGERS = 2
+DIFFUSION_LENGTH = 0.29  # gate edge to contacted strip edge
+
+# Varactor, one pfet per side, gate on vtune
+VARACTOR_LENGTH = 0.5  # less overlap share than minimum, channel still short for Q
+VARACTOR_FINGER = 5.0  # short gate runs; the model has no gate resistance
+VTUNE_LOW = 0.2
+VTUNE_MID = 0.85
+VTUNE_HIGH = 1.5
+SWING = 0.25  # single-ended peak
+VTUNE_GRID = np.round(np.arange(-0.1, 1.8001, 0.025), 4)
+
+# Tail
+TAIL_LENGTH = 0.5
+TAIL_OVERDRIVE = 0.2
+MIRROR_RATIO = 25
+REFERENCE_CURRENT = TAIL_CURRENT / MIRROR_RATIO
+
+COMBINED = "sky130A/libs.tech/combined"
+CORNERS = {
+    "tt": {"process": "tt", "vdd": 1.8, "temp": 27.0, "res": "nom", "cap": "nom",
+           "rescap": "res_typical__cap_typical"},
+    "ss_hot": {"process": "ss", "vdd": 1.71, "temp": 85.0, "res": "high", "cap": "high",
+               "rescap": "res_high__cap_high"},
+}
+
+MOS_VALUES = ["id", "gm", "gds", "vth", "cgg", "cgd", "cdg", "cdd", "capbd", "cgso", "cgdo", "cgbo"]
+
+
+def parse_table(text, columns):
+    """Rows of floats from wrdata text; anything else raises."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != columns:
+            raise ValueError(f"line {number}: {len(fields)} fields, expected {columns}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise ValueError(f"line {number}: {error}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ValueError(f"line {number}: non-finite value")
+        rows.append(values)
+    if not rows:
+        raise ValueError("no data rows")
+    return np.array(rows)
+
+
+def diffusion(width, fingers):
+    """Drain and source areas and perimeters of a multi-finger device."""
+    finger = width / fingers
+    drains = (fingers + 1) // 2
+    sources = fingers // 2 + 1
+
+    # Count the gate edge in the perimeter (permod 1)
+    strip_area = finger * DIFFUSION_LENGTH
+    strip_perimeter = 2 * (finger + DIFFUSION_LENGTH)
+    return {"ad": drains * strip_area, "as": sources * strip_area,
+            "pd": drains * strip_perimeter, "ps": sources * strip_perimeter}
+
+
+def instance(name, nodes, model, width, length, fingers, multiplier=1):
+    """A kit device line with its diffusion geometry."""
+    geometry = diffusion(width, fingers)
+    return (f"X{name} {nodes} {model} w={width:.4g} l={length} nf={fingers} "
+            f"ad={geometry['ad']:.4g} as={geometry['as']:.4g} "
+            f"pd={geometry['pd']:.4g} ps={geometry['ps']:.4g} m={multiplier}")
+
+
+def kit_header(corner):
+    """Model includes of one corner without the .lib section."""
+    setting = CORNERS[corner]
+    if not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("PDK_ROOT is not set")
+    root = Path(os.environ["PDK_ROOT"]) / COMBINED
+    process = setting["process"]
+    files = [
+        f"continuous/parameters_fet_{process}.spice",
+        f"continuous/parameters_res_{setting['res']}.spice",
+        f"continuous/parameters_cap_{setting['cap']}.spice",
+        "continuous/models_global.spice",
+        "continuous/models_fet.spice",
+        "continuous/models_resistors.spice",
+        "continuous/models_capacitors.spice",
+        "continuous/models_diodes.spice",
+        f"corners/{process}.spice",
+        f"corners/{process}/specialized_cells.spice",
+        f"rescap/{setting['rescap']}.spice",
+        f"rescap/{setting['rescap']}__lin.spice",
+    ]
+    for name in files:
+        if not (root / name).is_file():
+            raise FileNotFoundError(f"kit file missing: {root / name}")
+    lines = [f"* {corner}",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    lines += [f".include {root / name}" for name in files]
+    lines.append(f".temp {setting['temp']}")
+    return lines
+
+
+def run_ngspice(deck, name, workdir, shape):
+    """Run one batch deck and return its data rows."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck_path = workdir / f"{name}.sp"
+    data_path = workdir / f"{name}.dat"
+    log_path = workdir / f"{name}.log"
+    if data_path.exists():
+        data_path.unlink()
+    deck_path.write_text(deck.replace("DATA_FILE", str(data_path)))
+
+    start = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=workdir,
+                            capture_output=True, text=True)
+    log_path.write_text(result.stdout + result.stderr)
+    # Treat any error line as a failure: batch mode can exit 0 after one
+    errors = re.search(r"^\s*error", result.stdout + result.stderr, re.IGNORECASE | re.MULTILINE)
+    if result.returncode != 0 or errors or not data_path.exists():
+        raise RuntimeError(f"ngspice failed on {deck_path}, see {log_path}")
+    table = parse_table(data_path.read_text(), shape[1])
+    if len(table) != shape[0]:
+        raise RuntimeError(f"{data_path}: {len(table)} rows, expected {shape[0]}")
+    print(f"  {name}: {len(table)} points in {time.monotonic() - start:.1f} s", flush=True)
+    return table
+
+
+def mos_deck(corner, model, polarity, width, length, fingers, bias, gate_stop, multiplier=1):
+    """DC sweep of the gate with the op-point values saved."""
+    path = f"@m.xm.m{model}"
+    vectors = [f"{path}[{value}]" for value in MOS_VALUES]
+    lines = kit_header(corner)
+    lines += [f"VD d 0 {polarity * bias}",
+              "VG g 0 0",
+              instance("M", "d g 0 0", model, width, length, fingers, multiplier),
+              ".control", "set num_threads=1", "set wr_singlescale",
+              "save " + " ".join(vectors),
+              f"dc VG {polarity * 0.3} {polarity * gate_stop} {polarity * 0.005}",
+              "wrdata DATA_FILE " + " ".join(vectors),
+              ".endc", ".end"]
+    points = round((gate_stop - 0.3) / 0.005) + 1
+    return "\n".join(lines) + "\n", (points, len(MOS_VALUES) + 1)
+
+
+def mos_table(data, width):
+    """Per-um quantities against drain current density."""
+    values = {name: data[:, index + 1] for index, name in enumerate(MOS_VALUES)}
+    table = {
+        "density": np.abs(values["id"]) / width,
+        "vgs": np.abs(data[:, 0]),
+        "vth": np.abs(values["vth"]),
+        "gm": values["gm"] / width,
+        "gds": values["gds"] / width,
+        # Split the transcapacitances so that cgs + cdb + 4 cgd is the node's exact
+        # capacitance under differential drive; the intrinsic gate-drain part differs
+        # seen from gate and drain (charge partition), so take the mean
+        "cgs": (values["cgg"] + values["cgd"] + values["cgso"] + values["cgbo"]) / width,
+        "cgd": (values["cgdo"] - (values["cgd"] + values["cdg"]) / 2) / width,
+        "cdb": (values["cdd"] + values["cdg"] + values["capbd"]) / width,
+        "cgg": (values["cgg"] + values["cgso"] + values["cgdo"] + values["cgbo"]) / width,
+    }
+    keep = table["density"] > 1e-8
+    return {name: column[keep] for name, column in table.items()}
+
+
+def device_at(table, density):
+    """Per-um quantities at a drain current density (A/um)."""
+    densities = table["density"]
+    if len(densities) < 2 or np.any(np.diff(densities) <= 0):
+        raise ValueError("device table: density is not strictly increasing")
+    if np.any(np.asarray(density) < densities[0]) or np.any(np.asarray(density) > densities[-1]):
+        raise ValueError("density outside the device table")
+    position = np.log(density)
+    return {name: np.interp(position, np.log(densities), column)
+            for name, column in table.items() if name != "density"}
+
+
+def inside(table, density):
+    """Whether densities lie within a device table."""
+    density = np.asarray(density)
+    return (density >= table["density"][0]) & (density <= table["density"][-1])
+
+
+def width_for_gm(table, current, transconductance):
+    """Width that gives this gm at this current (NaN where out of reach)."""
+    densities = table["density"]
+    efficiency = table["gm"] / densities
+
+    # Use the branch above the peak of gm/ID, where it falls monotonically
+    peak = int(np.argmax(efficiency))
+    branch_density = densities[peak:][::-1]
+    branch_efficiency = efficiency[peak:][::-1]
+    if np.any(np.diff(branch_efficiency) <= 0):
+        raise ValueError("device table: gm/ID is not monotonic above its peak")
+    target = np.asarray(transconductance, dtype=float) / current
+    density = np.exp(np.interp(np.log(target), np.log(branch_efficiency), np.log(branch_density)))
+    reachable = (target >= branch_efficiency[0]) & (target <= branch_efficiency[-1])
+    return np.where(reachable, current / density, np.nan)
+
+
+def quad(nfet, pfet, width_n, width_p, current):
+    """Differential conductances and capacitance of the complementary quad."""
+    n = device_at(nfet, current / width_n)
+    p = device_at(pfet, current / width_p)
+    capacitance_nmos = (n["cgs"] + n["cdb"] + 4 * n["cgd"]) * width_n
+    capacitance_pmos = (p["cgs"] + p["cdb"] + 4 * p["cgd"]) * width_p
+    return {
+        "g_active": (n["gm"] * width_n + p["gm"] * width_p) / 2,
+        "g_output": (n["gds"] * width_n + p["gds"] * width_p) / 2,
+        "capacitance": (capacitance_nmos + capacitance_pmos) / 2,
+        "vgs_n": n["vgs"],
+        "vsg_p": p["vgs"],
+    }
+
+
+def inductor_conductance(inductance, series_resistance, omega):
+    """Parallel loss 1/(w Q L) of the inductor."""
+    return series_resistance / (omega * inductance) ** 2
+
+
+def tank_capacitance(inductance, omega):
+    """Differential capacitance that resonates the inductor."""
+    return 1 / (omega ** 2 * inductance)
+
+
+def frequency_curve(tank, quad_capacitance, fixed_capacitance):
+    """Varactor capacitance that puts the tank on frequency."""
+    return tank - quad_capacitance - fixed_capacitance
+
+
+def loop_gain(g_active, g_output, g_inductor, g_load, varactor, q_varactor, omega):
+    """Start-up loop gain of the quad against the loaded tank."""
+    return g_active / (g_inductor + omega * varactor / q_varactor + g_output + g_load)
+
+
+def startup_boundary(g_active, g_output, g_inductor, g_load, q_varactor, omega, gain):
+    """Largest varactor capacitance that still reaches this loop gain."""
+    return q_varactor / omega * (g_active / gain - g_inductor - g_output - g_load)
+
+
+def boundary_width(widths, boundary):
+    """Smallest width at which the start-up boundary reaches zero varactor."""
+    above = np.nonzero(np.asarray(boundary) >= 0)[0]
+    if len(above) == 0 or above[0] == 0:
+        raise ValueError("start-up boundary does not cross zero inside the width grid")
+    index = above[0]
+    low, high = boundary[index - 1], boundary[index]
+    return widths[index - 1] + (widths[index] - widths[index - 1]) * (-low) / (high - low)
+
+
+def choose_point(widths, gains, room, varactor, target):
+    """Narrowest width that reaches the target gain with the varactor fitting."""
+    gains = np.asarray(gains)
+    fits = np.asarray(room) >= varactor
+    if not fits.any():
+        raise ValueError("the varactor fits on the frequency curve at no width")
+    reaching = np.nonzero(fits & (gains >= target))[0]
+
+    # Fall back to the best gain that fits; the caller judges it
+    index = reaching[0] if len(reaching) else int(np.argmax(np.where(fits, gains, -np.inf)))
+    return index, room[index] - varactor
+
+
+def large_signal(vtune, capacitance, amplitude):
+    """First-harmonic capacitance under a sinusoidal swing of the tank node."""
+    # Weight sin^2 over the cycle: the fundamental of the charge in quadrature
+    angles = np.linspace(0, 2 * np.pi, 128, endpoint=False)
+    weights = 2 * np.sin(angles) ** 2
+    shifted = vtune[:, None] - amplitude * np.cos(angles)[None, :]
+    inside = (shifted >= vtune[0]) & (shifted <= vtune[-1])
+    mean = np.mean(np.interp(shifted, vtune, capacitance) * weights, axis=1)
+    return np.where(inside.all(axis=1), mean, np.nan)
+
+
+def varactor_deck(corner, vcm):
+    """One pfet per tuning voltage, S=D=B on the tank node, AC at the oscillation."""
+    lines = kit_header(corner)
+    vectors = []
+    for index, vtune in enumerate(VTUNE_GRID):
+        lines.append(f"VG{index} g{index} 0 {vtune}")
+        lines.append(f"VN{index} n{index} 0 dc {vcm:.4f} ac 1")
+        lines.append(instance(f"V{index}", f"n{index} g{index} n{index} n{index}", PFET,
+                              SWEEP_WIDTH, VARACTOR_LENGTH, SWEEP_FINGERS))
+        vectors.append(f"i(VN{index})")
+    lines += [".control", "set num_threads=1", "set wr_singlescale",
+              f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+              "wrdata DATA_FILE " + " ".join(vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n", (1, 1 + 2 * len(VTUNE_GRID))
+
+
+def varactor_table(data):
+    """Capacitance and conductance per um^2 against vtune."""
+    area = SWEEP_WIDTH * VARACTOR_LENGTH
+    currents = data[0, 1::2] + 1j * data[0, 2::2]
+    admittance = -currents  # ngspice counts source current into the + node
+    capacitance = admittance.imag / OMEGA / area
+    return {"vtune": VTUNE_GRID.copy(),
+            "small": capacitance,
+            "large": large_signal(VTUNE_GRID, capacitance, SWING),
+            "conductance": admittance.real / area}
+
+
+def varactor_summary(table):
+    """C per um^2, Q and tuning at the three tuning voltages."""
+    vtune = table["vtune"]
+    points = [VTUNE_LOW, VTUNE_MID, VTUNE_HIGH]
+    summary = {kind: np.interp(points, vtune, table[kind]) for kind in ("small", "large")}
+    conductance = np.interp(points, vtune, table["conductance"])
+    summary["q"] = OMEGA * summary["small"] / conductance
+
+    # Express the worst loss over tuning as a Q at mid capacitance
+    span = (vtune >= VTUNE_LOW - 1e-9) & (vtune <= VTUNE_HIGH + 1e-9)
+    summary["q_worst"] = OMEGA * summary["small"][1] / table["conductance"][span].max()
+    return summary
+
+
+def nfet_vgs(table, width_n):
+    """Gate-source voltage of the nfet at its bias: the tank common mode."""
+    return float(device_at(table, DEVICE_CURRENT / width_n)["vgs"])
+
+
+def round_up(value, step):
+    """Round up to a whole number of steps."""
+    return step * math.ceil(value / step - 1e-9)
+
+
+def even_fingers(width, finger):
+    """Even finger count, fingers no wider than the given width."""
+    count = math.ceil(width / finger - 1e-9)
+    return count + count % 2
+
+
+def plot(path, widths, boundaries, curve, point):
+    """Write the locus figure."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(8, 6), dpi=100)
+    pico = 1e12
+    styles = {"tt": "tab:green", "ss_hot": "tab:red"}
+    for corner, boundary in boundaries.items():
+        axes.plot(widths, boundary * pico, color=styles[corner],
+                  label=f"start-up, loop gain {GAIN_REQUIRED:g} ({corner})")
+    axes.fill_between(widths, 0, np.clip(boundaries["ss_hot"] * pico, 0, None),
+                      color="tab:red", alpha=0.08, label="start-up region (ss_hot)")
+    axes.plot(widths, curve * pico, color="tab:blue", label="frequency, 2.44 GHz (tt)")
+    axes.plot([point[0]], [point[1] * pico], "ko", label="design point")
+    axes.set_xlim(widths[0], widths[-1])
+    axes.set_ylim(0, 3.5)
+    axes.set_xlabel("Wn (um)")
+    axes.set_ylabel("Cv, differential (pF)")
+    axes.set_title("ermlc Cv-Wn locus (generated by ermlc/locus.py)")
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="upper right", fontsize=9)
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def sweep_devices(workdir):
+    """Per-um tables of both quad devices at both corners."""
+    tables = {}
+    for corner in CORNERS:
+        for kind, model, polarity, bias in (("nfet", NFET, 1, NFET_VDS), ("pfet", PFET, -1, PFET_VSD)):
+            deck, shape = mos_deck(corner, model, polarity, SWEEP_WIDTH, QUAD_LENGTH,
+                                   SWEEP_FINGERS, bias, 1.8)
+            data = run_ngspice(deck, f"{kind}_{corner}", workdir, shape)
+            tables[kind, corner] = mos_table(data, SWEEP_WIDTH)
+    return tables
+
+
+def size_varactor(workdir, vcm):
+    """Sweep the varactor at each corner's common mode and size it for tuning."""
+    summaries = {}
+    for corner in CORNERS:
+        deck, shape = varactor_deck(corner, vcm[corner])
+        table = varactor_table(run_ngspice(deck, f"varactor_{corner}", workdir, shape))
+        summaries[corner] = varactor_summary(table)
+
+    # Size on the least tuning per area, small and large signal, both corners
+    tuning_needed = TUNING_FRACTION * tank_capacitance(INDUCTANCE, OMEGA)
+    span = min((summary[kind][2] - summary[kind][0]) / 2
+               for summary in summaries.values() for kind in ("small", "large"))
+    fingers = even_fingers(tuning_needed / span / VARACTOR_LENGTH, VARACTOR_FINGER)
+    width = fingers * VARACTOR_FINGER
+    return width, fingers, summaries
+
+
+def size_tail(workdir, vsd):
+    """Tail pfet for the tail current at the target overdrive."""
+    deck, shape = mos_deck("tt", PFET, -1, SWEEP_WIDTH, TAIL_LENGTH, SWEEP_FINGERS, vsd, 1.6)
+    reference = mos_table(run_ngspice(deck, "tail_reference", workdir, shape), SWEEP_WIDTH)
+    overdrive = reference["vgs"] - reference["vth"]
+    if np.any(np.diff(overdrive) <= 0):
+        raise ValueError("tail table: overdrive is not increasing")
+    density = np.exp(np.interp(TAIL_OVERDRIVE, overdrive, np.log(reference["density"])))
+
+    # Build the tail from mirror-ratio copies of the reference transistor
+    # (the kit bins on total width and ends at 1010 um, so one instance cannot hold it)
+    unit = round_up(TAIL_CURRENT / density / MIRROR_RATIO, 0.5)
+    unit_fingers = even_fingers(unit, QUAD_FINGER)
+    width = unit * MIRROR_RATIO
+    fingers = unit_fingers * MIRROR_RATIO
+    deck, shape = mos_deck("tt", PFET, -1, unit, TAIL_LENGTH, unit_fingers, vsd, 1.6,
+                           MIRROR_RATIO)
+    final = mos_table(run_ngspice(deck, "tail", workdir, shape), width)
+    at_bias = device_at(final, TAIL_CURRENT / width)
+    return {"width": width, "fingers": fingers, "unit": unit, "unit_fingers": unit_fingers,
+            "vsg": float(at_bias["vgs"]), "overdrive": float(at_bias["vgs"] - at_bias["vth"]),
+            "cgg": float(at_bias["cgg"]) * width}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Cv-Wn design locus of the ermlc VCO")
+    parser.add_argument("--out", type=Path, default=Path("docs/locus.png"))
+    parser.add_argument("--work", type=Path, default=Path("build/locus"))
+    arguments = parser.parse_args(argv)
+    start = time.monotonic()
+    workdir = arguments.work.resolve()
+
+    # Sweep the quad devices
+    print("sweeping quad devices", flush=True)
+    tables = sweep_devices(workdir)
+
+    # Keep the widths that every nfet table covers
+    widths = np.arange(8.0, 300.001, 0.5)
+    for corner in CORNERS:
+        widths = widths[inside(tables["nfet", corner], DEVICE_CURRENT / widths)]
+
+    # Size the pfet at tt for equal gm at the same current; ss_hot keeps the geometry
+    gm_n = widths * device_at(tables["nfet", "tt"], DEVICE_CURRENT / widths)["gm"]
+    widths_p = width_for_gm(tables["pfet", "tt"], DEVICE_CURRENT, gm_n)
+    valid = np.isfinite(widths_p)
+    for corner in CORNERS:
+        valid &= inside(tables["pfet", corner], DEVICE_CURRENT / widths_p)
+    if not valid.any():
+        raise ValueError("the pfet reaches the nfet's gm at no width")
+    widths, widths_p = widths[valid], widths_p[valid]
+
+    # Evaluate the quad, the hot inductor and the room left for the varactor
+    tank = tank_capacitance(INDUCTANCE, OMEGA)
+    quads = {corner: quad(tables["nfet", corner], tables["pfet", corner], widths, widths_p,
+                          DEVICE_CURRENT) for corner in CORNERS}
+    inductor = {corner: inductor_conductance(
+        INDUCTANCE, SERIES_RESISTANCE_27C * (1 + INDUCTOR_TC1 * (CORNERS[corner]["temp"] - 27)),
+        OMEGA) for corner in CORNERS}
+    room = frequency_curve(tank, quads["tt"]["capacitance"], BANK_CAPACITANCE + BUFFER_CAPACITANCE)
+
+    # Iterate the tank common mode between the design point and the varactor
+    vcm = {corner: 0.6 for corner in CORNERS}
+    for iteration in range(1, 6):
+        print(f"varactor pass {iteration}: Vcm " +
+              ", ".join(f"{corner} {value:.3f} V" for corner, value in vcm.items()), flush=True)
+        varactor_width, varactor_fingers, summaries = size_varactor(workdir, vcm)
+        varactor_area = varactor_width * VARACTOR_LENGTH
+        c_varactor = varactor_area * summaries["tt"]["large"][1] / 2
+        q_varactor = {corner: summaries[corner]["q_worst"] for corner in CORNERS}
+        gains = {corner: loop_gain(quads[corner]["g_active"], quads[corner]["g_output"],
+                                   inductor[corner], LOAD_CONDUCTANCE, c_varactor,
+                                   q_varactor[corner], OMEGA) for corner in CORNERS}
+        index, c_mim = choose_point(widths, gains["ss_hot"], room, c_varactor, GAIN_TARGET)
+        updated = {corner: nfet_vgs(tables["nfet", corner], widths[index]) for corner in CORNERS}
+        settled = all(abs(updated[corner] - vcm[corner]) < 0.005 for corner in CORNERS)
+        vcm = updated
+        if settled:
+            break
+    else:
+        raise RuntimeError("tank common mode did not settle")
+
+    # Size the tail for the headroom left above the quad
+    width_n = widths[index]
+    width_p = round_up(widths_p[index], 0.5)
+    tail_vsd = {corner: CORNERS[corner]["vdd"] - quads[corner]["vgs_n"][index]
+                - quads[corner]["vsg_p"][index] for corner in CORNERS}
+    print(f"sizing tail at VSD {tail_vsd['tt']:.3f} V", flush=True)
+    tail = size_tail(workdir, tail_vsd["tt"])
+
+    # Find the start-up boundaries
+    boundaries = {corner: startup_boundary(quads[corner]["g_active"], quads[corner]["g_output"],
+                                           inductor[corner], LOAD_CONDUCTANCE, q_varactor[corner],
+                                           OMEGA, GAIN_REQUIRED) for corner in CORNERS}
+
+    # Report the devices at the design point
+    print("\ndevice table at the design point (per device, 2 mA)")
+    print(f"{'device':6} {'corner':7} {'W um':>7} {'uA/um':>7} {'VGS V':>6} {'gm mS':>7} "
+          f"{'gds mS':>7} {'Cgs fF':>7} {'Cgd fF':>7} {'Cdb fF':>7}")
+    for kind, width in (("nfet", width_n), ("pfet", width_p)):
+        for corner in CORNERS:
+            value = device_at(tables[kind, corner], DEVICE_CURRENT / width)
+            print(f"{kind:6} {corner:7} {width:7.1f} {DEVICE_CURRENT / width * 1e6:7.1f} "
+                  f"{float(value['vgs']):6.3f} {float(value['gm']) * width * 1e3:7.2f} "
+                  f"{float(value['gds']) * width * 1e3:7.3f} {float(value['cgs']) * width * 1e15:7.1f} "
+                  f"{float(value['cgd']) * width * 1e15:7.1f} {float(value['cdb']) * width * 1e15:7.1f}")
+
+    # Report the varactor
+    print(f"\nvaractor pfet, S=D=B at Vcm, per um^2 at {FREQUENCY / 1e9:g} GHz")
+    for corner, summary in summaries.items():
+        for position, vtune in enumerate((VTUNE_LOW, VTUNE_MID, VTUNE_HIGH)):
+            print(f"{corner:7} Vcm {vcm[corner]:.3f} V vtune {vtune:4.2f} V: "
+                  f"C {summary['small'][position] * 1e15:.2f} fF/um^2 small-signal, "
+                  f"{summary['large'][position] * 1e15:.2f} fF/um^2 large-signal, "
+                  f"Q {summary['q'][position]:.0f}")
+        tuning = varactor_area * (summary["large"][2] - summary["large"][0]) / 2
+        print(f"{corner:7} tuning C(1.5)-C(0.2) differential {tuning * 1e12:.3f} pF large-signal, "
+              f"worst-loss Q {summary['q_worst']:.0f}")
+
+    # Report the sizes
+    print(f"\nWn = {width_n:.1f} um nf = {even_fingers(width_n, QUAD_FINGER)}")
+    print(f"Wp = {width_p:.1f} um nf = {even_fingers(width_p, QUAD_FINGER)}")
+    print(f"k = {width_p / width_n:.2f}")
+    print(f"Cv_diff = {c_varactor * 1e12:.3f} pF at vtune {VTUNE_MID} V, large-signal, tt")
+    print(f"varactor W = {varactor_width:.0f} um L = {VARACTOR_LENGTH} um nf = {varactor_fingers}")
+    print(f"tail W = {tail['width']:.1f} um L = {TAIL_LENGTH} um nf = {tail['fingers']} "
+          f"VSG = {tail['vsg']:.3f} V |Vov| = {tail['overdrive']:.3f} V "
+          f"Cgg = {tail['cgg'] * 1e15:.0f} fF")
+    print(f"Mref W = {tail['unit']:.1f} um L = {TAIL_LENGTH} um nf = {tail['unit_fingers']} "
+          f"for {REFERENCE_CURRENT * 1e6:.0f} uA")
+    print(f"C_fixed_mim = {c_mim * 1e12:.3f} pF")
+    print(f"C_quad_diff = {quads['tt']['capacitance'][index] * 1e12:.3f} pF")
+    for corner in CORNERS:
+        print(f"tail VSD {corner} = {tail_vsd[corner]:.3f} V")
+    for corner in CORNERS:
+        print(f"start-up without varactor {corner}: Wn >= "
+              f"{boundary_width(widths, boundaries[corner]):.1f} um")
+    for corner in CORNERS:
+        print(f"loop gain {corner} = {gains[corner][index]:.2f}")
+    if gains["ss_hot"][index] < GAIN_TARGET:
+        print(f"loop gain target {GAIN_TARGET:g} at ss_hot out of reach: point at the best gain that fits")
+
+    # Plot the locus
+    fixed = BANK_CAPACITANCE + BUFFER_CAPACITANCE + c_mim
+    curve = frequency_curve(tank, quads["tt"]["capacitance"], fixed)
+    plot(arguments.out, widths, boundaries, curve, (width_n, c_varactor))
+    print(f"wrote {arguments.out} in {time.monotonic() - start:.1f} s")
+
+    # Judge the point against the start-up requirement
+    worst = gains["ss_hot"][index]
+    if worst < GAIN_REQUIRED:
+        print(f"no design point: the best fitting point reaches loop gain {worst:.2f} "
+              f"< {GAIN_REQUIRED:g} at ss_hot", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

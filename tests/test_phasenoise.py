@@ -1,0 +1,143 @@
+"""Tests of ermlc.phasenoise against a closed-form LC tank and hand-made
+noise files."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ermlc import phasenoise as pn
+from ermlc.freq import NoOscillation
+
+CASES = Path(__file__).parent / "cases"
+K = 1.380649e-23
+TEMP = 300.0
+R, L, F0, VPK, FOFF = 125.0, 1.34e-9, 2.44e9, 0.5, 3e6
+T = np.arange(0.0, 25e-9, 5e-12)
+COS = VPK * np.cos(2 * np.pi * F0 * T)
+
+XM1 = "onoise.m.xm1.msky130_fd_pr__nfet_01v8_lvt"
+XM2 = "onoise.m.xm2.msky130_fd_pr__pfet_01v8"
+
+
+def closed_form_dbc(r=R, l=L):
+    """Leeson's tank-only result: kT / (V^2 R C^2 (2 pi f_off)^2)."""
+    c = 1 / ((2 * np.pi * F0) ** 2 * l)
+    return 10 * math.log10(K * TEMP / (VPK ** 2 * r * c ** 2 * (2 * np.pi * FOFF) ** 2))
+
+
+def write_tank_noise(path, density):
+    """Noise file of a lone resistor: its current noise seen through |Z|."""
+    f = np.array([2.3e9, 2.44e9, 2.6e9])
+    i_n = np.full(3, math.sqrt(density))
+    z = np.array([60.0, 125.0, 50.0])  # |Z| of the tank, ohm
+    cols = [("frequency", f), ("frequency", f), ("inoise_spectrum", i_n),
+            ("onoise_r1", i_n * z), ("onoise_r1_1overf", 0 * f),
+            ("onoise_r1_thermal", i_n * z), ("onoise_spectrum", i_n * z)]
+    lines = [" ".join(n for n, _ in cols)]
+    lines += [" ".join(f"{c[k]: .9e}" for _, c in cols) for k in range(3)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_isf_cosine():
+    g = pn.isf_rms2(T, COS)
+    print(f"Gamma_rms^2 of a cosine: {g:.4f}")
+    assert abs(g / 0.5 - 1) < 0.01
+
+
+def test_isf_clipped_differs():
+    square = VPK * np.clip(1.2 * np.cos(2 * np.pi * F0 * T), -1, 1)
+    g = pn.isf_rms2(T, square)
+    print(f"Gamma_rms^2 of a clipped wave: {g:.4f}")
+    assert abs(g - 0.5) > 0.1
+
+
+@pytest.mark.parametrize("v", [np.zeros_like(T), 1e-4 * np.cos(2 * np.pi * F0 * T)])
+def test_isf_no_oscillation(v):
+    with pytest.raises(NoOscillation):
+        pn.isf_rms2(T, v)
+
+
+def test_tank_capacitance():
+    c = pn.tank_capacitance(F0, L)
+    assert c == pytest.approx(3.1747e-12, rel=1e-3, abs=0)
+    assert 1 / (2 * np.pi * math.sqrt(L * c)) == pytest.approx(F0)
+
+
+def test_closed_form_tank(tmp_path):
+    density = 4 * K * TEMP / R
+    path = write_tank_noise(tmp_path / "tank.txt", density)
+    est = pn.estimate(path, T, COS, F0, L, f_offset=FOFF)
+    ref = closed_form_dbc()
+    print(f"tank only: estimate {est['l_dbc']:.2f} dBc/Hz, closed form {ref:.2f} dBc/Hz")
+    assert abs(est["l_dbc"] - ref) < 1.0
+    assert est["density"] == pytest.approx(density, rel=1e-6, abs=0)
+    assert est["v_peak"] == pytest.approx(VPK, rel=0.01, abs=0)
+    assert est["gamma_rms2"] == pytest.approx(0.5, rel=0.01, abs=0)
+    assert est["top"][0][0] == "onoise_r1"
+    # four times the noise density: +6 dB, so a factor 2 cannot pass
+    big = pn.estimate(write_tank_noise(tmp_path / "tank4.txt", 4 * density),
+                      T, COS, F0, L, f_offset=FOFF)
+    print(f"4x density: {big['l_dbc'] - est['l_dbc']:+.3f} dB")
+    assert abs(big["l_dbc"] - est["l_dbc"] - 6.02) < 0.05
+    # and 1/f^2: twice the offset is 6 dB lower
+    far = pn.estimate(path, T, COS, F0, L, f_offset=2 * FOFF)
+    assert abs(far["l_dbc"] - est["l_dbc"] + 6.02) < 0.05
+
+
+def test_phase_noise_dbc_formula():
+    c = pn.tank_capacitance(F0, L)
+    d = 4 * K * TEMP / R
+    ref = closed_form_dbc()
+    assert pn.phase_noise_dbc(d, 0.5, FOFF, VPK, c) == pytest.approx(ref, abs=1e-9)
+    assert pn.phase_noise_dbc({"a": d / 4, "b": 3 * d / 4}, 0.5, FOFF, VPK, c) == \
+        pytest.approx(ref, abs=1e-9)
+    # double the swing: 6 dB better
+    assert pn.phase_noise_dbc(d, 0.5, FOFF, 2 * VPK, c) == pytest.approx(ref - 6.0206, abs=1e-3)
+    for bad in [(0.0, 0.5, FOFF, VPK, c), (d, 0.0, FOFF, VPK, c), (d, 0.5, -FOFF, VPK, c),
+                (d, 0.5, FOFF, 0.0, c), (d, 0.5, FOFF, VPK, 0.0), ({"a": -d}, 0.5, FOFF, VPK, c),
+                (float("nan"), 0.5, FOFF, VPK, c)]:
+        with pytest.raises(ValueError):
+            pn.phase_noise_dbc(*bad)
+
+
+def test_read_noise_three_devices():
+    d = pn.read_noise(CASES / "noise_three_devices.txt", 2.44e9)
+    print("densities at 2.44 GHz:", {k: f"{v:.3e}" for k, v in d.items()})
+    # row 2.44 GHz: inoise / onoise = 1.8e-11 / 9e-9 = 2e-3 A/V
+    assert set(d) == {XM1, XM2, "onoise_r1"}
+    assert d[XM1] == pytest.approx((8e-9 * 2e-3) ** 2, rel=1e-6, abs=0)
+    assert d[XM2] == pytest.approx((4e-9 * 2e-3) ** 2, rel=1e-6, abs=0)
+    assert d["onoise_r1"] == pytest.approx((1e-9 * 2e-3) ** 2, rel=1e-6, abs=0)
+    # nearest row: 2.35 GHz falls on the 2.30 GHz row (gain 1e-11 / 4.5e-9)
+    d1 = pn.read_noise(CASES / "noise_three_devices.txt", 2.35e9)
+    assert d1[XM1] == pytest.approx((4e-9 * 1e-11 / 4.5e-9) ** 2, rel=1e-6, abs=0)
+    with pytest.raises(ValueError):
+        pn.read_noise(CASES / "noise_three_devices.txt", 5e9)  # outside the sweep
+
+
+@pytest.mark.parametrize("name", ["noise_truncated_row.txt", "noise_text_in_number.txt",
+                                  "noise_missing_onoise_spectrum.txt", "noise_totals_mismatch.txt",
+                                  "noise_nan.txt", "noise_empty.txt"])
+def test_read_noise_garbled(name):
+    print("garbled:", name)
+    with pytest.raises(ValueError):
+        pn.read_noise(CASES / name, 2.44e9)
+
+
+def test_read_noise_missing_file():
+    with pytest.raises(FileNotFoundError):
+        pn.read_noise(CASES / "no_such_noise.txt", 2.44e9)
+
+
+def test_estimate_no_oscillation():
+    with pytest.raises(NoOscillation):
+        pn.estimate(CASES / "noise_three_devices.txt", T, np.zeros_like(T), F0, L)
+
+
+def test_estimate_top_three():
+    est = pn.estimate(CASES / "noise_three_devices.txt", T, COS, F0, L)
+    assert [n for n, _ in est["top"]] == [XM1, XM2, "onoise_r1"]
+    assert est["density"] == pytest.approx((81e-9 * 4e-6) * 1e-9, rel=1e-6, abs=0)
