@@ -18,7 +18,9 @@ Cvbn vbn vss 5f
 .ends ermlc_wireload
 
 .subckt ermlc vdd vss en b0 b1 b2 vtune iref outp outn
-Xcore vdd vss tp tn vtune iref tailg ermlc_core
+* zero-volt ammeter on the core's supply: benches read the tail current as i(v.xvco.vmcore) - iref
+Vmcore vdd vddcore 0
+Xcore vddcore vss tp tn vtune iref tailg ermlc_core
 Xbias vdd vss en iref tailg vbn ermlc_bias
 Xbank vdd vss tp tn b0 b1 b2 ermlc_bank
 Xbuf vdd vss tp tn vbn outp outn ermlc_buf
