@@ -25,7 +25,7 @@ XCl2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 .csparam vsupply={vdd}
 
 * start near the amplitude
-.ic v(xvco.tp)=0.9 v(xvco.tn)=0.4
+.ic v(xvco.tp)=1.1 v(xvco.tn)=0.1
 
 .save v(xvco.tp) v(xvco.tn) v(outp) v(outn) i(vsup)
 .control
@@ -50,7 +50,7 @@ foreach run 1 2 3 4 5
     alter vb1 dc=$&vsupply
     alter vb2 dc=$&vsupply
   end
-  tran 2p 20n 0 4p
+  tran 2p 26n 0 4p
   let vtank = v(xvco.tp) - v(xvco.tn)
   let vout = v(outp) - v(outn)
   let isup = -i(vsup)

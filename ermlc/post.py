@@ -8,6 +8,9 @@ import numpy as np
 from ermlc import freq
 
 CYCLES = 20
+# largest frequency change allowed between the last two 20-cycle windows of a run whose
+# frequency is judged: 0.5 MHz is a tenth of what the pushing limit allows over 0.18 V
+SETTLED_HZ = 0.5e6
 
 
 def run_folder():
@@ -33,14 +36,28 @@ def steady_window(t, v, cycles=CYCLES):
     return edges[-cycles - 1], edges[-1]
 
 
+def settled_frequency(t, v):
+    """Frequency over the last 20 cycles; ValueError if the 20 before differ by more than
+    SETTLED_HZ (the run is still settling and the figure would be an accident of its length)."""
+    edges = freq.crossings(t, v)
+    if len(edges) < 2 * CYCLES + 1:
+        raise freq.NoOscillation(f"{len(edges)} rising crossings, {2 * CYCLES + 1} needed")
+    last = freq.frequency(t, v, CYCLES)
+    before = CYCLES / (edges[-CYCLES - 1] - edges[-2 * CYCLES - 1])
+    if abs(last - before) > SETTLED_HZ:
+        raise ValueError(f"not settled: {before / 1e9:.5f} then {last / 1e9:.5f} GHz")
+    return last
+
+
 def oscillation(path, vdd):
     """Frequency, tank and output amplitudes and supply power of one steady run."""
     data = freq.read_wrdata(path)
     t = data["time"]
     tank = data["vtank"]
     start, stop = steady_window(t, tank)
+    freq.steady_amplitude(t, tank, CYCLES, flatness=0.01, min_amplitude=0.01)
     return {
-        "f": freq.frequency(t, tank, CYCLES),
+        "f": settled_frequency(t, tank),
         "amp": freq.amplitude(t, tank, CYCLES),
         "vout": freq.amplitude(t, data["vout"], CYCLES),
         "power": vdd * window_mean(t, data["isup"], start, stop),
@@ -62,6 +79,60 @@ def osc(folder, vdd):
         print(f"power_mw = {figures['power'] * 1e3:.3f}")
 
 
+def resonance(f, yre, yim):
+    """Frequency and Re(Y) where Im(Y) rises through zero (a parallel tank),
+    linearly interpolated. Raises ValueError when there is none, or more than one."""
+    f, yre, yim = (np.asarray(x, dtype=float) for x in (f, yre, yim))
+    if not (f.shape == yre.shape == yim.shape) or f.size < 3:
+        raise ValueError("f, Re(Y) and Im(Y) must be equal-length arrays of 3 or more")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(yre)) and np.all(np.isfinite(yim))):
+        raise ValueError("NaN or inf in the admittance")
+    if np.any(np.diff(f) <= 0):
+        raise ValueError("frequency must rise")
+    up = np.nonzero((yim[:-1] < 0) & (yim[1:] >= 0))[0]
+    if up.size != 1:
+        raise ValueError(f"{up.size} resonances in {f[0]:.4g} to {f[-1]:.4g} Hz, one needed")
+    i = up[0]
+    share = -yim[i] / (yim[i + 1] - yim[i])
+    return f[i] + share * (f[i + 1] - f[i]), yre[i] + share * (yre[i + 1] - yre[i])
+
+
+def loop_gain(gm_n, gm_p, g_net):
+    """Gm / (g_net + Gm) with Gm = (gm_n + gm_p) / 2: g_net = Re(Y) of the tank with the
+    core attached, so g_net + Gm is all the loss the quad drives."""
+    gm = (gm_n + gm_p) / 2
+    loss = g_net + gm
+    if not (gm > 0 and loss > 0):
+        raise ValueError(f"Gm {gm:.4g} S and loss {loss:.4g} S must both be positive")
+    return gm / loss
+
+
+def loopgain(folder, vdd):
+    names = ["c4_v085", "c4_v020", "c4_v150", "c0_v085", "c7_v085"]
+    for index, name in enumerate(names, start=1):
+        data = freq.read_wrdata(os.path.join(folder, f"loopgain_{index}.txt"))
+        f0, g_net = resonance(data["frequency"], data["yre"], data["yim"])
+        gm_n, gm_p = float(data["gmnv"][0]), float(data["gmpv"][0])
+        gain = loop_gain(gm_n, gm_p, g_net)
+        print(f"run {name}: f0 {f0 / 1e9:.4f} GHz, gmn {gm_n * 1e3:.2f} mS, gmp {gm_p * 1e3:.2f} mS, "
+              f"Re(Y) {g_net * 1e3:.2f} mS, loss {(g_net + (gm_n + gm_p) / 2) * 1e3:.2f} mS")
+        print(f"gain = {gain:.4f}")
+
+
+def push(folder, vdd):
+    """Frequency at the low and high supply, each from its own run, and the pushing."""
+    runs = []
+    for index in (1, 2):
+        data = freq.read_wrdata(os.path.join(folder, f"push_{index}.txt"))
+        supply = float(np.median(data["vsupplied"]))
+        f = settled_frequency(data["time"], data["vtank"])
+        runs.append((supply, f))
+        print(f"run {index}: supply {supply:.3f} V, {f / 1e9:.6f} GHz")
+        print(f"f_{int(round(supply * 100)):03d}_ghz = {f / 1e9:.6f}")
+    (v_low, f_low), (v_high, f_high) = runs
+    print(f"mhz_per_v = {freq.pushing(f_low, f_high, v_low, v_high):.3f}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in COMMANDS:
@@ -72,7 +143,7 @@ def main(argv=None):
     COMMANDS[argv[0]](run_folder(), vdd)
 
 
-COMMANDS = {"osc": osc}
+COMMANDS = {"osc": osc, "loopgain": loopgain, "push": push}
 
 if __name__ == "__main__":
     main()

@@ -1,0 +1,99 @@
+* ermlc supply pushing: mid tuning, the bank code nearest 2.44 GHz, supply 1.71 and 1.89 V
+* The code is chosen by AC resonance at the corner's own supply (as a band selection would);
+* then one transient at each supply, each written to its own file so that a failed run can't
+* leave the other's figure behind (design review DR10). The post prints both frequencies and
+* mhz_per_v, and fails on a missing run, no oscillation or two identical frequencies.
+.include $ROOT/blocks/ermlc.spice
+
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 0.1
+Ven ens 0 {vdd}
+Ren ens en 1k
+Vb0 b0s 0 0
+Rb0 b0s b0 1k
+Vb1 b1s 0 0
+Rb1 b1s b1 1k
+Vb2 b2s 0 0
+Rb2 b2s b2 1k
+Vt vts 0 0.85
+Rt vts vtune 1k
+Iref iref 0 160u
+Rref iref 0 1meg
+
+Xvco vdd 0 en b0 b1 b2 vtune iref outp outn ermlc
+XCl1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCl2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* AC test current for the code choice; zero in the transients
+Iac xvco.tn xvco.tp dc 0 ac 1
+
+.csparam vsupply={vdd}
+
+.ic v(xvco.tp)=1.1 v(xvco.tn)=0.1
+
+.save v(xvco.tp) v(xvco.tn) v(vsup)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* resonance of each code at mid tuning: the one nearest 2.44 GHz wins
+* (shell variables, since vectors live in the analysis plot that each pass destroys)
+set best = -1
+set bestdf = 1e12
+foreach code 0 1 2 3 4 5 6 7
+  let c = $code
+  let v0 = (c - 2 * floor(c / 2)) * vsupply
+  let v1 = (floor(c / 2) - 2 * floor(c / 4)) * vsupply
+  let v2 = floor(c / 4) * vsupply
+  alter vb0 dc=$&v0
+  alter vb1 dc=$&v1
+  alter vb2 dc=$&v2
+  ac lin 281 1.8g 3.2g
+  let yim = imag(1 / (v(xvco.tp) - v(xvco.tn)))
+  let fr = 0
+  let k = 1
+  while k < length(yim)
+    if yim[k - 1] < 0
+      if yim[k] >= 0
+        let fr = real(frequency[k])
+      end
+    end
+    let k = k + 1
+  end
+  if fr > 0
+    let df = abs(fr - 2.44e9)
+    if df < $bestdf
+      set bestdf = "$&df"
+      set best = $code
+    end
+  end
+  destroy all
+end
+if $best < 0
+  echo "push: no code has a resonance in 1.8 to 3.2 GHz"
+  quit 1
+end
+let c = $best
+let v0 = (c - 2 * floor(c / 2)) * vsupply
+let v1 = (floor(c / 2) - 2 * floor(c / 4)) * vsupply
+let v2 = floor(c / 4) * vsupply
+alter vb0 dc=$&v0
+alter vb1 dc=$&v1
+alter vb2 dc=$&v2
+echo "push: code $best"
+
+* low supply, then high supply, each with its own file
+alter vsup dc=1.71
+tran 2p 26n 0 4p
+let vtank = v(xvco.tp) - v(xvco.tn)
+let vsupplied = v(vsup)
+wrdata push_1.txt vtank vsupplied
+destroy all
+alter vsup dc=1.89
+tran 2p 26n 0 4p
+let vtank = v(xvco.tp) - v(xvco.tn)
+let vsupplied = v(vsup)
+wrdata push_2.txt vtank vsupplied
+.endc
+.end
