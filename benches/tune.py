@@ -16,7 +16,7 @@ from ermlc import freq, tune  # noqa: E402
 
 CODES = range(8)
 VTUNE = [round(0.2 + 1.3 * k / 12, 6) for k in range(13)]
-VTUNE_ENDS = (0.2, 1.5)
+VTUNE_ENDS = (VTUNE[0], VTUNE[-1])
 AC_POINTS = 561
 AC_START, AC_STOP = 1.2e9, 4.0e9
 CYCLES = 20
@@ -26,6 +26,7 @@ CYCLES = 20
 LOG_FAULTS = re.compile(r"error|singular|timestep too small|transient op|aborted|"
                         r"no convergence|cannot|not found|unknown", re.IGNORECASE)
 
+# Use the settings that signoff gives its deck benches, so tune and osc read the same circuit.
 SPICEINIT = """\
 set num_threads=1
 set ng_nomodcheck
@@ -132,7 +133,7 @@ def ac_deck(header, netlist):
 def tran_deck(header, netlist, vdd, runs):
     lines = [
         "* start near the amplitude",
-        ".ic v(xvco.tp)=0.9 v(xvco.tn)=0.4",
+        ".ic v(xvco.tp)=1.1 v(xvco.tn)=0.1",
         ".save v(xvco.tp) v(xvco.tn)",
         ".control",
         "set num_threads=1",
@@ -145,7 +146,7 @@ def tran_deck(header, netlist, vdd, runs):
             f"* code {code}, vtune {vtune} V",
             *(f"alter vb{bit} dc = {vdd * level:g}" for bit, level in enumerate(bits(code))),
             f"alter vt dc = {vtune}",
-            "tran 2p 20n 0 4p",
+            "tran 2p 26n 0 4p",
             "let vtank = v(xvco.tp) - v(xvco.tn)",
             f"wrdata {name} vtank",
             "destroy all",
@@ -205,7 +206,7 @@ def oscillation(folder, runs):
     for code, vtune, name in runs:
         data = freq.read_wrdata(os.path.join(folder, name))
         try:
-            f = freq.frequency(data["time"], data["vtank"], CYCLES)
+            f = freq.settled_frequency(data["time"], data["vtank"], CYCLES)
             amp = freq.amplitude(data["time"], data["vtank"], CYCLES)
         except (KeyError, ValueError) as exc:
             raise BenchError(f"{name}: {exc}") from None
@@ -224,6 +225,7 @@ def transients(folder, header, netlist, vdd, code, label):
 def main():
     header, netlist, folder = environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    # set up ngspice in the run folder
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT)
     clock = time.monotonic()
@@ -254,7 +256,7 @@ def main():
     # run the best code at both tuning ends
     measured = {ranking[0]: transients(folder, header, netlist, vdd, ranking[0], "tune_tran1")}
 
-    # The small-signal resonance at the operating point reads about 2% low against the
+    # The small-signal resonance at the operating point reads 1 to 2% low against the
     # oscillation, which averages the varactor over the swing. Scale every code by the
     # first code's two ratios, so the second choice is the best code in large signal.
     scaled = tune.scale_ends(ends, ranking[0], measured[ranking[0]])
@@ -266,6 +268,7 @@ def main():
     # run the best of the scaled codes at both tuning ends
     measured[second] = transients(folder, header, netlist, vdd, second, "tune_tran2")
 
+    # take the better code's margin from the transients
     margins = []
     for code, pair in measured.items():
         margin = tune.margin_mhz(*pair)

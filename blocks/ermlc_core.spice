@@ -1,11 +1,14 @@
 * ermlc core: quad, tail and varactors
-* Sizes: first cut from the Cv-Wn locus (make locus, docs/locus.png), then widened on the loopgain
-* bench: at 4 x 50 um / 4 x 150 um and 4 mA the loop gain was 1.63 at ss_hot (docs/failures.md).
+* Sizes: first cut from the Cv-Wn locus (make locus, docs/locus.png): Wn 188 um, Wp 563 um (k = 3),
+* varactor 340 um, tail 1930 um at Vov 0.2 V for 6.24 mA. The locus takes small-signal quad
+* capacitance and one lumped varactor Q, so the benches moved the quad and varactor: at
+* 4 x 50 / 4 x 150 um and 4 mA the loopgain bench read 1.63 at ss_hot (docs/failures.md).
 
 .subckt ermlc_core vdd vss tp tn vtune iref tailg
 
 * nfet_01v8_lvt pair, four units a side for the common-centroid layout
-* 4 x 75 um (5 um fingers), L at minimum: gmn about 36 mS a side at tt, 31 mS at ss_hot
+* 4 x 75 um (5 um fingers), L at minimum: loop gain 2.20 at ss_hot on the loopgain bench
+* with the pfets below (locus: 188 um, which the bench found short of gm against the real loss)
 XMn1_1 tp tn vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
 XMn1_2 tp tn vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
 XMn1_3 tp tn vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.15 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64
@@ -29,7 +32,8 @@ XMp2_4 tn tp vtop vtop sky130_fd_pr__pfet_01v8 w=225 l=0.15 nf=45 ad=33.35 as=33
 
 * tail and its mirror reference, 39:1 in equal 4 um fingers: 6.2 mA from 160 uA
 * L 0.5 um: long against the quad's 0.15 um for output resistance (pushing), short enough for
-* the enable budget (gate charge on the bias filter, design review DR1)
+* the enable budget (gate charge on the bias filter, design review DR1). 1248 um instead of the
+* locus's 1930 um keeps Cgg near 3.7 pF for the enable budget, at Vov near 0.3 V.
 XMtail vtop tailg vdd vdd sky130_fd_pr__pfet_01v8 w=1248 l=0.5 nf=312 ad=181 as=182.1 pd=1338 ps=1347
 XMref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 

@@ -95,6 +95,25 @@ def frequency(t, v, cycles=20, min_amplitude=1e-3):
     return len(peaks) / (tc[-1] - tc[0])
 
 
+# Largest frequency change allowed between the last two windows of a run whose frequency is
+# judged: 0.5 MHz is a tenth of what the pushing limit (30 MHz/V) allows over 1.71 to 1.89 V.
+SETTLED_HZ = 0.5e6
+
+
+def settled_frequency(t, v, cycles=20, tolerance=SETTLED_HZ):
+    """Frequency over the last ``cycles`` periods; ValueError if the ``cycles`` periods
+    before them give a frequency more than ``tolerance`` (Hz) away: the run is still
+    settling and the figure would depend on its length."""
+    last = frequency(t, v, cycles)
+    edges = crossings(t, v, 0.0, "rising")
+    if len(edges) < 2 * cycles + 1:
+        raise NoOscillation(f"{len(edges)} rising crossings, need {2 * cycles + 1}")
+    before = cycles / (edges[-cycles - 1] - edges[-2 * cycles - 1])
+    if abs(last - before) > tolerance:
+        raise ValueError(f"not settled: {before / 1e9:.5f} then {last / 1e9:.5f} GHz")
+    return last
+
+
 def amplitude(t, v, cycles=20):
     """Peak amplitude (V): mean of (max - min) / 2 over the last periods."""
     return float(_last_cycles(t, v, cycles)[1].mean())

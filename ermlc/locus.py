@@ -17,7 +17,7 @@ SERIES_RESISTANCE_27C = 3.31  # Q 6.1 at 2.4 GHz
 INDUCTOR_TC1 = 3.5e-3
 FREQUENCY = 2.44e9
 OMEGA = 2 * math.pi * FREQUENCY
-TAIL_CURRENT = 4e-3
+TAIL_CURRENT = 6.24e-3  # 39 x 160 uA: 4 mA reached loop gain 1.63 at ss_hot on the loopgain bench
 DEVICE_CURRENT = TAIL_CURRENT / 2  # each quad device at balance
 LOAD_CONDUCTANCE = 1e-3  # bank and buffer, differential
 BANK_CAPACITANCE = 0.35e-12  # mid code, differential
@@ -31,6 +31,9 @@ NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8"
 QUAD_LENGTH = 0.15  # minimum
 QUAD_FINGER = 5.0
+# Wp = k Wn with k fixed by headroom and capacitance, not by equal gm: equal gm puts the pfet in
+# weak inversion at k about 18 and 2.3 pF of quad capacitance, leaving no room for the bank
+WIDTH_RATIO = 3.0
 NFET_VDS = 0.6  # about the tank common mode
 PFET_VSD = 0.7
 SWEEP_WIDTH = 10.0
@@ -49,7 +52,7 @@ VTUNE_GRID = np.round(np.arange(-0.1, 1.8001, 0.025), 4)
 # Tail
 TAIL_LENGTH = 0.5
 TAIL_OVERDRIVE = 0.2
-MIRROR_RATIO = 25
+MIRROR_RATIO = 39
 REFERENCE_CURRENT = TAIL_CURRENT / MIRROR_RATIO
 
 COMBINED = "sky130A/libs.tech/combined"
@@ -466,14 +469,13 @@ def main(argv=None):
     for corner in CORNERS:
         widths = widths[inside(tables["nfet", corner], DEVICE_CURRENT / widths)]
 
-    # Size the pfet at tt for equal gm at the same current; ss_hot keeps the geometry
-    gm_n = widths * device_at(tables["nfet", "tt"], DEVICE_CURRENT / widths)["gm"]
-    widths_p = width_for_gm(tables["pfet", "tt"], DEVICE_CURRENT, gm_n)
-    valid = np.isfinite(widths_p)
+    # Size the pfet as a fixed multiple of the nfet; ss_hot keeps the geometry
+    widths_p = WIDTH_RATIO * widths
+    valid = np.ones_like(widths, dtype=bool)
     for corner in CORNERS:
         valid &= inside(tables["pfet", corner], DEVICE_CURRENT / widths_p)
     if not valid.any():
-        raise ValueError("the pfet reaches the nfet's gm at no width")
+        raise ValueError("the pfet table covers no width")
     widths, widths_p = widths[valid], widths_p[valid]
 
     # Evaluate the quad, the hot inductor and the room left for the varactor
@@ -547,6 +549,9 @@ def main(argv=None):
     print(f"\nWn = {width_n:.1f} um nf = {even_fingers(width_n, QUAD_FINGER)}")
     print(f"Wp = {width_p:.1f} um nf = {even_fingers(width_p, QUAD_FINGER)}")
     print(f"k = {width_p / width_n:.2f}")
+    equal_gm = width_for_gm(tables["pfet", "tt"], DEVICE_CURRENT,
+                            width_n * device_at(tables["nfet", "tt"], DEVICE_CURRENT / width_n)["gm"])
+    print(f"equal gm would need Wp = {float(equal_gm):.0f} um (not used)")
     print(f"Cv_diff = {c_varactor * 1e12:.3f} pF at vtune {VTUNE_MID} V, large-signal, tt")
     print(f"varactor W = {varactor_width:.0f} um L = {VARACTOR_LENGTH} um nf = {varactor_fingers}")
     print(f"tail W = {tail['width']:.1f} um L = {TAIL_LENGTH} um nf = {tail['fingers']} "

@@ -6,7 +6,7 @@
 (A. Hajimiri, T. H. Lee, "A general theory of phase noise in electrical
 oscillators", IEEE JSSC 33(2), 1998). Device current noise comes from an
 ngspice noise analysis whose input is a differential AC current source across
-the tank; Gamma_rms^2 from the waveform-based ISF approximation."""
+the tank; Gamma_rms^2 from the tank waveform's fundamental (see isf_rms2)."""
 
 import math
 
@@ -20,6 +20,7 @@ PART_SUFFIXES = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd",
                  "rbps", "rbsb", "rd", "rg", "rs", "thermal")
 SPECTRA = ("inoise_spectrum", "onoise_spectrum")
 RSS_TOLERANCE = 0.02
+BOLTZMANN = 1.380649e-23
 
 
 def _is_part(name, present):
@@ -69,20 +70,35 @@ def read_noise(path, frequency):
     return {c: float((data[c][k] * gain) ** 2) for c in totals}
 
 
-def isf_rms2(t, v, cycles=20):
-    """Gamma_rms^2 by Gamma(x) = f'(x) / (f'(x)^2 + f''(x)^2), f = v / V_peak,
-    x the phase, averaged over the last ``cycles`` whole periods."""
+def fundamental(t, v, cycles=20):
+    """Amplitude (V) of the fundamental of v over the last ``cycles`` whole
+    periods, by the Fourier integral on the simulator's own time steps."""
     t, v = _tv(t, v)
-    w0 = 2 * math.pi * frequency(t, v, cycles)  # raises NoOscillation
-    tc, peaks = _last_cycles(t, v, cycles)
-    f = v / peaks.mean()
-    fp = np.gradient(f, t) / w0
-    fpp = np.gradient(fp, t) / w0
-    # Floor the denominator where the waveform is flat to numerical noise
-    # (f' and f'' both ~0), where the approximation is undefined.
-    gamma = fp / np.maximum(fp ** 2 + fpp ** 2, 1e-6)
-    m = (t >= tc[0]) & (t <= tc[-1])
-    return float(np.trapezoid(gamma[m] ** 2, t[m]) / (t[m][-1] - t[m][0]))
+    tc, _ = _last_cycles(t, v, cycles)
+    inside = (t > tc[0]) & (t < tc[-1])
+    # the window's ends are zero crossings, where v = 0 by construction
+    tw = np.concatenate(([tc[0]], t[inside], [tc[-1]]))
+    vw = np.concatenate(([0.0], v[inside], [0.0]))
+    span = tc[-1] - tc[0]
+    x = 2 * math.pi * cycles * (tw - tc[0]) / span
+    a = 2 * np.trapezoid(vw * np.cos(x), tw) / span
+    b = 2 * np.trapezoid(vw * np.sin(x), tw) / span
+    return float(math.hypot(a, b))
+
+
+def isf_rms2(t, v, cycles=20):
+    """Gamma_rms^2 of charge injected across an LC tank, from its steady
+    waveform: 0.5 * (V_peak / V_1)^2, V_1 the fundamental.
+
+    The tank filters the harmonics of the active devices' current, so a kick
+    of charge moves the phase by its projection on the fundamental, and the
+    ISF is V_peak / V_1 times a sine. The trajectory form f'/(f'^2 + f''^2)
+    weights a harmonic n by n^2: on the ermlc tank at tt (third harmonic at
+    -32 dB) it read 0.66, this form 0.52, and charge kicks at 12 phases of an
+    ngspice transient 0.51."""
+    frequency(t, v, cycles)  # raises NoOscillation
+    v_peak = amplitude(t, v, cycles)
+    return 0.5 * (v_peak / fundamental(t, v, cycles)) ** 2
 
 
 def tank_capacitance(f0, inductance):
@@ -106,6 +122,18 @@ def phase_noise_dbc(densities, gamma_rms2, f_offset, v_peak, c_tank):
     return 10 * math.log10(total * gamma_rms2 / (8 * math.pi ** 2 * f_offset ** 2 * q_max ** 2))
 
 
+def leeson_dbc(f0, f_offset, q, p_signal, noise_factor, temp_k):
+    """Leeson's L(f_offset) in dBc/Hz: 2FkT/P_s * (f0 / (2 Q f_offset))^2."""
+    for name, x in (("f0", f0), ("f_offset", f_offset), ("q", q), ("p_signal", p_signal),
+                    ("noise_factor", noise_factor), ("temp_k", temp_k)):
+        if not (x > 0 and math.isfinite(x)):
+            raise ValueError(f"{name} must be > 0 and finite, got {x}")
+    if noise_factor < 1:
+        raise ValueError(f"noise factor {noise_factor} < 1")
+    return 10 * math.log10(2 * noise_factor * BOLTZMANN * temp_k / p_signal
+                           * (f0 / (2 * q * f_offset)) ** 2)
+
+
 def estimate(noise_path, t, v, f0, inductance, f_offset=3e6):
     """Phase noise estimate from a noise file and a steady waveform."""
     densities = read_noise(noise_path, f0)
@@ -115,6 +143,7 @@ def estimate(noise_path, t, v, f0, inductance, f_offset=3e6):
     top = sorted(densities.items(), key=lambda kv: -kv[1])[:3]
     return {
         "l_dbc": phase_noise_dbc(densities, gamma, f_offset, v_peak, c_tank),
-        "f0": f0, "f_offset": f_offset, "v_peak": v_peak, "c_tank": c_tank,
-        "gamma_rms2": gamma, "density": sum(densities.values()), "top": top,
+        "f0": f0, "f_offset": f_offset, "v_peak": v_peak, "v_fund": fundamental(t, v),
+        "c_tank": c_tank, "gamma_rms2": gamma, "density": sum(densities.values()),
+        "densities": densities, "top": top,
     }

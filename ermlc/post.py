@@ -8,9 +8,6 @@ import numpy as np
 from ermlc import freq
 
 CYCLES = 20
-# largest frequency change allowed between the last two 20-cycle windows of a run whose
-# frequency is judged: 0.5 MHz is a tenth of what the pushing limit allows over 0.18 V
-SETTLED_HZ = 0.5e6
 
 
 def run_folder():
@@ -36,19 +33,6 @@ def steady_window(t, v, cycles=CYCLES):
     return edges[-cycles - 1], edges[-1]
 
 
-def settled_frequency(t, v):
-    """Frequency over the last 20 cycles; ValueError if the 20 before differ by more than
-    SETTLED_HZ (the run is still settling and the figure would be an accident of its length)."""
-    edges = freq.crossings(t, v)
-    if len(edges) < 2 * CYCLES + 1:
-        raise freq.NoOscillation(f"{len(edges)} rising crossings, {2 * CYCLES + 1} needed")
-    last = freq.frequency(t, v, CYCLES)
-    before = CYCLES / (edges[-CYCLES - 1] - edges[-2 * CYCLES - 1])
-    if abs(last - before) > SETTLED_HZ:
-        raise ValueError(f"not settled: {before / 1e9:.5f} then {last / 1e9:.5f} GHz")
-    return last
-
-
 def oscillation(path, vdd):
     """Frequency, tank and output amplitudes and supply power of one steady run."""
     data = freq.read_wrdata(path)
@@ -57,7 +41,7 @@ def oscillation(path, vdd):
     start, stop = steady_window(t, tank)
     freq.steady_amplitude(t, tank, CYCLES, flatness=0.01, min_amplitude=0.01)
     return {
-        "f": settled_frequency(t, tank),
+        "f": freq.settled_frequency(t, tank, CYCLES),
         "amp": freq.amplitude(t, tank, CYCLES),
         "vout": freq.amplitude(t, data["vout"], CYCLES),
         "power": vdd * window_mean(t, data["isup"], start, stop),
@@ -125,7 +109,7 @@ def push(folder, vdd):
     for index in (1, 2):
         data = freq.read_wrdata(os.path.join(folder, f"push_{index}.txt"))
         supply = float(np.median(data["vsupplied"]))
-        f = settled_frequency(data["time"], data["vtank"])
+        f = freq.settled_frequency(data["time"], data["vtank"], CYCLES)
         runs.append((supply, f))
         print(f"run {index}: supply {supply:.3f} V, {f / 1e9:.6f} GHz")
         print(f"f_{int(round(supply * 100)):03d}_ghz = {f / 1e9:.6f}")

@@ -57,3 +57,53 @@ def worst(values):
         raise ValueError("no values")
     _finite(*values)
     return min(values)
+
+
+def resonance(f, imag_y):
+    """Frequency (Hz) where the susceptance ``imag_y`` of a parallel tank
+    rises through zero (inductive below, capacitive above), linearly
+    interpolated. ``f`` must rise strictly; no crossing, or more than one,
+    raises ValueError."""
+    f = np.asarray(f, dtype=float)
+    b = np.asarray(imag_y, dtype=float)
+    if f.ndim != 1 or f.shape != b.shape or f.size < 3:
+        raise ValueError("f and imag_y must be 1-D and of equal length (>= 3)")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(b))):
+        raise ValueError("NaN or inf in f or imag_y")
+    if np.any(np.diff(f) <= 0):
+        raise ValueError("f must rise strictly")
+    up = np.nonzero((b[:-1] < 0) & (b[1:] >= 0))[0]
+    down = np.nonzero((b[:-1] >= 0) & (b[1:] < 0))[0]
+    if up.size != 1 or down.size:
+        raise ValueError(f"{up.size} rising and {down.size} falling susceptance zeros "
+                         f"from {f[0]:.4g} to {f[-1]:.4g} Hz, need exactly one rising")
+    i = up[0]
+    return float(f[i] + (f[i + 1] - f[i]) * b[i] / (b[i] - b[i + 1]))
+
+
+def best(values):
+    """The largest of several figures; raises on an empty or non-finite list."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    _finite(*values)
+    return max(values)
+
+
+def scale_ends(table, code, measured):
+    """Scale every code's (f_low_vtune, f_high_vtune) in ``table`` by the ratio
+    of ``measured`` to table[code], each tuning end by its own ratio. Used to
+    move small-signal resonances onto the large-signal frequencies that one
+    code's transients gave."""
+    if code not in table:
+        raise ValueError(f"code {code!r} is not in the table")
+    if len(measured) != 2:
+        raise ValueError("measured needs exactly two frequencies")
+    _finite(*measured)
+    for pair in table.values():
+        _finite(*pair)
+    reference = table[code]
+    if min(*reference, *measured) <= 0:
+        raise ValueError("frequencies must be positive")
+    ratios = [float(m) / float(r) for m, r in zip(measured, reference)]
+    return {c: (float(a) * ratios[0], float(b) * ratios[1]) for c, (a, b) in table.items()}

@@ -47,11 +47,31 @@ def test_isf_cosine():
     assert abs(g / 0.5 - 1) < 0.01
 
 
-def test_isf_clipped_differs():
-    square = VPK * np.clip(1.2 * np.cos(2 * np.pi * F0 * T), -1, 1)
-    g = pn.isf_rms2(T, square)
-    print(f"Gamma_rms^2 of a clipped wave: {g:.4f}")
-    assert abs(g - 0.5) > 0.1
+def test_isf_third_harmonic():
+    # cos x + 0.1 cos 3x peaks at 1.1 with a fundamental of 1: 0.5 * 1.1^2
+    wave = VPK * (np.cos(2 * np.pi * F0 * T) + 0.1 * np.cos(3 * 2 * np.pi * F0 * T))
+    g = pn.isf_rms2(T, wave)
+    print(f"Gamma_rms^2 with 10% third harmonic: {g:.4f}")
+    assert g == pytest.approx(0.605, rel=0.01, abs=0)
+    assert pn.fundamental(T, wave) == pytest.approx(VPK, rel=0.005, abs=0)
+
+
+def test_isf_square():
+    # a square wave's fundamental is 4/pi of its peak: 0.5 * (pi/4)^2
+    t = np.arange(0.0, 25e-9, 0.5e-12)
+    square = VPK * np.sign(np.cos(2 * np.pi * F0 * t + 0.1))
+    g = pn.isf_rms2(t, square)
+    print(f"Gamma_rms^2 of a square wave: {g:.4f}")
+    assert g == pytest.approx(0.5 * (np.pi / 4) ** 2, rel=0.02, abs=0)
+
+
+def test_isf_uneven_steps():
+    # simulator steps: uneven spacing must not bias the fundamental
+    rng = np.random.default_rng(7)
+    t = np.cumsum(rng.uniform(0.5e-12, 8e-12, 8000))
+    g = pn.isf_rms2(t, VPK * np.cos(2 * np.pi * F0 * t))
+    print(f"Gamma_rms^2 of a cosine on uneven steps: {g:.4f}")
+    assert g == pytest.approx(0.5, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("v", [np.zeros_like(T), 1e-4 * np.cos(2 * np.pi * F0 * T)])
@@ -85,6 +105,22 @@ def test_closed_form_tank(tmp_path):
     # and 1/f^2: twice the offset is 6 dB lower
     far = pn.estimate(path, T, COS, F0, L, f_offset=2 * FOFF)
     assert abs(far["l_dbc"] - est["l_dbc"] + 6.02) < 0.05
+
+
+def test_leeson_matches_tank_closed_form():
+    # Leeson with F = 1, Q = R / (w0 L) and P = V^2 / 2R is the tank-only result
+    q = R / (2 * np.pi * F0 * L)
+    p_signal = VPK ** 2 / (2 * R)
+    ref = closed_form_dbc()
+    got = pn.leeson_dbc(F0, FOFF, q, p_signal, 1.0, TEMP)
+    print(f"Leeson F = 1: {got:.2f} dBc/Hz, closed form {ref:.2f} dBc/Hz")
+    assert got == pytest.approx(ref, abs=1e-6)
+    assert pn.leeson_dbc(F0, FOFF, q, p_signal, 4.0, TEMP) - got == pytest.approx(6.0206, abs=1e-3)
+    assert pn.leeson_dbc(F0, FOFF, 2 * q, p_signal, 1.0, TEMP) - got == pytest.approx(-6.0206, abs=1e-3)
+    for bad in [(F0, FOFF, q, p_signal, 0.5, TEMP), (F0, FOFF, 0.0, p_signal, 1.0, TEMP),
+                (F0, FOFF, q, -p_signal, 1.0, TEMP), (F0, FOFF, q, p_signal, 1.0, float("nan"))]:
+        with pytest.raises(ValueError):
+            pn.leeson_dbc(*bad)
 
 
 def test_phase_noise_dbc_formula():

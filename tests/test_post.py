@@ -91,6 +91,6 @@ def test_settled_frequency_rejects_a_drifting_run():
     t = np.arange(0, 20e-9, 1 / 2.44e9 / 32)
     chirp = np.sin(2 * np.pi * (2.40e9 * t + 0.5 * 4e9 / 20e-9 * t ** 2))  # 2.40 to 2.44 GHz
     with pytest.raises(ValueError, match="not settled"):
-        post.settled_frequency(t, chirp)
+        freq.settled_frequency(t, chirp)
     steady = np.sin(2 * np.pi * 2.44e9 * t)
-    assert post.settled_frequency(t, steady) == pytest.approx(2.44e9, rel=1e-5)
+    assert freq.settled_frequency(t, steady) == pytest.approx(2.44e9, rel=1e-5)

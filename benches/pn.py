@@ -1,0 +1,409 @@
+#!/usr/bin/env python3
+"""ermlc phase noise at 3 MHz from 2.44 GHz
+
+Command bench of the pn row, run once per corner from the project root.
+It picks the bank code and vtune for 2.44 GHz (AC resonance over every code,
+then transients from a differential .ic), takes each device's noise density
+at bias from .noise, referred to a differential current across the tank, and
+takes the swing and the impulse sensitivity from the last, settled transient.
+ermlc.phasenoise combines them (Hajimiri and Lee, 1/f^2 region).
+
+The estimate includes the white noise of every device at the tank frequency:
+the quad's channel and gate-resistance noise, the inductor's series loss,
+the varactors, the bank's switches and poly bias resistors, the buffer with
+its poly gate resistors, and the bench's own source resistors.
+It leaves out the up-conversion of flicker noise (the 1/f^3 region, through
+the ISF's DC part and AM-to-PM in the varactors), the tail's noise near
+2 f0 folded onto the carrier by the switching pair, the cyclostationary
+modulation of the device noise (the quad's noise at bias, counted with the
+whole ISF, over-reads the switching pair), and noise on vtune, which the
+loop filter sets.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from ermlc import freq, phasenoise  # noqa: E402
+
+TARGET = 2.44e9
+OFFSET = 3e6
+TOLERANCE = 4e6
+MAX_TRANSIENTS = 4
+MAX_STEP = 0.3
+VTUNE_RANGE = (0.2, 1.5)
+VTUNE_GRID = np.round(np.arange(0.2, 1.5001, 0.1), 2)
+CODES = range(8)
+AC_SWEEP = (1.6e9, 3.6e9, 801)
+SWING_START = 0.25
+CYCLES = 20
+FLATNESS = 0.02
+KELVIN = 273.15
+
+# noise sources that must show up, each with a density above zero
+REQUIRED_SOURCES = {
+    "inductor loss": r"onoise_r\.xvco\.xind\.rs[pn]$",
+    "bank poly resistors": r"onoise_r\.xvco\.xbank\.xr\w+\.rbody$",
+    "buffer poly resistors": r"onoise_r\.xvco\.xbuf\.xr\w+\.rbody$",
+    "bias poly resistor": r"onoise_r\.xvco\.xbias\.xr\w+\.rbody$",
+}
+
+# contributor groups for the report, first match wins
+GROUPS = [
+    ("quad nfet", r"\.xcore\.xmn"),
+    ("quad pfet", r"\.xcore\.xmp"),
+    ("inductor", r"\.xind\."),
+    ("varactors", r"\.xcore\.xcv"),
+    ("tail and mirror", r"\.xcore\.xm(tail|ref)"),
+    ("bank", r"\.xbank\."),
+    ("buffer", r"\.xbuf\."),
+    ("bias", r"\.xbias\."),
+    ("bench sources", r""),
+]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+def circuit(env, code, vtune):
+    """Deck head: models, cells, top, bench sources and loads."""
+    bits = [(code >> k) & 1 for k in range(3)]
+    lines = [
+        f"* ermlc pn at {env['corner']}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {ROOT / 'blocks' / 'ermlc.spice'}",
+        "",
+        "* supply and bench sources",
+        "Vsup vsup 0 {vdd}",
+        "Rsup vsup vdd 0.1",
+        "Ven ens 0 {vdd}",
+        "Ren ens en 1k",
+    ]
+    for k, bit in enumerate(bits):
+        lines += [f"Vb{k} b{k}s 0 {'{vdd}' if bit else '0'}", f"Rb{k} b{k}s b{k} 1k"]
+    lines += [
+        f"Vt vts 0 {vtune:.4f}",
+        "Rt vts vtune 1k",
+        "Iref iref 0 160u",
+        "Rref iref 0 1meg",
+        "",
+        "* oscillator and its 50 fF loads",
+        "Xvco vdd 0 en b0 b1 b2 vtune iref outp outn ermlc",
+        "XCl1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85",
+        "XCl2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85",
+        "",
+    ]
+    return lines
+
+
+def run_ngspice(env, name, lines):
+    """Write NAME.sp in the run folder, run it in batch and check its log."""
+    folder = env["dir"]
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text("\n".join(lines) + "\n")
+    print(f"running {name}.sp", flush=True)
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{name}.sp: ngspice exit {result.returncode}, see {log}")
+    for pattern in (r"^\s*Error", r"Transient op", r"simulation\(s\) aborted",
+                    r"Timestep too small", r"doAnalyses: "):
+        match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
+        if match:
+            raise BenchError(f"{name}.sp: '{match.group(0).strip()}' in {log}")
+    temps = re.findall(r"Doing analysis at TEMP = ([-0-9.e+]+) and TNOM = ([-0-9.e+]+)", text)
+    if not temps:
+        raise BenchError(f"{name}.sp: no analysis ran, see {log}")
+    for temp, _ in temps:
+        if abs(float(temp) - env["temp"]) > 1e-6:
+            raise BenchError(f"{name}.sp ran at {temp} C, not {env['temp']} C")
+    return text, float(temps[0][1])
+
+
+def control(lines):
+    head = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    return head + lines + [".endc", ".end"]
+
+
+def read_scalars(path, names):
+    """{name: value} from 'name = value' lines that ngspice printed."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        parts = line.split("=")
+        if len(parts) == 2:
+            try:
+                values[parts[0].strip()] = float(parts[1])
+            except ValueError:
+                pass
+    missing = [n for n in names if n not in values or not math.isfinite(values[n])]
+    if missing:
+        raise BenchError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def resonance(path):
+    """Frequency where imag(1/zd) rises through zero; None if outside the sweep."""
+    data = freq.read_wrdata(path)
+    f, y = data["frequency"], data["yi"]
+    rising = np.nonzero((y[:-1] < 0) & (y[1:] >= 0))[0]
+    if rising.size > 1:
+        raise BenchError(f"{path}: {rising.size} resonances in the sweep")
+    if rising.size == 0:
+        return None
+    k = rising[0]
+    return float(f[k] - y[k] * (f[k + 1] - f[k]) / (y[k + 1] - y[k]))
+
+
+def ac_scan(env):
+    """Small-signal resonance of every code over the vtune grid, and the tank's Vcm."""
+    vdd = env["vdd"]
+    lines = circuit(env, 0, VTUNE_GRID[0])
+    lines += ["* differential probe across the tank", "Iac xvco.tn xvco.tp dc 0 ac 1", ""]
+    body = ["* bias point and Vcm at code 0",
+            "op",
+            "let vcm = (v(xvco.tp) + v(xvco.tn)) / 2",
+            "print vcm > ac_op.txt",
+            "destroy all"]
+    for code in CODES:
+        body.append(f"* code {code}")
+        for k in range(3):
+            body.append(f"alter vb{k} dc={vdd * ((code >> k) & 1):.4f}")
+        for index, vtune in enumerate(VTUNE_GRID):
+            body += [f"alter vt dc={vtune:.4f}",
+                     f"ac lin {AC_SWEEP[2]} {AC_SWEEP[0]:.4e} {AC_SWEEP[1]:.4e}",
+                     "let yi = imag(1 / (v(xvco.tp) - v(xvco.tn)))",
+                     f"wrdata ac_{code}_{index}.txt yi",
+                     "destroy all"]
+    run_ngspice(env, "ac", lines + control(body))
+    vcm = read_scalars(env["dir"] / "ac_op.txt", ["vcm"])["vcm"]
+    table = {}
+    for code in CODES:
+        f = [resonance(env["dir"] / f"ac_{code}_{i}.txt") for i in range(len(VTUNE_GRID))]
+        table[code] = np.array([np.nan if x is None else x for x in f])
+        shown = " ".join("  -  " if x is None else f"{x / 1e9:.3f}" for x in f)
+        print(f"ac code {code}: {shown} GHz", flush=True)
+    return table, vcm
+
+
+def ac_at(f_ac, vtune):
+    known = np.isfinite(f_ac)
+    if not VTUNE_GRID[known][0] <= vtune <= VTUNE_GRID[known][-1]:
+        raise BenchError(f"vtune {vtune:.3f} V outside the AC scan's resonances")
+    return float(np.interp(vtune, VTUNE_GRID[known], f_ac[known]))
+
+
+def solve_vtune(f_ac, ratio):
+    """Every vtune where ratio(v) * f_ac(v) falls through TARGET."""
+    known = np.isfinite(f_ac)
+    v, f = VTUNE_GRID[known], f_ac[known]
+    if v.size < 2:
+        return []
+    fine = np.linspace(v[0], v[-1], 2001)
+    predicted = np.interp(fine, v, f) * ratio(fine) - TARGET
+    cross = np.nonzero((predicted[:-1] >= 0) & (predicted[1:] < 0))[0]
+    return [float(fine[k] + (fine[k + 1] - fine[k]) * predicted[k] / (predicted[k] - predicted[k + 1]))
+            for k in cross]
+
+
+def constant(ratio):
+    return lambda v: np.full(np.shape(v), ratio)
+
+
+def choose_code(table, ratio):
+    """Code whose vtune for 2.44 GHz (AC resonance times ratio) lies nearest mid range."""
+    mid = sum(VTUNE_RANGE) / 2
+    best = None
+    for code in CODES:
+        for vtune in solve_vtune(table[code], constant(ratio)):
+            if best is None or abs(vtune - mid) < abs(best[1] - mid):
+                best = (code, vtune)
+    if best is None:
+        raise BenchError("no bank code reaches 2.44 GHz within vtune 0.2 to 1.5 V")
+    return best
+
+
+def secant(points):
+    """Next vtune from the last two transients of one code."""
+    (v1, f1), (v2, f2) = points[-2], points[-1]
+    if abs(v2 - v1) < 1e-4:
+        raise BenchError(f"two transients at vtune {v2:.4f} V")
+    slope = (f2 - f1) / (v2 - v1)
+    if not slope < 0:
+        raise BenchError(f"frequency does not fall from vtune {v1:.4f} to {v2:.4f} V")
+    step = float(np.clip((TARGET - f2) / slope, -MAX_STEP, MAX_STEP))
+    return float(np.clip(v2 + step, *VTUNE_RANGE))
+
+
+def transient(env, index, code, vtune, vcm):
+    """Oscillation from a differential .ic near the amplitude; (t, vtank, f)."""
+    lines = circuit(env, code, vtune)
+    lines += ["* start near the amplitude",
+              f".ic v(xvco.tp)={vcm + SWING_START:.4f} v(xvco.tn)={vcm - SWING_START:.4f}",
+              ".save v(xvco.tp) v(xvco.tn)", ""]
+    body = ["tran 2p 20n 0 4p",
+            "let vtank = v(xvco.tp) - v(xvco.tn)",
+            f"wrdata tran_{index}.txt vtank"]
+    run_ngspice(env, f"tran_{index}", lines + control(body))
+    data = freq.read_wrdata(env["dir"] / f"tran_{index}.txt")
+    t, v = data["time"], data["vtank"]
+    # breakpoints can repeat a time point: keep the last value
+    keep = np.append(np.diff(t) > 0, True)
+    t, v = t[keep], v[keep]
+    return t, v, freq.frequency(t, v, CYCLES)
+
+
+def noise(env, code, vtune, f0):
+    """.noise at bias across the tank around f0, with the inductor's values."""
+    lines = circuit(env, code, vtune)
+    lines += ["* differential probe across the tank", "Iac xvco.tn xvco.tp dc 0 ac 1", "",
+              "* KLU gives wrong .noise results: keep Sparse", ".option sparse", ""]
+    # A summary count of 1 makes ngspice keep every device's noise as a vector.
+    body = ["op",
+            "print @l.xvco.xind.lp[inductance] @l.xvco.xind.ln[inductance] > ind.txt",
+            "print @r.xvco.xind.rsp[resistance] @r.xvco.xind.rsn[resistance] >> ind.txt",
+            "print @r.xvco.xind.rsp[tc1] @r.xvco.xind.rsn[tc1] >> ind.txt",
+            f"noise v(xvco.tp,xvco.tn) iac lin 3 {f0 - 1e6:.6e} {f0 + 1e6:.6e} 1",
+            "setplot noise1",
+            "wrdata noise.txt all"]
+    text, tnom = run_ngspice(env, "noise", lines + control(body))
+    if "Using SPARSE" not in text:
+        raise BenchError("noise.sp did not run on the Sparse solver")
+    names = ["@l.xvco.xind.lp[inductance]", "@l.xvco.xind.ln[inductance]",
+             "@r.xvco.xind.rsp[resistance]", "@r.xvco.xind.rsn[resistance]",
+             "@r.xvco.xind.rsp[tc1]", "@r.xvco.xind.rsn[tc1]"]
+    values = read_scalars(env["dir"] / "ind.txt", names)
+    inductance = values[names[0]] + values[names[1]]
+    series = sum(values[names[2 + k]] * (1 + values[names[4 + k]] * (env["temp"] - tnom))
+                 for k in range(2))
+    return env["dir"] / "noise.txt", inductance, series
+
+
+def check_sources(densities):
+    for label, pattern in REQUIRED_SOURCES.items():
+        hits = [d for name, d in densities.items() if re.search(pattern, name)]
+        if not hits or min(hits) <= 0:
+            raise BenchError(f"no noise from the {label} in the .noise output")
+
+
+def group_of(name):
+    for label, pattern in GROUPS:
+        if re.search(pattern, name):
+            return label
+    return GROUPS[-1][0]
+
+
+def main():
+    env = {
+        "header": setting("SIGNOFF_HEADER"),
+        "netlist": setting("SIGNOFF_NETLIST"),
+        "dir": Path(setting("SIGNOFF_DIR")),
+        "vdd": float(setting("SIGNOFF_VDD")),
+        "temp": float(setting("SIGNOFF_TEMP")),
+        "corner": setting("SIGNOFF_CORNER"),
+    }
+    if not env["dir"].is_dir():
+        raise BenchError(f"run folder {env['dir']} is missing")
+    temp_k = env["temp"] + KELVIN
+
+    # pick the code on the small-signal resonance
+    table, vcm = ac_scan(env)
+    print(f"tank vcm at bias: {vcm:.3f} V")
+    code, vtune = choose_code(table, 1.0)
+    print(f"first guess: code {code}, vtune {vtune:.3f} V", flush=True)
+
+    # correct vtune on the oscillation frequency: AC shape first, then secant
+    runs = {}
+    for index in range(1, MAX_TRANSIENTS + 1):
+        t, v, f = transient(env, index, code, vtune, vcm)
+        ratio = f / ac_at(table[code], vtune)
+        runs.setdefault(code, []).append((vtune, f))
+        print(f"transient {index}: code {code}, vtune {vtune:.4f} V, {f / 1e9:.5f} GHz "
+              f"({(f - TARGET) / 1e6:+.1f} MHz, {ratio:.4f} of the AC resonance)", flush=True)
+        if abs(f - TARGET) <= TOLERANCE:
+            break
+        if index == 1:
+            code, vtune = choose_code(table, ratio)
+        elif len(runs.get(code, [])) >= 2:
+            vtune = secant(runs[code])
+        else:
+            found = solve_vtune(table[code], constant(ratio))
+            if not found:
+                raise BenchError(f"code {code}: no vtune in range for 2.44 GHz")
+            vtune = min(found, key=lambda x: abs(x - vtune))
+    else:
+        raise BenchError(f"not within {TOLERANCE / 1e6:.0f} MHz of 2.44 GHz "
+                         f"after {MAX_TRANSIENTS} transients")
+    freq.steady_amplitude(t, v, CYCLES, flatness=FLATNESS, min_amplitude=0.1)
+
+    # device noise at bias, referred across the tank
+    noise_path, inductance, series = noise(env, code, vtune, f)
+    est = phasenoise.estimate(noise_path, t, v, f, inductance, f_offset=OFFSET)
+    densities = est["densities"]
+    check_sources(densities)
+
+    # the inductor's loss seen across the tank: 4kT Rs / |Rs + jwL|^2
+    w0 = 2 * math.pi * f
+    inductor = sum(d for name, d in densities.items() if re.search(REQUIRED_SOURCES["inductor loss"], name))
+    expected = 4 * phasenoise.BOLTZMANN * temp_k * series / (series ** 2 + (w0 * inductance) ** 2)
+    if abs(inductor / expected - 1) > 0.02:
+        raise BenchError(f"inductor noise {inductor:.4g} A^2/Hz across the tank, "
+                         f"{expected:.4g} expected: the referral is wrong")
+
+    # Leeson with the inductor's Q and the fundamental's power in its parallel loss
+    q_ind = w0 * inductance / series
+    r_parallel = series * (1 + q_ind ** 2)
+    p_signal = est["v_fund"] ** 2 / (2 * r_parallel)
+    factor = est["density"] / inductor
+    leeson = {f_value: phasenoise.leeson_dbc(f, OFFSET, q_ind, p_signal, f_value, temp_k)
+              for f_value in (1.0, 2.0, factor)}
+
+    # report
+    print(f"code = {code}")
+    print(f"vtune_v = {vtune:.4f}")
+    print(f"f0_ghz = {f / 1e9:.5f}")
+    print(f"vpk_mv = {est['v_peak'] * 1e3:.1f}")
+    print(f"v1_mv = {est['v_fund'] * 1e3:.1f}")
+    print(f"ctank_pf = {est['c_tank'] * 1e12:.4f}")
+    print(f"gamma_rms2 = {est['gamma_rms2']:.4f}")
+    print(f"density_a2hz = {est['density']:.4e}")
+    print(f"q_inductor = {q_ind:.3f}")
+    print(f"noise_factor = {factor:.3f}")
+    print(f"leeson_f1_dbc = {leeson[1.0]:.2f}")
+    print(f"leeson_f2_dbc = {leeson[2.0]:.2f}")
+    print(f"leeson_noise_factor_dbc = {leeson[factor]:.2f}")
+    groups = {}
+    for name, density in densities.items():
+        groups[group_of(name)] = groups.get(group_of(name), 0.0) + density
+    for label, density in sorted(groups.items(), key=lambda item: -item[1]):
+        print(f"noise share {100 * density / est['density']:5.1f}%  {label}")
+    for name, density in est["top"]:
+        print(f"top device {100 * density / est['density']:5.1f}%  {name}")
+    print(f"l3m_dbc = {est['l_dbc']:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"pn: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,47 @@
+# Design failures met, cause and fix
+
+Each entry names the run that showed it (bench, corner, view). All runs so far are on the
+schematic.
+
+## Varactor Q far below the estimate (one large device per side)
+- Seen: `signoff sim signoff/ermlc.toml osc --corner tt`: amplitude 343 mV at vtune 1.5 V against
+  about 750 mV at 0.2 V, with one 480 um varactor per side.
+- Cause: the kit's pfet model lumps the body resistance per instance, so one wide device reads a Q
+  near 1.5 to 7 in accumulation; a drawn device has a well tap beside every unit.
+- Fix: 16 units of 30 um a side, each its own instance (Q about 20 in accumulation); amplitude
+  at vtune 1.5 V rose to 638 mV on the same bench.
+
+## Loop gain short at ss_hot with the first-cut quad and 4 mA
+- Seen: `signoff sim signoff/ermlc.toml loopgain --corner ss_hot`: 1.63 (row: at least 2) at code 4,
+  vtune 1.5 V, with 4 x 50 um nfets, 4 x 150 um pfets and a 4 mA tail; ss_cold 1.78.
+- Cause: the locus took a lumped varactor Q and 1 mS of load; the bench's loaded tank at 85 C is
+  11 to 13.5 mS (inductor 9.8 mS, varactors in accumulation, bank switches, buffer, quad gds),
+  and at ss_cold the tail leaves saturation so the current falls.
+- Fix: 4 x 75 um nfets, 4 x 225 um pfets and a 39:1 tail (6.24 mA from 160 uA): 2.20 at ss_hot,
+  2.39 at ss_cold, 2.81 at tt, 3.42 at ff_cold. Power at tt rose from 9.2 to 13.1 mW (row: 20).
+
+## Tank too small after the quad grew
+- Seen: `osc --corner tt`: 2.3224 GHz at code 4, 0.85 V (row function_tt: 2.402 to 2.483) once the
+  quad was widened.
+- Cause: the wider quad and the larger swing add large-signal capacitance.
+- Fix: fixed MIM from 36.2 um to 31.3 um a side: 2.4353 GHz.
+
+## Frequency read before the oscillation settled
+- Seen: `push --corner tt` with a 20 ns run from a 0.5 V differential start: the last two 20-cycle
+  windows differed by 1.2 MHz, as large as the pushing being measured.
+- Cause: the start was half the 1.06 V steady amplitude, and the window began inside the settling.
+- Fix: start from 1.0 V differential (.ic), 26 ns runs, and a guard in `ermlc.freq.settled_frequency`
+  that fails a run whose last two windows differ by more than 0.5 MHz.
+
+## Small-signal tuning slope reverses at ss_hot below vtune 0.31 V (open)
+- Seen: `signoff sim signoff/ermlc.toml tune --corner ss_hot`: every code's AC resonance rises by 7 to
+  9 MHz from vtune 0.2 to 0.31 V before falling; the bench exits non-zero (design review DR2).
+- Cause: at 85 C the varactor's C-V minimum sits near vtune - Vcm = -0.35 V (C-V of one unit at
+  ss_hot, S/D/well at 0.683 V: minimum at vtune 0.3 to 0.4 V), well short of the -1.0 V inversion
+  edge that the plan assumed; the tank sits at Vcm 0.683 V at bias. In oscillation the mean Vcm
+  falls to 0.53 V and the slope is flat, not reversed (code 2: 2.576288 GHz at 0.2 V, 2.576257 GHz
+  at 0.308 V).
+- Not fixed yet: the specification fixes pfet_01v8 varactors and the 0.2 to 1.5 V window. A
+  pfet_01v8_hvt unit and a 1 um channel were tried on the same C-V deck and move the minimum by
+  less than 0.1 V. The next attempt is the plan's fallback: varactor wells AC-coupled to the tank
+  and biased near 0.35 V, so the window starts in depletion at every corner.
