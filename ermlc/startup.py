@@ -1,0 +1,129 @@
+"""Start-up figures from the startup bench (benches/startup.sp).
+
+Run by signoff after the deck, in its run folder: python3 -m ermlc.startup
+Reads startup_noise.txt (.noise at bias), startup_a.txt (enabled from the operating
+point) and startup_b.txt (enable edge after the bias filter settled with en low).
+Prints t90_ns, itail_50ns_ma, itail_100ns_ma and amp_a_mvpk.
+
+Each step fails the bench rather than print a figure it can't stand behind:
+- the kick across the tank must be there, with a density within a factor 2 of the
+  tank's own thermal noise (inductor, varactors and bank from .noise at f0);
+- run A must reach at least 300 mV, flat within 1% over its last 20 cycles
+  (design review DR4: without the kick a symmetric netlist may never start);
+- the tail gate must be settled before the enable edge in run B;
+- run B's envelope must reach 90% of run A's amplitude.
+"""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+from ermlc import freq, phasenoise
+
+CYCLES = 20
+FLATNESS = 0.01
+MIN_AMPLITUDE = 0.3
+KICK_FACTOR = 2.0
+GATE_SETTLED_V = 2e-3      # tail gate drift allowed over the 5 ns before the enable edge
+GATE_WINDOW = 5e-9
+
+# the tank's own loss elements in the .noise output (inductor, varactors, bank)
+TANK_SOURCES = r"\.xvco\.(xind\.|xcore\.xcv|xbank\.)"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def kick_density(t, ikick):
+    """One-sided low-frequency density (A^2/Hz) of a held random current:
+    2 var(i) t_hold, with t_hold the mean time between level changes."""
+    t, ikick = np.asarray(t, float), np.asarray(ikick, float)
+    changes = np.count_nonzero(np.diff(ikick) != 0)
+    if changes < 100:
+        raise BenchError(f"the tank kick changes level {changes} times: it is missing or frozen")
+    hold = (t[-1] - t[0]) / changes
+    return 2 * float(np.var(ikick)) * hold, hold
+
+
+def tank_density(path, f0):
+    """Sum of the tank's own noise densities across the tank at f0 (A^2/Hz)."""
+    densities = phasenoise.read_noise(path, f0)
+    tank = {n: d for n, d in densities.items() if re.search(TANK_SOURCES, n)}
+    if not any(re.search(r"\.xind\.", n) for n in tank):
+        raise BenchError(f"{path}: no inductor loss in the .noise output")
+    return sum(tank.values())
+
+
+def enable_time(t, en, vdd):
+    """Last rising crossing of vdd/2 by en."""
+    up = freq.crossings(t, en, vdd / 2, "rising")
+    if up.size == 0:
+        raise BenchError("en never rises through vdd/2 in run B")
+    return float(up[-1])
+
+
+def at_time(t, y, when):
+    if not t[0] <= when <= t[-1]:
+        raise BenchError(f"{when * 1e9:.1f} ns is outside run B (ends at {t[-1] * 1e9:.1f} ns)")
+    return float(np.interp(when, t, y))
+
+
+def startup(folder, vdd):
+    folder = str(folder)
+    a = freq.read_wrdata(os.path.join(folder, "startup_a.txt"))
+    b = freq.read_wrdata(os.path.join(folder, "startup_b.txt"))
+
+    # the kick is the tank's thermal noise, present in both runs
+    kicks = {name: kick_density(run["time"], run["ikick"]) for name, run in (("A", a), ("B", b))}
+    f0 = freq.frequency(a["time"], a["vtank"], CYCLES, min_amplitude=0.01)
+    tank = tank_density(os.path.join(folder, "startup_noise.txt"), f0)
+    for name, (density, hold) in kicks.items():
+        ratio = density / tank
+        print(f"run {name}: kick {density:.3e} A^2/Hz, held {hold * 1e12:.1f} ps, "
+              f"{ratio:.2f} of the tank's thermal noise {tank:.3e} A^2/Hz at {f0 / 1e9:.4f} GHz")
+        if not 1 / KICK_FACTOR <= ratio <= KICK_FACTOR:
+            raise BenchError(f"run {name}: kick density {ratio:.2f} times the tank's thermal noise")
+
+    # run A: steady amplitude
+    amp = freq.steady_amplitude(a["time"], a["vtank"], CYCLES, flatness=FLATNESS,
+                                min_amplitude=MIN_AMPLITUDE)
+
+    # run B: settled with en low, then the enable edge
+    t = b["time"]
+    t_en = enable_time(t, b["en"], vdd)
+    before = (t >= t_en - GATE_WINDOW) & (t <= t_en - 1e-9)
+    if np.count_nonzero(before) < 3:
+        raise BenchError("too few points before the enable edge")
+    drift = float(np.ptp(b["vgate"][before]))
+    print(f"run B: enable at {t_en * 1e9:.2f} ns, tail gate drift {drift * 1e3:.2f} mV "
+          f"over the {GATE_WINDOW * 1e9:.0f} ns before it")
+    if drift > GATE_SETTLED_V:
+        raise BenchError(f"tail gate moves {drift * 1e3:.1f} mV before enable: not settled")
+    after = t >= t_en
+    t90 = freq.t90(t[after], b["vtank"][after], t_en, amp)
+    itail = {n: at_time(t, b["itail"], t_en + n * 1e-9) for n in (50, 100)}
+    itail_final = float(np.median(a["itail"][a["time"] > a["time"][-1] / 2]))
+    print(f"run A: steady tail current {itail_final * 1e3:.3f} mA")
+    print(f"amp_a_mvpk = {amp * 1e3:.1f}")
+    print(f"itail_50ns_ma = {itail[50] * 1e3:.3f}")
+    print(f"itail_100ns_ma = {itail[100] * 1e3:.3f}")
+    print(f"t90_ns = {t90 * 1e9:.2f}")
+
+
+def main(argv=None):
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        raise SystemExit("startup: SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    try:
+        startup(folder, float(vdd))
+    except (BenchError, ValueError, OSError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,97 @@
+"""Writes synthetic start-up bench folders (not simulations) for tests/test_startup.py.
+
+The tests call write_case(folder, kind) into a temporary folder, so nothing large is
+committed; run it by hand (python3 tests/cases/make_startup_cases.py OUT KIND) to look at one.
+Files and columns are those benches/startup.sp writes:
+  startup_noise.txt  frequency inoise_spectrum onoise_spectrum and two inductor loss columns
+  startup_a.txt      time vtank ikick itail
+  startup_b.txt      time vtank en ikick itail vfilter vgate
+Kinds:
+  ok        the tank noise 1.66e-22 A^2/Hz (4kT/100 ohm), the kick at that density, run A a
+            0.5 V sine, run B an envelope that grows by e every ns from 36 uV, 2 ns after en
+  nokick    no kick (zero current), and nothing starts: both runs stay at round-off level
+  dead      the kick is there but the tank never grows (no loop gain)
+  unsettled the tail gate still moves 20 mV in the 5 ns before the enable edge
+  weakkick  the kick at a tenth of the tank's thermal noise
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+F0 = 2.44e9
+STEP = 1 / (F0 * 24)          # 24 samples a period
+HOLD = 4                      # kick held 4 samples
+TANK_DENSITY = 4 * 1.380649e-23 * 300.15 / 100.0
+AMP = 0.5
+T_EN = 10e-9                  # en crosses vdd/2 here in run B
+DELAY = 2e-9                  # growth starts this long after en
+TAU = 1e-9                    # e-fold time of the envelope
+FLOOR = 36e-6                 # starting amplitude
+ITAIL = 6.2e-3
+VDD = 1.8
+
+
+def t90_expected():
+    """Closed form of the ok case: the envelope FLOOR e^(t/TAU) meets 0.9 AMP."""
+    return DELAY + TAU * math.log(0.9 * AMP / FLOOR)
+
+
+def kick(n, rng, density):
+    sigma = math.sqrt(density / (2 * HOLD * STEP))
+    held = rng.standard_normal(n // HOLD + 1) * sigma
+    return np.repeat(held, HOLD)[:n]
+
+
+def write_table(path, names, columns):
+    with open(path, "w") as fh:
+        fh.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            fh.write(" ".join(f"{x:.8e}" for x in row) + "\n")
+
+
+def write_noise(path):
+    f = np.linspace(2.0e9, 3.0e9, 41)
+    part = np.full_like(f, 1e-9)                  # each loss resistor's output density, V/sqrt(Hz)
+    onoise = np.sqrt(2) * part
+    gain = math.sqrt(TANK_DENSITY / 2) / 1e-9     # A/V, so that the two add to TANK_DENSITY
+    write_table(path, ["frequency", "inoise_spectrum", "onoise_spectrum",
+                       "onoise_r.xvco.xind.rsp", "onoise_r.xvco.xind.rsn"],
+                [f, onoise * gain, onoise, part, part])
+
+
+def write_case(folder, kind):
+    os.makedirs(folder, exist_ok=True)
+    rng = np.random.default_rng(7)
+    density = {"nokick": 0.0, "weakkick": 0.1 * TANK_DENSITY}.get(kind, TANK_DENSITY)
+    write_noise(os.path.join(folder, "startup_noise.txt"))
+
+    # run A: steady from the start (the real run grows first; the post reads its last cycles)
+    t = np.arange(1, int(40e-9 / STEP)) * STEP
+    grows = kind not in ("nokick", "dead")
+    amp_a = AMP if grows else 1e-12
+    v = amp_a * np.sin(2 * np.pi * F0 * t)
+    write_table(os.path.join(folder, "startup_a.txt"), ["time", "vtank", "ikick", "itail"],
+                [t, v, kick(t.size, rng, density), np.full_like(t, ITAIL)])
+
+    # run B: en rises at T_EN, the envelope grows from FLOOR after DELAY and clips at AMP
+    t = np.arange(1, int(120e-9 / STEP)) * STEP
+    en = VDD * np.clip((t - T_EN) / 1e-9 + 0.5, 0, 1)
+    grow = np.clip(t - T_EN - DELAY, 0, None) / TAU
+    env = np.minimum(FLOOR * np.exp(np.minimum(grow, 50)), AMP) if grows else np.full_like(t, 1e-12)
+    v = env * np.sin(2 * np.pi * F0 * t)
+    itail = ITAIL * np.clip((t - T_EN) / 30e-9, 0, 1)
+    vgate = np.where(t < T_EN, VDD, 0.9)
+    if kind == "unsettled":
+        vgate = vgate - np.where(t < T_EN, 4e6 * np.clip(t - (T_EN - 5e-9), 0, None), 0)
+    write_table(os.path.join(folder, "startup_b.txt"),
+                ["time", "vtank", "en", "ikick", "itail", "vfilter", "vgate"],
+                [t, v, en, kick(t.size, rng, density), itail, np.zeros_like(t), vgate])
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        raise SystemExit("usage: make_startup_cases.py OUT KIND")
+    write_case(sys.argv[1], sys.argv[2])

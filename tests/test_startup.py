@@ -1,0 +1,104 @@
+"""Start-up post (ermlc.startup) on synthetic bench folders from tests/cases/make_startup_cases.py."""
+
+import importlib.util
+import os
+
+import numpy as np
+import pytest
+
+from ermlc import startup
+
+HERE = os.path.dirname(__file__)
+spec = importlib.util.spec_from_file_location("make_startup_cases",
+                                              os.path.join(HERE, "cases", "make_startup_cases.py"))
+cases = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(cases)
+
+
+def figures(text):
+    out = {}
+    for line in text.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep:
+            out[name] = float(value)
+    return out
+
+
+def run_case(tmp_path, kind, capsys):
+    folder = tmp_path / kind
+    cases.write_case(str(folder), kind)
+    startup.startup(folder, cases.VDD)
+    return figures(capsys.readouterr().out)
+
+
+def test_ok_case_gives_the_closed_form(tmp_path, capsys):
+    got = run_case(tmp_path, "ok", capsys)
+    expect = cases.t90_expected() * 1e9
+    print(f"t90 {got['t90_ns']:.3f} ns, closed form {expect:.3f} ns")
+    # the envelope is sampled once a half period (0.2 ns): within 0.3 ns
+    assert got["t90_ns"] == pytest.approx(expect, abs=0.3)
+    assert got["amp_a_mvpk"] == pytest.approx(500, rel=0.01)
+    # the tail ramps to 6.2 mA over 30 ns in the case: full at 50 and 100 ns
+    assert got["itail_50ns_ma"] == pytest.approx(6.2, rel=1e-3)
+    assert got["itail_100ns_ma"] == pytest.approx(6.2, rel=1e-3)
+
+
+def test_no_kick_fails(tmp_path):
+    # design review DR4: with no seed a symmetric netlist does not start; the bench must fail
+    cases.write_case(str(tmp_path), "nokick")
+    with pytest.raises(startup.BenchError, match="kick"):
+        startup.startup(tmp_path, cases.VDD)
+
+
+def test_no_oscillation_fails(tmp_path):
+    cases.write_case(str(tmp_path), "dead")
+    with pytest.raises(ValueError):
+        startup.startup(tmp_path, cases.VDD)
+
+
+def test_weak_kick_fails(tmp_path):
+    cases.write_case(str(tmp_path), "weakkick")
+    with pytest.raises(startup.BenchError, match="thermal noise"):
+        startup.startup(tmp_path, cases.VDD)
+
+
+def test_unsettled_gate_fails(tmp_path):
+    cases.write_case(str(tmp_path), "unsettled")
+    with pytest.raises(startup.BenchError, match="not settled"):
+        startup.startup(tmp_path, cases.VDD)
+
+
+def test_kick_density_of_a_held_gaussian():
+    rng = np.random.default_rng(3)
+    hold, n, sigma = 18.5e-12, 40000, 2e-6
+    t = np.arange(n * 4) * hold / 4
+    i = np.repeat(rng.standard_normal(n) * sigma, 4)
+    density, measured_hold = startup.kick_density(t, i)
+    assert measured_hold == pytest.approx(hold, rel=0.01)
+    assert density == pytest.approx(2 * sigma ** 2 * hold, rel=0.05)
+
+
+@pytest.mark.parametrize("name", ["startup_a.txt", "startup_b.txt", "startup_noise.txt"])
+def test_missing_file_fails(tmp_path, name):
+    cases.write_case(str(tmp_path), "ok")
+    os.remove(tmp_path / name)
+    with pytest.raises(OSError):
+        startup.startup(tmp_path, cases.VDD)
+
+
+def test_garbled_file_fails(tmp_path):
+    cases.write_case(str(tmp_path), "ok")
+    path = tmp_path / "startup_b.txt"
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError):
+        startup.startup(tmp_path, cases.VDD)
+
+
+def test_noise_without_inductor_fails(tmp_path):
+    cases.write_case(str(tmp_path), "ok")
+    path = tmp_path / "startup_noise.txt"
+    path.write_text(path.read_text().replace("xind", "xother"))
+    with pytest.raises(startup.BenchError, match="inductor"):
+        startup.startup(tmp_path, cases.VDD)
