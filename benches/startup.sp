@@ -5,10 +5,9 @@
 * corner's temperature. The post checks the kick's measured density against the whole tank's
 * thermal noise (inductor, varactors, bank) from the same .noise, within a factor 2.
 * Run A: enabled from the operating point, for the steady amplitude.
-* Run B: enabled at the operating point, disabled by a real edge, held off until the bias filter has
-* settled, then enabled again through 1 kohm with a 1 ns edge; t90 is taken from en at 50%.
-* Run B does not start from an operating point with en low, because that operating point fails to
-* converge (the buffer outputs float with the sinks off).
+* Run B: from the operating point with en low, so the bias filter is settled; en stays low for 5 ns,
+* then rises through 1 kohm with a 1 ns edge; t90 is taken from en at 50%. The run lasts 101 ns
+* past the edge for the tail current at 50 and 100 ns.
 .include $ROOT/blocks/ermlc.spice
 
 * supply and bench sources, as in osc
@@ -75,9 +74,9 @@ let itail = i(v.xvco.vmcore) - irefdc - v(iref) / 1meg
 wrdata startup_a.txt vtank ikick itail
 destroy all
 
-* run B: off from 0.2 ns, enabled again at about 31 ns
-alter @ven[pulse] = [ $&vsupply 0 0.2n 1n 1n 29n 1 ]
-tran 4p 171n 0 4p
+* run B: settled with en low, enabled at 5 ns
+alter @ven[pulse] = [ 0 $&vsupply 5n 1n 1n 1 2 ]
+tran 4p 107n 0 4p
 let vtank = v(xvco.tp) - v(xvco.tn)
 let ikick = @gkick[gain] * v(kick)
 let itail = i(v.xvco.vmcore) - irefdc - v(iref) / 1meg

@@ -43,5 +43,20 @@ schematic.
   at 0.308 V).
 - Not fixed yet: the specification fixes pfet_01v8 varactors and the 0.2 to 1.5 V window. A
   pfet_01v8_hvt unit and a 1 um channel were tried on the same C-V deck and move the minimum by
-  less than 0.1 V. The next attempt is the plan's fallback: varactor wells AC-coupled to the tank
-  and biased near 0.35 V, so the window starts in depletion at every corner.
+  less than 0.1 V. The next attempt is AC coupling, like the plan's fallback for pushing (design review
+  DR8): varactor wells AC-coupled to the tank and biased near 0.35 V, so the window starts in
+  depletion at every corner.
+
+## Start-up bench stalled once the buffer was off
+- Seen: `signoff sim signoff/ermlc.toml startup --corner tt` timed out (30 min). Its run B, then
+  enabled from the operating point and switched off by en, took about 90 s for 2.5 ns once the
+  tail was off, with steps near 1e-17 s; the operating point with en low did not converge at all.
+- Cause: the buffer's p-well to deep n-well junctions were the kit's pw2dn diode. Its series
+  resistance scales to about 1e-11 ohm at 60 um2 (a 1.2 V forward sweep of one instance reads
+  2.9 kA), and the internal node behind it stalls the time step once the output carries no
+  current. Taking out the two diodes alone (and nothing else) gave 0.6 ns of the off state in
+  0.6 s instead of 23 s to 5 min; the bank, varactors or quad taken out did not.
+- Fix: each junction is its capacitance, 26 fF from the kit's pw2dn parameters at the output's
+  0.9 V reverse bias, as a parasitic estimate in `blocks/ermlc_buf.spice`. Run B now starts from
+  the operating point with en low, as planned; the whole bench takes about 30 s at tt
+  (t90 75.3 ns).
