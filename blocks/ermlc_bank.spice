@@ -3,9 +3,11 @@
 .subckt ermlc_bank vdd vss tp tn b0 b1 b2
 
 * fixed MIM pair
-* 2.0 pF a side puts code 4 at mid tuning near 2.44 GHz (osc at tt)
-XCfp tp vss sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3
-XCfn tn vss sky130_fd_pr__cap_mim_m3_1 w=31.3 l=31.3
+* 1.8 pF a side: code 4 at vtune 0.85 V reads 2.422 GHz at tt (osc; band 2.402 to 2.483). 2.0 pF
+* before the varactors' source and drain moved to vss: their S/D junctions now load the tank to
+* vss, and the tail-node capacitor lowers the oscillation about 1 %
+XCfp tp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfn tn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * bit inverters for the plate bias
 XMi0n bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -37,41 +37,60 @@ XMp2_4 tn tp vtop vtop sky130_fd_pr__pfet_01v8 w=225 l=0.15 nf=45 ad=33.35 as=33
 XMtail vtop tailg vdd vdd sky130_fd_pr__pfet_01v8 w=1248 l=0.5 nf=312 ad=181 as=182.1 pd=1338 ps=1347
 XMref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
-* pfet varactors, gate on vtune, source, drain and well on the tank (design review DR2)
-* 16 x 30 um, L 0.5 um: about 0.55 to 1.9 pF a side over vtune 0.2 to 1.5 V at the tank's Vcm.
-* Each unit has its own well tap in the layout. The model lumps body resistance per instance, so
-* one 480 um device would read a Q near 1.5 in accumulation against about 20 for the units.
-XCv1_1 tp vtune tp tp sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv1_2 tp vtune tp tp sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv1_3 tp vtune tp tp sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv1_4 tp vtune tp tp sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv1_5 tp vtune tp tp sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv1_6 tp vtune tp tp sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv1_7 tp vtune tp tp sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv1_8 tp vtune tp tp sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv1_9 tp vtune tp tp sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv1_10 tp vtune tp tp sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv1_11 tp vtune tp tp sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv1_12 tp vtune tp tp sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv1_13 tp vtune tp tp sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv1_14 tp vtune tp tp sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv1_15 tp vtune tp tp sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv1_16 tp vtune tp tp sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv2_1 tn vtune tn tn sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv2_2 tn vtune tn tn sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv2_3 tn vtune tn tn sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv2_4 tn vtune tn tn sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv2_5 tn vtune tn tn sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv2_6 tn vtune tn tn sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv2_7 tn vtune tn tn sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv2_8 tn vtune tn tn sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv2_9 tn vtune tn tn sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv2_10 tn vtune tn tn sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv2_11 tn vtune tn tn sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv2_12 tn vtune tn tn sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv2_13 tn vtune tn tn sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv2_14 tn vtune tn tn sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv2_15 tn vtune tn tn sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XCv2_16 tn vtune tn tn sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+* tail-node capacitor, about 9.8 pF from vtop to vss
+* Keeps the tail's drain quiet at 2 f0 and through large swings, so the tail's Cgd pumps little
+* charge into the bias filter (28 ns): with the varactor's deep-depletion low end the frequency at
+* vtune 0.2 V follows the tail current (about -2 MHz per 1 %), and without it the tune bench's
+* frequency still drifted 0.5 to 0.8 MHz between its last two 20-cycle windows at ss_cold and
+* ff_cold after the differential start; 0.15 to 0.2 MHz with it. It also shunts the tail's noise
+* near 2 f0. 10 pF charges from the tail in about 2 ns at enable.
+XCtop vtop vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* pfet varactors: gate on vtune, n-well (body) on the tank node, source and drain on vss
+* (design review DR2; attempt 3 in docs/failures.md). With source and drain on the tank the model's
+* soft C-V inversion (noff 3.9, voffcv) let holes from the p+ regions invert the channel below
+* vtune - Vcm = -0.33 V at ss_hot, inside the window, and C rose again. On vss the p+ regions sit
+* 0.2 V or more below the gate (vtune >= 0.2 V) and 0.65 to 0.70 V below the well (tank Vcm), so no
+* channel forms at any vtune: C falls monotonically into deep depletion at every corner (C-V of
+* one unit, no minimum for vtune 0 to 1.8 V). No coupling capacitor, bias level or isolated node:
+* the window is vtune - Vcm as before, only its low end no longer turns up.
+* The S/D junctions are tank-to-vss capacitance, reversed by Vcm and at 0 V at most at the swing's
+* trough; the gate overlap now lies between vtune and vss, off the tank.
+* 16 x 15 um, L 1 um, 2.5 um fingers a side: 35 to 124 fF a unit over vtune 0.2 to 1.5 V at
+* ss_hot (Q 94 to 23), the same swing of C as the 30/0.5 unit with half its S/D junction and
+* overlap, so less fixed C (fixed MIM in ermlc_bank). Each unit is its own instance: the model
+* lumps body resistance per instance (Q about 23 in accumulation per unit, docs/failures.md).
+XCv1_1 vss vtune vss tp sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv1_2 vss vtune vss tp sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv1_3 vss vtune vss tp sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv1_4 vss vtune vss tp sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv1_5 vss vtune vss tp sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv1_6 vss vtune vss tp sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv1_7 vss vtune vss tp sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv1_8 vss vtune vss tp sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv1_9 vss vtune vss tp sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv1_10 vss vtune vss tp sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv1_11 vss vtune vss tp sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv1_12 vss vtune vss tp sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv1_13 vss vtune vss tp sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv1_14 vss vtune vss tp sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv1_15 vss vtune vss tp sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv1_16 vss vtune vss tp sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv2_1 vss vtune vss tn sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv2_2 vss vtune vss tn sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv2_3 vss vtune vss tn sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv2_4 vss vtune vss tn sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv2_5 vss vtune vss tn sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv2_6 vss vtune vss tn sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv2_7 vss vtune vss tn sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv2_8 vss vtune vss tn sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv2_9 vss vtune vss tn sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv2_10 vss vtune vss tn sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv2_11 vss vtune vss tn sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv2_12 vss vtune vss tn sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv2_13 vss vtune vss tn sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv2_14 vss vtune vss tn sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv2_15 vss vtune vss tn sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
+XCv2_16 vss vtune vss tn sky130_fd_pr__pfet_01v8 w=15 l=1 nf=6 ad=2.175 as=2.9 pd=16.74 ps=22.32
 
 .ends ermlc_core
