@@ -39,7 +39,7 @@ XMref iref iref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 p
 
 * tail-node capacitor, about 9.8 pF from vtop to vss
 * Keeps the tail's drain quiet at 2 f0 and through large swings, so the tail's Cgd pumps little
-* charge into the bias filter (28 ns): with the varactor's deep-depletion low end the frequency at
+* charge into the bias filter: with the varactor's deep-depletion low end the frequency at
 * vtune 0.2 V follows the tail current (about -2 MHz per 1 %), and without it the tune bench's
 * frequency still drifted 0.5 to 0.8 MHz between its last two 20-cycle windows at ss_cold and
 * ff_cold after the differential start; 0.15 to 0.2 MHz with it. It also shunts the tail's noise

@@ -29,7 +29,9 @@ names the test or run that covers it; ``docs/review.md`` gives its present statu
        depletion into inversion near 1.2 to 1.5 V at 85 C, so the tuning slope changes sign.
      - O, L
      - Gate on vtune, source, drain and n-well on the tank node. The varactor C-V is taken at the
-       tank's common mode.
+       tank's common mode. Revised once built: at 85 C the model's channel still inverted from
+       about -0.33 V of vtune - Vcm, with holes from the source and drain on the tank; source and
+       drain now sit on vss, so no channel forms at any vtune (n-well still on the tank).
      - ``tune`` checks the sign of the AC slope over 13 points for every code at every corner.
    * - DR3
      - ``osc`` printed the frequency at three tuning voltages, and each printed value is judged

@@ -23,14 +23,14 @@ the Cv-Wn locus of "Design of a radio-frequency oscillator integrated in CMOS te
   R (res_high_po)      │   Mn1 ╳ Mn2   nfet_01v8_lvt pair, 4 x 75 um │      (50 fF)
   Cf (MIM to vdd)      │       tn ───────┼──────┼───────┼─── ermlc_buf ── outn
   en switches, vbn ────┘   Cv1  Cv2  pfet_01v8 varactors      │       │
-        │            (gate = vtune, S/D/well = tank)  ermlc_ind  ermlc_bank
+        │     (gate = vtune, well = tank, S/D = vss)  ermlc_ind  ermlc_bank
   vss ──┴──────────────────────────────────  1.34 nH, Q 6.1  b0 b1 b2 (MIM + nfet switches)
 ```
 
 | cell | file | ports | what it holds |
 |---|---|---|---|
 | `ermlc` | `blocks/ermlc.spice` | `vdd vss en b0 b1 b2 vtune iref outp outn` | the top: blocks, inductor model, estimated wire loads |
-| `ermlc_core` | `blocks/ermlc_core.spice` | `vdd vss tp tn vtune iref tailg` | quad, tail with its mirror reference, 16 varactor units a side |
+| `ermlc_core` | `blocks/ermlc_core.spice` | `vdd vss tp tn vtune iref tailg` | quad, tail with its mirror reference and tail-node capacitor, 16 varactor units a side |
 | `ermlc_bias` | `blocks/ermlc_bias.spice` | `vdd vss en iref tailg vbn` | RC filter of the tail gate, break-before-make enable, buffer bias |
 | `ermlc_bank` | `blocks/ermlc_bank.spice` | `vdd vss tp tn b0 b1 b2` | fixed MIM pair and three binary MIM pairs with nfet switches |
 | `ermlc_buf` | `blocks/ermlc_buf.spice` | `vdd vss tp tn vbn outp outn` | AC-coupled nfet source followers with 10:1 sinks |
@@ -49,26 +49,25 @@ the core is not drawn yet, so nothing here comes from an extracted layout. Each 
 
 | row | figure | tt | ss_hot | ss_cold | ff_cold | limit | status |
 |---|---|---|---|---|---|---|---|
-| function_tt | frequency at code 4, vtune 0.85 V (GHz) | 2.4352 | 2.3948 | 2.3697 | 2.4517 | 2.402 to 2.483 at tt | met |
-| function | tank amplitude, worst of 5 points (mV peak differential) | 985 | 832 | 1152 | 1163 | at least 300 | met |
-| coverage | spare range of the best code beyond 2.402 and 2.483 GHz (MHz) | 62.8 | 53.6, fails the monotonic check | 45.5 | 50.6 | at least 20 | open (DR2) |
-| coverage_mismatch | the same, 6 mismatch samples (MHz) | | 53.4 to 53.9, each fails the monotonic check | | 48.8 to 53.0 | at least 20 | open (DR2) |
-| startup_time | en at 50% to 90% of the steady amplitude (ns) | 75.3 | 94.4 | 89.7 | 65.7 | at most 100 | met |
-| loop_gain | Gm/(Re(Y) + Gm) at resonance, worst of 5 points | 2.97 | 2.35 | 2.54 | 3.55 | at least 2 | met |
-| loop_gain_loaded_tank | the same at ss_hot (own row, review case R2-1) | | 2.35 | | | at least 2 | met |
-| phase_noise | at 3 MHz from 2.44 GHz (dBc/Hz, estimate) | -131.9 | -130.3 | -137.0 | -134.2 | at most -120 | met |
-| phase_noise_stretch | the same | -131.9 | -130.3 | -137.0 | -134.2 | at most -124 | met (stretch) |
-| pushing | over 1.71 to 1.89 V, mid tuning (MHz/V) | 6.6 | 0.8 | 13.6 | 14.1 | at most 30 | met |
-| buffer_swing | output, worst of 5 points (mV peak differential) | 841 | 710 | 957 | 984 | at least 300 | met |
-| power | from the supply, enabled (mW) | 13.05 | | | | at most 20 at tt | met |
+| function_tt | frequency at code 4, vtune 0.85 V (GHz) | 2.4220 | 2.3744 | 2.3651 | 2.4495 | 2.402 to 2.483 at tt | met |
+| function | tank amplitude, worst of 5 points (mV peak differential) | 996 | 840 | 1162 | 1156 | at least 300 | met |
+| coverage | spare range of the best code beyond 2.402 and 2.483 GHz (MHz) | 79.1 | 72.7 | 59.1 | 63.6 | at least 20 | met |
+| coverage_mismatch | the same, 6 mismatch samples (MHz) | | 72.1 to 73.6 | | 62.3 to 64.6 | at least 20 | met |
+| startup_time | en at 50% to 90% of the steady amplitude (ns) | 65.1 | 82.5 | 74.1 | 51.7 | at most 100 | met |
+| loop_gain | Gm/(Re(Y) + Gm) at resonance, worst of 5 points | 2.99 | 2.37 | 2.56 | 3.56 | at least 2 | met |
+| loop_gain_loaded_tank | the same at ss_hot (own row, review case R2-1) | | 2.37 | | | at least 2 | met |
+| phase_noise | at 3 MHz from 2.44 GHz (dBc/Hz, estimate) | -131.9 | -130.5 | -137.0 | -133.9 | at most -120 | met |
+| phase_noise_stretch | the same | -131.9 | -130.5 | -137.0 | -133.9 | at most -124 | met (stretch) |
+| pushing | over 1.71 to 1.89 V, mid tuning (MHz/V) | 6.1 | 0.8 | 13.3 | 14.6 | at most 30 | met |
+| buffer_swing | output, worst of 5 points (mV peak differential) | 853 | 723 | 953 | 975 | at least 300 | met |
+| power | from the supply, enabled (mW) | 13.07 | | | | at most 20 at tt | met |
 | model_agreement | model against transistors (%) | | | | | at most 0.5 | not built |
 | spur_stretch, area | model spur; drawn core area | | | | | stretch | not built |
 
 The five osc points are code 4 at vtune 0.2, 0.85 and 1.5 V and codes 0 and 7 at 0.85 V. The
-tune bench picks each corner's code by AC resonance; at ss_hot its small-signal tuning slope turns
-positive below vtune 0.31 V for every code, so the bench fails there and the row stays open with
-its best printed margin. Start-up runs B from the operating point with en low; the tail current
-50 and 100 ns after en is 4.23 and 5.28 mA at tt (steady 6.09 mA).
+tune bench picks each corner's code by AC resonance and checks that the small-signal tuning slope
+is negative at all 13 points of every code. Start-up runs B from the operating point with en low;
+the tail current 50 and 100 ns after en is 4.73 and 5.54 mA at tt (steady 6.02 mA).
 
 Rows that are not met, or not built yet, are listed in `signoff/pending`, which CI prints.
 Design failures met so far, with cause and fix, are in `docs/failures.md`; the design review is

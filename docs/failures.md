@@ -33,7 +33,7 @@ schematic.
 - Fix: start from 1.0 V differential (.ic), 26 ns runs, and a guard in `ermlc.freq.settled_frequency`
   that fails a run whose last two windows differ by more than 0.5 MHz.
 
-## Small-signal tuning slope reverses at ss_hot below vtune 0.31 V (open)
+## Small-signal tuning slope reverses at ss_hot below vtune 0.31 V (fixed on the third attempt)
 - Seen: `signoff sim signoff/ermlc.toml tune --corner ss_hot`: every code's AC resonance rises by 7 to
   9 MHz from vtune 0.2 to 0.31 V before falling; the bench exits non-zero (design review DR2).
 - Cause: at 85 C the varactor's C-V minimum sits near vtune - Vcm = -0.35 V (C-V of one unit at
@@ -41,11 +41,21 @@ schematic.
   edge that the plan assumed; the tank sits at Vcm 0.683 V at bias. In oscillation the mean Vcm
   falls to 0.53 V and the slope is flat, not reversed (code 2: 2.576288 GHz at 0.2 V, 2.576257 GHz
   at 0.308 V).
-- Not fixed yet: the specification fixes pfet_01v8 varactors and the 0.2 to 1.5 V window. A
+- Attempts 1 and 2: the specification fixes pfet_01v8 varactors and the 0.2 to 1.5 V window. A
   pfet_01v8_hvt unit and a 1 um channel were tried on the same C-V deck and move the minimum by
-  less than 0.1 V. The next attempt is AC coupling, like the plan's fallback for pushing (design review
-  DR8): varactor wells AC-coupled to the tank and biased near 0.35 V, so the window starts in
-  depletion at every corner.
+  less than 0.1 V.
+- Attempt 3, rejected variant: varactor wells AC-coupled to the tank and biased near 0.35 V. The
+  frequency benches start from a differential .ic (1.1 V and 0.1 V), which charges the coupling
+  capacitors; the coupled nodes sat about 0.5 V off their bias for microseconds (hand deck at tt,
+  code 4, 0.85 V: 2.447 GHz in the transient against 2.342 GHz by AC, still drifting).
+- Why C turns up (found on attempt 3): the model's soft C-V inversion draws holes from the p+ source and
+  drain, which sat on the tank, so C turns up below vtune - Vcm of about -0.33 V at 85 C.
+- Fix (attempt 3): source and drain on vss, n-well on the tank; units of 15 um by 1 um (16 a
+  side); fixed MIM from 31.3 to 30 um a side; a 9.8 pF MIM from the tail node to vss, without
+  which the tune bench's settle guard failed at ss_cold and ff_cold at vtune 0.2 V (0.53 and
+  0.83 MHz between the last two windows against 0.5). `signoff run signoff/ermlc.toml`: the AC
+  slope is negative at every point, coverage 59.1 to 79.1 MHz over the four corners, 62.3 MHz
+  worst under mismatch.
 
 ## Start-up bench stalled once the buffer was off
 - Seen: `signoff sim signoff/ermlc.toml startup --corner tt` timed out (30 min). Its run B, then
@@ -60,3 +70,12 @@ schematic.
   0.9 V reverse bias, as a parasitic estimate in `blocks/ermlc_buf.spice`. Run B now starts from
   the operating point with en low, as planned; the whole bench takes about 30 s at tt
   (t90 75.3 ns).
+
+## Start-up with 2.5 ns to spare at ss_hot
+- Seen: `signoff run signoff/ermlc.toml` after the varactor fix: t90 97.5 ns at ss_hot (row: at
+  most 100); the tail current 50 ns after en was 4.28 mA of about 6.
+- Cause: at enable the tail gate's charge lands on the bias filter's 20 pF, and it leaves
+  through the filter resistor (1.03 kohm) and the Mref diode, about 46 ns of time constant.
+- Fix: the filter resistor at 1 um instead of 2 um (0.70 kohm): 82.5 ns at ss_hot. Both filter
+  corners (7.7 and 11.3 MHz) lie above the 3 MHz offset; the phase-noise estimate did not move
+  (-130.45 dBc/Hz at ss_hot; the estimate does not carry the reference's low-frequency noise).
