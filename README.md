@@ -81,7 +81,8 @@ make check    # the Python tests: estimators, bench posts, locus, inductor model
 ```
 
 `make test` is the test command that CI runs (`.ci/run`): `make check`, then `signoff run` on
-every configuration in `signoff/`, then the pending list. One bench at one corner:
+every configuration in `signoff/`, then the pending list; it took 1 min 32 s on a clean clone
+with 8 cores. One bench at one corner:
 `signoff sim signoff/ermlc.toml BENCH --corner tt` (benches: osc, tune, startup, loopgain, pn,
 push).
 
