@@ -43,28 +43,16 @@ def test_ok_case_gives_the_closed_form(tmp_path, capsys):
     assert got["itail_100ns_ma"] == pytest.approx(6.2, rel=1e-3)
 
 
-def test_no_kick_fails(tmp_path):
-    # design review DR4: with no seed a symmetric netlist does not start; the bench must fail
-    cases.write_case(str(tmp_path), "nokick")
-    with pytest.raises(startup.BenchError, match="kick"):
-        startup.startup(tmp_path, cases.VDD)
-
-
-def test_no_oscillation_fails(tmp_path):
-    cases.write_case(str(tmp_path), "dead")
-    with pytest.raises(ValueError):
-        startup.startup(tmp_path, cases.VDD)
-
-
-def test_weak_kick_fails(tmp_path):
-    cases.write_case(str(tmp_path), "weakkick")
-    with pytest.raises(startup.BenchError, match="thermal noise"):
-        startup.startup(tmp_path, cases.VDD)
-
-
-def test_unsettled_gate_fails(tmp_path):
-    cases.write_case(str(tmp_path), "unsettled")
-    with pytest.raises(startup.BenchError, match="not settled"):
+# nokick: design review DR4, with no seed a symmetric netlist does not start; the bench must fail
+@pytest.mark.parametrize("kind, error, match", [
+    ("nokick", startup.BenchError, "kick"),
+    ("dead", ValueError, None),
+    ("weakkick", startup.BenchError, "thermal noise"),
+    ("unsettled", startup.BenchError, "not settled"),
+])
+def test_bad_case_fails(tmp_path, kind, error, match):
+    cases.write_case(str(tmp_path), kind)
+    with pytest.raises(error, match=match):
         startup.startup(tmp_path, cases.VDD)
 
 
