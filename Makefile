@@ -2,7 +2,7 @@
 # make sim     simulate the whole VCO at the typical corner and print its figures
 # make check   the Python tests (estimators, bench posts, locus, inductor model)
 # make test    check, then signoff run on every configuration, then the pending list (CI)
-# make locus   the Cv-Wn design locus: sizes and docs/locus.png
+# make locus   the Cv-Wn design locus: sizes and doc/locus.png
 
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -29,7 +29,7 @@ pending:
 test: check signoff pending
 
 locus:
-	$(PYTHON) -m ermlc.locus --out docs/locus.png
+	$(PYTHON) -m ermlc.locus --out doc/locus.png
 
 clean:
 	rm -rf build

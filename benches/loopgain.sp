@@ -8,31 +8,10 @@
 * Device names are those of the schematic (xvco.xcore.xmn1_1 ...): once the core is drawn this
 * bench needs signoff's --schematic names or the extracted ones.
 .include $ROOT/blocks/ermlc.spice
-
-* supply and bench sources, as in osc
-Vsup vsup 0 {vdd}
-Rsup vsup vdd 0.1
-Ven ens 0 {vdd}
-Ren ens en 1k
-Vb0 b0s 0 0
-Rb0 b0s b0 1k
-Vb1 b1s 0 0
-Rb1 b1s b1 1k
-Vb2 b2s 0 {vdd}
-Rb2 b2s b2 1k
-Vt vts 0 0.85
-Rt vts vtune 1k
-Iref iref 0 160u
-Rref iref 0 1meg
-
-Xvco vdd 0 en b0 b1 b2 vtune iref outp outn ermlc
-XCl1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-XCl2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+.include $ROOT/benches/harness.spice
 
 * 1 A differential test current across the tank: v(tp) - v(tn) is the impedance
 Iac xvco.tn xvco.tp dc 0 ac 1
-
-.csparam vsupply={vdd}
 
 .control
 set num_threads=1

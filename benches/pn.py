@@ -81,36 +81,22 @@ def setting(name):
     return value
 
 
-def circuit(env, code, vtune):
-    """Deck head: models, cells, top, bench sources and loads."""
-    bits = [(code >> k) & 1 for k in range(3)]
-    lines = [
+def circuit(env):
+    """Deck head: models, cells, top and the bench harness."""
+    return [
         f"* ermlc pn at {env['corner']}",
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {ROOT / 'blocks' / 'ermlc.spice'}",
-        "",
-        "* supply and bench sources",
-        "Vsup vsup 0 {vdd}",
-        "Rsup vsup vdd 0.1",
-        "Ven ens 0 {vdd}",
-        "Ren ens en 1k",
-    ]
-    for k, bit in enumerate(bits):
-        lines += [f"Vb{k} b{k}s 0 {'{vdd}' if bit else '0'}", f"Rb{k} b{k}s b{k} 1k"]
-    lines += [
-        f"Vt vts 0 {vtune:.4f}",
-        "Rt vts vtune 1k",
-        "Iref iref 0 160u",
-        "Rref iref 0 1meg",
-        "",
-        "* oscillator and its 50 fF loads",
-        "Xvco vdd 0 en b0 b1 b2 vtune iref outp outn ermlc",
-        "XCl1 outp 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85",
-        "XCl2 outn 0 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85",
+        f".include {ROOT / 'benches' / 'harness.spice'}",
         "",
     ]
-    return lines
+
+
+def setting_lines(env, code, vtune):
+    """Control lines that set the bank code and the tuning voltage."""
+    lines = [f"alter vb{k} dc={env['vdd'] * ((code >> k) & 1):.4f}" for k in range(3)]
+    return lines + [f"alter vt dc={vtune:.4f}"]
 
 
 def run_ngspice(env, name, lines):
@@ -177,9 +163,9 @@ def resonance(path):
 def ac_scan(env):
     """Small-signal resonance of every code over the vtune grid, and the tank's Vcm."""
     vdd = env["vdd"]
-    lines = circuit(env, 0, VTUNE_GRID[0])
+    lines = circuit(env)
     lines += ["* differential probe across the tank", "Iac xvco.tn xvco.tp dc 0 ac 1", ""]
-    body = ["* bias point and Vcm at code 0",
+    body = ["* bias point and Vcm at code 0"] + setting_lines(env, 0, VTUNE_GRID[0]) + [
             "op",
             "let vcm = (v(xvco.tp) + v(xvco.tn)) / 2",
             "print vcm > ac_op.txt",
@@ -256,11 +242,11 @@ def secant(points):
 
 def transient(env, index, code, vtune, vcm):
     """Oscillation from a differential .ic near the amplitude; (t, vtank, f)."""
-    lines = circuit(env, code, vtune)
+    lines = circuit(env)
     lines += ["* start near the amplitude",
               f".ic v(xvco.tp)={vcm + SWING_START:.4f} v(xvco.tn)={vcm - SWING_START:.4f}",
               ".save v(xvco.tp) v(xvco.tn)", ""]
-    body = ["tran 2p 20n 0 4p",
+    body = setting_lines(env, code, vtune) + ["tran 2p 20n 0 4p",
             "let vtank = v(xvco.tp) - v(xvco.tn)",
             f"wrdata tran_{index}.txt vtank"]
     run_ngspice(env, f"tran_{index}", lines + control(body))
@@ -274,11 +260,11 @@ def transient(env, index, code, vtune, vcm):
 
 def noise(env, code, vtune, f0):
     """.noise at bias across the tank around f0, with the inductor's values."""
-    lines = circuit(env, code, vtune)
+    lines = circuit(env)
     lines += ["* differential probe across the tank", "Iac xvco.tn xvco.tp dc 0 ac 1", "",
               "* KLU gives wrong .noise results: keep Sparse", ".option sparse", ""]
     # A summary count of 1 makes ngspice keep every device's noise as a vector.
-    body = ["op",
+    body = setting_lines(env, code, vtune) + ["op",
             "print @l.xvco.xind.lp[inductance] @l.xvco.xind.ln[inductance] > ind.txt",
             "print @r.xvco.xind.rsp[resistance] @r.xvco.xind.rsn[resistance] >> ind.txt",
             "print @r.xvco.xind.rsp[tc1] @r.xvco.xind.rsn[tc1] >> ind.txt",

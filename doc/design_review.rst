@@ -5,7 +5,7 @@ The plan was reviewed against the specification before any circuit existed, by r
 Each review worked concrete cases through the plan in one area: ordinary operation (O), limits,
 errors and mode changes (L), and the budgets (B). A second reading of the plan and the
 specification added case R2-1. Every finding below changed the plan or a bench. The last column
-names the test or run that covers it; ``docs/review.md`` gives its present status.
+names the test or run that covers it; ``doc/review.md`` gives its present status.
 
 .. list-table::
    :header-rows: 1

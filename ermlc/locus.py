@@ -454,7 +454,7 @@ def size_tail(workdir, vsd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Cv-Wn design locus of the ermlc VCO")
-    parser.add_argument("--out", type=Path, default=Path("docs/locus.png"))
+    parser.add_argument("--out", type=Path, default=Path("doc/locus.png"))
     parser.add_argument("--work", type=Path, default=Path("build/locus"))
     arguments = parser.parse_args(argv)
     start = time.monotonic()

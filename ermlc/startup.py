@@ -1,9 +1,10 @@
 """Start-up figures from the startup bench (benches/startup.sp).
 
 Run by signoff after the deck, in its run folder: python3 -m ermlc.startup
-Reads startup_noise.txt (.noise at bias), startup_a.txt (enabled from the operating
-point) and startup_b.txt (enable edge after the bias filter settled with en low).
-Prints t90_ns, itail_50ns_ma, itail_100ns_ma and amp_a_mvpk.
+At each point (code 4 at 0.85 V, code 7 at 1.5 V) it reads startup_POINT_noise.txt
+(.noise at bias), startup_POINT_a.txt (enabled from the operating point) and
+startup_POINT_b.txt (enable edge after the bias filter settled with en low).
+Prints t90_ns, isup_50ns_ma, isup_100ns_ma and amp_a_mvpk for each.
 
 Each step fails the bench rather than print a figure it can't stand behind:
 - the kick across the tank must be there, with a density within a factor 2 of the
@@ -71,46 +72,57 @@ def at_time(t, y, when):
     return float(np.interp(when, t, y))
 
 
-def startup(folder, vdd):
-    folder = str(folder)
-    a = freq.read_wrdata(os.path.join(folder, "startup_a.txt"))
-    b = freq.read_wrdata(os.path.join(folder, "startup_b.txt"))
+POINTS = ("c4_v085", "c7_v150")
 
-    # the kick is the tank's thermal noise, present in both runs
+
+def point(folder, vdd, label):
+    """t90 and supply current of one point of the code and tuning plane."""
+    folder = str(folder)
+    a = freq.read_wrdata(os.path.join(folder, f"startup_{label}_a.txt"))
+    b = freq.read_wrdata(os.path.join(folder, f"startup_{label}_b.txt"))
+
+    # check the kick against the tank's thermal noise, in both runs
     kicks = {name: kick_density(run["time"], run["ikick"]) for name, run in (("A", a), ("B", b))}
     f0 = freq.frequency(a["time"], a["vtank"], CYCLES, min_amplitude=0.01)
-    tank = tank_density(os.path.join(folder, "startup_noise.txt"), f0)
+    tank = tank_density(os.path.join(folder, f"startup_{label}_noise.txt"), f0)
     for name, (density, hold) in kicks.items():
         ratio = density / tank
-        print(f"run {name}: kick {density:.3e} A^2/Hz, held {hold * 1e12:.1f} ps, "
+        print(f"{label} run {name}: kick {density:.3e} A^2/Hz, held {hold * 1e12:.1f} ps, "
               f"{ratio:.2f} of the tank's thermal noise {tank:.3e} A^2/Hz at {f0 / 1e9:.4f} GHz")
         if not 1 / KICK_FACTOR <= ratio <= KICK_FACTOR:
-            raise BenchError(f"run {name}: kick density {ratio:.2f} times the tank's thermal noise")
+            raise BenchError(f"{label} run {name}: kick density {ratio:.2f} times the tank's "
+                             "thermal noise")
 
-    # run A: steady amplitude
+    # take the steady amplitude from run A
     amp = freq.steady_amplitude(a["time"], a["vtank"], CYCLES, flatness=FLATNESS,
                                 min_amplitude=MIN_AMPLITUDE)
 
-    # run B: settled with en low, then the enable edge
+    # check the tail gate settled, then time run B from the enable edge
     t = b["time"]
     t_en = enable_time(t, b["en"], vdd)
     before = (t >= t_en - GATE_WINDOW) & (t <= t_en - 1e-9)
     if np.count_nonzero(before) < 3:
-        raise BenchError("too few points before the enable edge")
+        raise BenchError(f"{label}: too few points before the enable edge")
     drift = float(np.ptp(b["vgate"][before]))
-    print(f"run B: enable at {t_en * 1e9:.2f} ns, tail gate drift {drift * 1e3:.2f} mV "
+    print(f"{label} run B: enable at {t_en * 1e9:.2f} ns, tail gate drift {drift * 1e3:.2f} mV "
           f"over the {GATE_WINDOW * 1e9:.0f} ns before it")
     if drift > GATE_SETTLED_V:
-        raise BenchError(f"tail gate moves {drift * 1e3:.1f} mV before enable: not settled")
+        raise BenchError(f"{label}: tail gate moves {drift * 1e3:.1f} mV before enable: not settled")
     after = t >= t_en
     t90 = freq.t90(t[after], b["vtank"][after], t_en, amp)
-    itail = {n: at_time(t, b["itail"], t_en + n * 1e-9) for n in (50, 100)}
-    itail_final = float(np.median(a["itail"][a["time"] > a["time"][-1] / 2]))
-    print(f"run A: steady tail current {itail_final * 1e3:.3f} mA")
+    isup = {n: at_time(t, b["isup"], t_en + n * 1e-9) for n in (50, 100)}
+    isup_final = float(np.median(a["isup"][a["time"] > a["time"][-1] / 2]))
+    print(f"{label} run A: steady supply current {isup_final * 1e3:.3f} mA")
     print(f"amp_a_mvpk = {amp * 1e3:.1f}")
-    print(f"itail_50ns_ma = {itail[50] * 1e3:.3f}")
-    print(f"itail_100ns_ma = {itail[100] * 1e3:.3f}")
+    print(f"isup_50ns_ma = {isup[50] * 1e3:.3f}")
+    print(f"isup_100ns_ma = {isup[100] * 1e3:.3f}")
     print(f"t90_ns = {t90 * 1e9:.2f}")
+    return t90
+
+
+def startup(folder, vdd):
+    for label in POINTS:
+        point(folder, vdd, label)
 
 
 def main(argv=None):

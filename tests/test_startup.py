@@ -38,9 +38,9 @@ def test_ok_case_gives_the_closed_form(tmp_path, capsys):
     # the envelope is sampled once a half period (0.2 ns): within 0.3 ns
     assert got["t90_ns"] == pytest.approx(expect, abs=0.3)
     assert got["amp_a_mvpk"] == pytest.approx(500, rel=0.01)
-    # the tail ramps to 6.2 mA over 30 ns in the case: full at 50 and 100 ns
-    assert got["itail_50ns_ma"] == pytest.approx(6.2, rel=1e-3)
-    assert got["itail_100ns_ma"] == pytest.approx(6.2, rel=1e-3)
+    # the supply current ramps to 7.2 mA over 30 ns in the case: full at 50 and 100 ns
+    assert got["isup_50ns_ma"] == pytest.approx(7.2, rel=1e-3)
+    assert got["isup_100ns_ma"] == pytest.approx(7.2, rel=1e-3)
 
 
 # nokick: design review DR4, with no seed a symmetric netlist does not start; the bench must fail
@@ -66,7 +66,8 @@ def test_kick_density_of_a_held_gaussian():
     assert density == pytest.approx(2 * sigma ** 2 * hold, rel=0.05)
 
 
-@pytest.mark.parametrize("name", ["startup_a.txt", "startup_b.txt", "startup_noise.txt"])
+@pytest.mark.parametrize("name", ["startup_c4_v085_a.txt", "startup_c7_v150_b.txt",
+                                  "startup_c7_v150_noise.txt"])
 def test_missing_file_fails(tmp_path, name):
     cases.write_case(str(tmp_path), "ok")
     os.remove(tmp_path / name)
@@ -76,7 +77,7 @@ def test_missing_file_fails(tmp_path, name):
 
 def test_garbled_file_fails(tmp_path):
     cases.write_case(str(tmp_path), "ok")
-    path = tmp_path / "startup_b.txt"
+    path = tmp_path / "startup_c7_v150_b.txt"
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
@@ -86,7 +87,7 @@ def test_garbled_file_fails(tmp_path):
 
 def test_noise_without_inductor_fails(tmp_path):
     cases.write_case(str(tmp_path), "ok")
-    path = tmp_path / "startup_noise.txt"
+    path = tmp_path / "startup_c4_v085_noise.txt"
     path.write_text(path.read_text().replace("xind", "xother"))
     with pytest.raises(startup.BenchError, match="inductor"):
         startup.startup(tmp_path, cases.VDD)

@@ -3,9 +3,10 @@
 The tests call write_case(folder, kind) into a temporary folder, so nothing large is
 committed; run it by hand (python3 tests/cases/make_startup_cases.py OUT KIND) to look at one.
 Files and columns are those benches/startup.sp writes:
-  startup_noise.txt  frequency inoise_spectrum onoise_spectrum and two inductor loss columns
-  startup_a.txt      time vtank ikick itail
-  startup_b.txt      time vtank en ikick itail vfilter vgate
+  startup_POINT_noise.txt  frequency inoise_spectrum onoise_spectrum and two inductor loss columns
+  startup_POINT_a.txt      time vtank ikick isup
+  startup_POINT_b.txt      time vtank en ikick isup vgate
+with the same data at both points (c4_v085 and c7_v150).
 Kinds:
   ok        the tank noise 1.66e-22 A^2/Hz (4kT/100 ohm), the kick at that density, run A a
             0.5 V sine, run B an envelope that grows by e every ns from 36 uV, 2 ns after en
@@ -30,7 +31,7 @@ T_EN = 10e-9                  # en crosses vdd/2 here in run B
 DELAY = 2e-9                  # growth starts this long after en
 TAU = 1e-9                    # e-fold time of the envelope
 FLOOR = 36e-6                 # starting amplitude
-ITAIL = 6.2e-3
+ISUP = 7.2e-3
 VDD = 1.8
 
 
@@ -62,19 +63,27 @@ def write_noise(path):
                 [f, onoise * gain, onoise, part, part])
 
 
+POINTS = ("c4_v085", "c7_v150")
+
+
 def write_case(folder, kind):
+    for label in POINTS:
+        write_point(folder, kind, label)
+
+
+def write_point(folder, kind, label):
     os.makedirs(folder, exist_ok=True)
     rng = np.random.default_rng(7)
     density = {"nokick": 0.0, "weakkick": 0.1 * TANK_DENSITY}.get(kind, TANK_DENSITY)
-    write_noise(os.path.join(folder, "startup_noise.txt"))
+    write_noise(os.path.join(folder, f"startup_{label}_noise.txt"))
 
     # run A: steady from the start (the real run grows first; the post reads its last cycles)
     t = np.arange(1, int(40e-9 / STEP)) * STEP
     grows = kind not in ("nokick", "dead")
     amp_a = AMP if grows else 1e-12
     v = amp_a * np.sin(2 * np.pi * F0 * t)
-    write_table(os.path.join(folder, "startup_a.txt"), ["time", "vtank", "ikick", "itail"],
-                [t, v, kick(t.size, rng, density), np.full_like(t, ITAIL)])
+    write_table(os.path.join(folder, f"startup_{label}_a.txt"), ["time", "vtank", "ikick", "isup"],
+                [t, v, kick(t.size, rng, density), np.full_like(t, ISUP)])
 
     # run B: en rises at T_EN, the envelope grows from FLOOR after DELAY and clips at AMP
     t = np.arange(1, int(120e-9 / STEP)) * STEP
@@ -82,13 +91,13 @@ def write_case(folder, kind):
     grow = np.clip(t - T_EN - DELAY, 0, None) / TAU
     env = np.minimum(FLOOR * np.exp(np.minimum(grow, 50)), AMP) if grows else np.full_like(t, 1e-12)
     v = env * np.sin(2 * np.pi * F0 * t)
-    itail = ITAIL * np.clip((t - T_EN) / 30e-9, 0, 1)
+    isup = ISUP * np.clip((t - T_EN) / 30e-9, 0, 1)
     vgate = np.where(t < T_EN, VDD, 0.9)
     if kind == "unsettled":
         vgate = vgate - np.where(t < T_EN, 4e6 * np.clip(t - (T_EN - 5e-9), 0, None), 0)
-    write_table(os.path.join(folder, "startup_b.txt"),
-                ["time", "vtank", "en", "ikick", "itail", "vfilter", "vgate"],
-                [t, v, en, kick(t.size, rng, density), itail, np.zeros_like(t), vgate])
+    write_table(os.path.join(folder, f"startup_{label}_b.txt"),
+                ["time", "vtank", "en", "ikick", "isup", "vgate"],
+                [t, v, en, kick(t.size, rng, density), isup, vgate])
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ comes from a reference current that you sink from `iref` (160 uA).
 
 Every block is hand-written SPICE at transistor level on the kit's devices. The sizes come from
 the Cv-Wn locus of "Design of a radio-frequency oscillator integrated in CMOS technology"
-(sections 2 and 3), applied to SKY130 data by `ermlc/locus.py` (`make locus`, `docs/locus.png`).
+(sections 2 and 3), applied to SKY130 data by `ermlc/locus.py` (`make locus`, `doc/locus.png`).
 
 ## Block diagram
 
@@ -70,8 +70,8 @@ is negative at all 13 points of every code. Start-up runs B from the operating p
 the tail current 50 and 100 ns after en is 4.73 and 5.54 mA at tt (steady 6.02 mA).
 
 Rows that are not met, or not built yet, are listed in `signoff/pending`, which CI prints.
-Design failures met so far, with cause and fix, are in `docs/failures.md`; the design review is
-`doc/design_review.rst`, with each case's status in `docs/review.md`.
+Design failures met so far, with cause and fix, are in `doc/failures.md`; the design review is
+`doc/design_review.rst`, with each case's status in `doc/review.md`.
 
 ## Commands
 
@@ -104,8 +104,7 @@ theory (`ermlc/phasenoise.py`).
 ```
 benches/   ngspice decks and the two command benches (tune.py, pn.py)
 blocks/    one subcircuit a file
-doc/       design review table
-docs/      review status, failures, locus plot
+doc/       design review, review status, failures, plots
 ermlc/     product Python: frequency and amplitude, phase-noise estimate, bench posts, locus
 signoff/   configuration, locked limits, pending list
 tests/     pytest; tests/cases/ holds inputs the project writes

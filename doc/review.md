@@ -11,7 +11,7 @@ Runs: `signoff run signoff/ermlc.toml` (CI, all four corners) and
 | Case | Status | Test or run that shows it |
 |---|---|---|
 | DR1 enable charge on the bias filter | met at every corner: t90 51.7 to 82.5 ns against 100 (ss_hot worst), after the filter resistor went from 1.03 to 0.70 kohm (97.5 ns at ss_hot before) | `startup` at tt, ss_hot, ss_cold and ff_cold; it prints the tail current at 50 and 100 ns after en (ss_hot: 4.46 and 5.60 mA) |
-| DR2 tuning slope changes sign | fixed on the third recorded attempt (docs/failures.md): the varactors' source and drain moved from the tank to vss, so no channel forms at any vtune; the AC slope is negative at every point of every code at every corner | `tune` at every corner checks the sign of the AC slope over 13 points and 8 codes; rows `coverage` (59.1 MHz worst, ss_cold) and `coverage_mismatch` (62.3 MHz worst, ff_cold) |
+| DR2 tuning slope changes sign | fixed on the third recorded attempt (doc/failures.md): the varactors' source and drain moved from the tank to vss, so no channel forms at any vtune; the AC slope is negative at every point of every code at every corner | `tune` at every corner checks the sign of the AC slope over 13 points and 8 codes; rows `coverage` (59.1 MHz worst, ss_cold) and `coverage_mismatch` (62.3 MHz worst, ff_cold) |
 | DR3 frequency judged at three tuning voltages | fixed: `osc` prints `fosc_ghz` once, at code 4 and 0.85 V | row `function_tt`: 2.4220 GHz at tt (2.402 to 2.483) |
 | DR4 no differential seed in start-up | fixed: a seeded noise current at the tank's thermal level in both runs; the post checks its density within a factor 2 | `tests/test_startup.py`: a case without the kick and a case that never oscillates fail the post; `startup` prints the kick's density against the tank's at every corner |
 | DR5 model lacks the tank's common mode | not built: the Verilog-A model does not exist yet | row `model_agreement`, in `signoff/pending` |
@@ -31,5 +31,5 @@ separate review:
   the frequency benches pumps little charge into the bias filter;
 - the buffer's p-well to deep n-well junctions are modelled by their capacitance (26 fF a side),
   not by the kit's pw2dn diode, whose series resistance of about 1e-11 ohm stalled the start-up
-  bench (docs/failures.md). The junction stays reversed in use; only its capacitance loads the
+  bench (doc/failures.md). The junction stays reversed in use; only its capacitance loads the
   output.
