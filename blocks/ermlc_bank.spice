@@ -9,35 +9,39 @@
 XCfp tp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCfn tn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* bit inverters for the plate bias
-XMi0n bb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMi0p bb0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMi1n bb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMi1p bb1 b1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMi2n bb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMi2p bb2 b2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* plate bias per bit
+* An off bit's plates rest at mid-rail, so their swing of about +/-0.65 V stays inside 0 to vdd
+* and the switch never sees more than its 1.95 V rating. An on bit's plates sit at 0 V for full
+* gate drive. The divider legs are about 46 kohm each: 20 uA when off, 39 uA when on.
+XRt0 pb0 vdd vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb0 pb0 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+XMd0 pb0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRt1 pb1 vdd vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb1 pb1 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+XMd1 pb1 b1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRt2 pb2 vdd vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRb2 pb2 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
+XMd2 pb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bit 0: 0.21 pF a side, 0.10 pF differential
-* Plates are held at the inverted bit: at 0 V when on for full gate drive, at vdd when off so the
-* switch junctions stay reversed under the swing.
 XC0p tp p0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC0n tn n0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMs0 p0 b0 n0 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-XR0p p0 bb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
-XR0n n0 bb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
+XR0p p0 pb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
+XR0n n0 pb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * bit 1: 0.41 pF a side
 XC1p tp p1 sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
 XC1n tn n1 sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
 XMs1 p1 b1 n1 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
-XR1p p1 bb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
-XR1n n1 bb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
+XR1p p1 pb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
+XR1n n1 pb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * bit 2: 0.82 pF a side
 XC2p tp p2 sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1
 XC2n tn n2 sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1
 XMs2 p2 b2 n2 vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
-XR2p p2 bb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
-XR2n n2 bb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+XR2p p2 pb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+XR2n n2 pb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 .ends ermlc_bank

@@ -23,6 +23,14 @@ XCf vdd vf sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XMsw vf enbuf tailg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMpu tailg enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* enable charge balance
+* With en low the tail gate rests at vdd. At enable it takes its gate charge from Cf, which
+* would lift vf about 0.15 V and starve the tail for several filter time constants. Cx, held at
+* vss while en is low, joins vf at the same edge and pulls the opposite charge.
+XCx vdd qx sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XMxc qx enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMxs vf enbuf qx vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
 * buffer bias leg, off with the tail
 * W 10 um L 0.5 um: about 50 uA into the sink reference
 XMleg vbn tailg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
