@@ -9,11 +9,9 @@ XMi2n enbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 XMi2p enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RC filter from the mirror reference
-* 0.70 kohm (tt) with 20 pF: 14 ns, a corner near 11 MHz. At enable the tail gate's charge lands on
-* Cf, and it leaves through this resistor and the Mref diode (about 0.6 kohm): l = 1 um instead of
-* 2 um cut start-up at ss_hot from 97.5 to 82.5 ns (startup bench). Either corner lies above the
-* 3 MHz offset: the filter takes 0.3 dB off the reference's noise there, against 0.6 dB at l = 2 um
-* (1.03 kohm, 7.7 MHz).
+* 0.70 kohm against 20 pF and the balance capacitor's 4 pF: a corner near 9.5 MHz, which takes
+* about 0.4 dB off the reference's noise at 3 MHz. With the Mref diode (about 0.6 kohm) the
+* tail gate settles with a time constant near 35 ns.
 XRf iref vf vss sky130_fd_pr__res_high_po w=1 l=1
 XCf vdd vf sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
