@@ -79,3 +79,27 @@ schematic.
 - Fix: the filter resistor at 1 um instead of 2 um (0.70 kohm): 82.5 ns at ss_hot. Both filter
   corners (7.7 and 11.3 MHz) lie above the 3 MHz offset; the phase-noise estimate did not move
   (-130.45 dBc/Hz at ss_hot; the estimate does not carry the reference's low-frequency noise).
+
+## Off bank switches over their rating
+- Seen: design review R3-1, osc deck at ff_cold, code 0, 400 ns: the off plates, held at vdd
+  through res_high_po, swung 1.30 to 2.57 V (bit 2: 1.37 to 2.67 V) against the switch's 0 V gate.
+- Cause: an AC-coupled plate rides the tank's full swing on top of its DC level.
+- Fix: each bit's plates rest on a res_high_po divider at mid-rail, pulled to vss by an nfet
+  when the bit is on. A hand copy of the osc deck at ff_cold, code 0, read the off plates at
+  0.25 to 1.58 V.
+
+## Start-up set by the tail's recovery from the enable charge
+- Seen: design review R3-4 at ss_hot, code 7, vtune 1.5 V: t90 94.8 ns; with the shared harness
+  `signoff sim signoff/ermlc.toml startup --corner ss_hot` read 95.4 ns at that point. A ten
+  times larger kick moved t90 at tt by 0.1 ns, and the tail current was 4.46 mA 50 ns after en
+  against 6.07 mA steady.
+- Cause: with en low the tail gate sits at vdd. At enable the gate's charge lands on the filter
+  capacitor, lifts the filter node about 0.15 V and leaves through Rf and the Mref diode with a
+  time constant near 35 ns.
+- Fix: a 4 pF balance capacitor, held at vss while en is low, joins the filter node at the same
+  edge and takes the opposite charge. The same bench read t90 of 13.9 to 15.9 ns at ss_hot,
+  36.0 to 44.0 ns at ss_cold (the tail in triode at bias), 11.4 to 12.3 ns at tt and 8.9 to
+  9.3 ns at ff_cold, on the schematic.
+- Note: with the balance in place the filter resistor no longer sets start-up. Drawn ten times
+  long it gave 96.8 ns at ss_cold, code 7, vtune 1.5 V, still inside the row, so it was not kept as
+  the planted bias fault.
