@@ -2,15 +2,18 @@
 # make sim     simulate the whole VCO at the typical corner and print its figures
 # make check   the Python tests (estimators, bench posts, locus, inductor model)
 # make test    check, then signoff run on every configuration, then the pending list (CI)
+# make layout  draw the core: build/layout/ermlc_core.gds
+# make extract extract the drawn core and merge its fingers for the benches
 # make locus   the Cv-Wn design locus: sizes and doc/locus.png
+# make crossed the rows at crossed corners, outside CI, into doc/crossed.md
 
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim check test signoff pending locus clean
+.PHONY: sim check test signoff pending locus crossed clean
 
-sim:
+sim: extract
 	signoff sim signoff/ermlc.toml osc --corner tt
 
 check:
@@ -26,10 +29,36 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: check signoff pending
+test: check extract signoff pending
 
 locus:
 	$(PYTHON) -m ermlc.locus --out doc/locus.png
 
+CROSSED := ss_caplow_hot,ff_caphigh_cold,ff_hot_low
+
+crossed:
+	mkdir -p build
+	-signoff sim sweeps/crossed.toml osc tune startup loopgain push pn --corner $(CROSSED) \
+		--samples 0 -j 8 --out build/crossed > build/crossed.log 2>&1
+	$(PYTHON) sweeps/crossed_table.py build/crossed.log build/crossed/spec/table.md doc/crossed.md
+
 clean:
 	rm -rf build
+
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout extract layout-png
+
+layout:
+	rm -f build/layout/ermlc_core.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null
+	test -s build/layout/ermlc_core.gds
+
+# Magic writes every finger as a device; the benches simulate them merged per schematic unit
+extract: layout
+	signoff extract signoff/core.toml ermlc_core
+	$(PYTHON) -m ermlc.merge build/extracted/ermlc_core.spice \
+		build/extracted/ermlc_core.merged.spice tp=6 tn=6
+
+layout-png: layout
+	klayout -zz -r layout/core_png.py

@@ -6,6 +6,17 @@
 .ic v(xvco.tp)=1.1 v(xvco.tn)=0.1
 
 .save v(xvco.tp) v(xvco.tn) v(outp) v(outn) i(vsup)
+
+* terminals of every 1.8 V device, for vmax_v
+* The post fails on a device net that is missing here: add the net when a block gains one.
+.save v(vdd) v(en) v(b0) v(b1) v(b2) v(vtune) v(iref)
+.save v(xvco.tailg) v(xvco.vbn) v(xvco.xcore.vtop)
+.save v(xvco.xbias.enb) v(xvco.xbias.enbuf) v(xvco.xbias.vf) v(xvco.xbias.qx)
+.save v(xvco.xbank.pb0) v(xvco.xbank.pb1) v(xvco.xbank.pb2)
+.save v(xvco.xbank.p0) v(xvco.xbank.p1) v(xvco.xbank.p2)
+.save v(xvco.xbank.n0) v(xvco.xbank.n1) v(xvco.xbank.n2)
+.save v(xvco.xbuf.gp) v(xvco.xbuf.gn)
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -29,6 +40,7 @@ foreach run 1 2 3 4 5
     alter vb2 dc=$&vsupply
   end
   tran 2p 26n 0 4p
+  wrdata osc_nodes_{$run}.txt all
   let vtank = v(xvco.tp) - v(xvco.tn)
   let vout = v(outp) - v(outn)
   let isup = -i(vsup)

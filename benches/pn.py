@@ -1,24 +1,5 @@
 #!/usr/bin/env python3
-"""ermlc phase noise at 3 MHz from 2.44 GHz
-
-Command bench of the pn row, run once per corner from the project root.
-It picks the bank code and vtune for 2.44 GHz (AC resonance over every code,
-then transients from a differential .ic), takes each device's noise density
-at bias from .noise, referred to a differential current across the tank, and
-takes the swing and the impulse sensitivity from the last, settled transient.
-ermlc.phasenoise combines them (Hajimiri and Lee, 1/f^2 region).
-
-The estimate includes the white noise of every device at the tank frequency:
-the quad's channel and gate-resistance noise, the inductor's series loss,
-the varactors, the bank's switches and poly bias resistors, the buffer with
-its poly gate resistors, and the bench's own source resistors.
-It leaves out the up-conversion of flicker noise (the 1/f^3 region, through
-the ISF's DC part and AM-to-PM in the varactors), the tail's noise near
-2 f0 folded onto the carrier by the switching pair, the cyclostationary
-modulation of the device noise (the quad's noise at bias, counted with the
-whole ISF, over-reads the switching pair), and noise on vtune, which the
-loop filter sets.
-"""
+"""ermlc phase noise at 3 MHz from 2.44 GHz"""
 
 import math
 import os
@@ -47,6 +28,19 @@ SWING_START = 0.25
 CYCLES = 20
 FLATNESS = 0.02
 KELVIN = 273.15
+
+# tail current step for df/dItail: about 2 % of the 6.2 mA tail, either way
+TAIL_STEP = 120e-6
+TAIL_STOP = "30n"
+TAIL_NODE = "xvco.xcore.vtop"
+SUPPLY_RESISTANCE = 0.1  # Rsup in the harness
+# devices whose noise reaches the quad through the tail current; the buffer's bias leg
+# (Mleg, Mdio, Mpd in ermlc_bias) draws its own supply current beside the quad
+TAIL_DEVICES = r"\.xvco\.x(core|bias)\."
+TAIL_EXCLUDED = r"\.xvco\.xbias\.xm(leg|dio|pd)\."
+TAIL_DENSITY_RANGE = (1e-23, 1e-17)
+SUPPLY_SHARE_MIN = 0.98
+STEP_SHARE_RANGE = (0.3, 1.05)
 
 # noise sources that must show up, each with a density above zero
 REQUIRED_SOURCES = {
@@ -284,6 +278,62 @@ def noise(env, code, vtune, f0):
     return env["dir"] / "noise.txt", inductance, series
 
 
+def tail_run(env, sign, code, vtune, vcm):
+    """Oscillation with the quad's current moved by sign * TAIL_STEP; (f, mean supply current)."""
+    name = f"tail_{'plus' if sign > 0 else 'minus'}"
+    data_path = env["dir"] / f"{name}.txt"
+    data_path.unlink(missing_ok=True)
+    lines = circuit(env)
+    lines += ["* extra current from vdd into the tail node, through the quad",
+              f"Istep vdd {TAIL_NODE} dc {sign * TAIL_STEP:.6e}",
+              "",
+              "* start near the amplitude",
+              f".ic v(xvco.tp)={vcm + SWING_START:.4f} v(xvco.tn)={vcm - SWING_START:.4f}",
+              ".save v(xvco.tp) v(xvco.tn) i(vsup)", ""]
+    body = setting_lines(env, code, vtune) + [f"tran 2p {TAIL_STOP} 0 4p",
+            "let vtank = v(xvco.tp) - v(xvco.tn)",
+            "let isup = -i(vsup)",
+            f"wrdata {name}.txt vtank isup"]
+    run_ngspice(env, name, lines + control(body))
+    data = freq.read_wrdata(data_path)
+    t, v, current = data["time"], data["vtank"], data["isup"]
+    keep = np.append(np.diff(t) > 0, True)
+    t, v, current = t[keep], v[keep], current[keep]
+    f = freq.frequency(t, v, CYCLES)
+    freq.steady_amplitude(t, v, CYCLES, flatness=FLATNESS, min_amplitude=0.1)
+    supply = phasenoise.cycle_mean(t, v, current, CYCLES)
+    print(f"{name}: {sign * TAIL_STEP * 1e6:+.0f} uA into the tail node, {f / 1e9:.5f} GHz, "
+          f"supply {supply * 1e3:.4f} mA", flush=True)
+    return f, supply
+
+
+def tail_noise(env, code, vtune):
+    """Supply current noise at the offset from .noise across Rsup, and two checks of the path."""
+    for name in ("tail_noise.txt", "tail_op.txt", "tail_share.txt"):
+        (env["dir"] / name).unlink(missing_ok=True)
+    lines = circuit(env)
+    lines += ["* test currents: into the tail node, and drawn from vdd",
+              f"Itail vdd {TAIL_NODE} dc 0 ac 1",
+              "Idraw vdd 0 dc 0 ac 0", "",
+              "* KLU gives wrong .noise results: keep Sparse", ".option sparse", ""]
+    body = setting_lines(env, code, vtune) + ["op",
+            f"print v(vdd) v({TAIL_NODE}) > tail_op.txt",
+            f"noise v(vdd,vsup) itail lin 3 {OFFSET - 1e6:.6e} {OFFSET + 1e6:.6e} 1",
+            "setplot noise1",
+            "wrdata tail_noise.txt all",
+            "alter @itail[acmag]=0",
+            "alter @idraw[acmag]=1",
+            f"ac lin 1 {OFFSET:.6e} {OFFSET:.6e}",
+            f"let share = mag(v(vsup) - v(vdd)) / {SUPPLY_RESISTANCE}",
+            "print share > tail_share.txt"]
+    text, _ = run_ngspice(env, "tail_noise", lines + control(body))
+    if "Using SPARSE" not in text:
+        raise BenchError("tail_noise.sp did not run on the Sparse solver")
+    op = read_scalars(env["dir"] / "tail_op.txt", ["v(vdd)", f"v({TAIL_NODE})"])
+    share = read_scalars(env["dir"] / "tail_share.txt", ["share"])["share"]
+    return env["dir"] / "tail_noise.txt", op["v(vdd)"] - op[f"v({TAIL_NODE})"], share
+
+
 def check_sources(densities):
     for label, pattern in REQUIRED_SOURCES.items():
         hits = [d for name, d in densities.items() if re.search(pattern, name)]
@@ -342,6 +392,11 @@ def main():
     freq.steady_amplitude(t, v, CYCLES, flatness=FLATNESS, min_amplitude=0.1)
 
     # device noise at bias, referred across the tank
+    # The white noise of every device at f0 is counted. Left out: flicker up-converted through
+    # the ISF's DC part and the varactors' AM-to-PM, the tail's noise near 2 f0 folded by the
+    # switching pair, the cyclostationary modulation of the device noise (the quad at bias,
+    # weighted by the whole ISF, over-reads the switching pair), and noise on vtune, which the
+    # loop filter sets.
     noise_path, inductance, series = noise(env, code, vtune, f)
     est = phasenoise.estimate(noise_path, t, v, f, inductance, f_offset=OFFSET)
     densities = est["densities"]
@@ -354,6 +409,35 @@ def main():
     if abs(inductor / expected - 1) > 0.02:
         raise BenchError(f"inductor noise {inductor:.4g} A^2/Hz across the tank, "
                          f"{expected:.4g} expected: the referral is wrong")
+
+    # tail current noise at the offset turned into FM
+    # Kit and S_i are both taken on the supply current, which is the quad's current. A step
+    # injected at the tail node partly returns through the tail's own output conductance, so
+    # the injected value would over-read Kit. The .noise is at bias, and at ss_cold the tail
+    # is in triode there (about 2.5 mA against 6 mA oscillating).
+    f_plus, i_plus = tail_run(env, +1, code, vtune, vcm)
+    f_minus, i_minus = tail_run(env, -1, code, vtune, vcm)
+    step_share = (i_plus - i_minus) / (2 * TAIL_STEP)
+    if not STEP_SHARE_RANGE[0] <= step_share <= STEP_SHARE_RANGE[1]:
+        raise BenchError(f"the tail step moved the supply current by {step_share:.3f} of itself")
+    kit = phasenoise.tail_gain(f_plus, f_minus, i_plus, i_minus)
+    tail_path, tail_vsd, supply_share = tail_noise(env, code, vtune)
+    if supply_share < SUPPLY_SHARE_MIN:
+        raise BenchError(f"only {supply_share:.4f} of a current drawn from vdd at "
+                         f"{OFFSET / 1e6:g} MHz passes Rsup")
+    tail_densities, tail_flicker = phasenoise.read_supply_noise(
+        tail_path, OFFSET, SUPPLY_RESISTANCE, TAIL_DEVICES, TAIL_EXCLUDED)
+    tail_density = sum(tail_densities.values())
+    if not TAIL_DENSITY_RANGE[0] <= tail_density <= TAIL_DENSITY_RANGE[1]:
+        raise BenchError(f"tail current noise {tail_density:.3e} A^2/Hz is outside "
+                         f"{TAIL_DENSITY_RANGE[0]:g} to {TAIL_DENSITY_RANGE[1]:g}")
+    if not tail_flicker > 0:
+        raise BenchError("no flicker noise in the tail current")
+    if not any(re.search(REQUIRED_SOURCES["bias poly resistor"], name) and density > 0
+               for name, density in tail_densities.items()):
+        raise BenchError("no noise from the bias poly resistor in the tail current")
+    tail_dbc = phasenoise.tail_fm_dbc(kit, tail_density, OFFSET)
+    total_dbc = phasenoise.power_sum_dbc(est["l_dbc"], tail_dbc)
 
     # Leeson with the inductor's Q and the fundamental's power in its parallel loss
     q_ind = w0 * inductance / series
@@ -384,7 +468,19 @@ def main():
         print(f"noise share {100 * density / est['density']:5.1f}%  {label}")
     for name, density in est["top"]:
         print(f"top device {100 * density / est['density']:5.1f}%  {name}")
-    print(f"l3m_dbc = {est['l_dbc']:.2f}")
+    print(f"tail_vsd_v = {tail_vsd:.3f}")
+    print(f"f_tail_plus_ghz = {f_plus / 1e9:.6f}")
+    print(f"f_tail_minus_ghz = {f_minus / 1e9:.6f}")
+    print(f"tail_step_share = {step_share:.3f}")
+    print(f"supply_share = {supply_share:.4f}")
+    print(f"kit_hz_per_a = {kit:.4e}")
+    print(f"si_tail_a2hz = {tail_density:.4e}")
+    print(f"si_flicker_share = {tail_flicker / tail_density:.3f}")
+    for name, density in sorted(tail_densities.items(), key=lambda item: -item[1])[:4]:
+        print(f"tail noise share {100 * density / tail_density:5.1f}%  {name}")
+    print(f"l3m_tank_dbc = {est['l_dbc']:.2f}")
+    print(f"l3m_tail_dbc = {tail_dbc:.2f}")
+    print(f"l3m_dbc = {total_dbc:.2f}")
 
 
 if __name__ == "__main__":

@@ -6,8 +6,8 @@
 * 1.8 pF a side: code 4 at vtune 0.85 V reads 2.422 GHz at tt (osc; band 2.402 to 2.483). 2.0 pF
 * before the varactors' source and drain moved to vss: their S/D junctions now load the tank to
 * vss, and the tail-node capacitor lowers the oscillation about 1 %
-XCfp tp vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCfn tn vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCfp tp vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XCfn tn vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
 
 * plate bias per bit
 * An off bit's plates rest at mid-rail, so their swing of about +/-0.65 V stays inside 0 to vdd

@@ -1,11 +1,11 @@
-* ermlc wire loads: estimated capacitance of the routing at block ports
-* Tank nets: about 300 um of wide metal from the core to the inductor, bank and buffer, 30 fF a side.
+* ermlc wire loads: estimated routing capacitance at block ports
+* Tank nets: about 200 um of wide metal from the core's edge to the inductor, bank and buffer,
+* 20 fF a side. The core's own wiring comes from its extraction.
 * tailg: about 100 um from the bias filter to the tail gate. vbn: short run to the buffer sinks.
-* The core's part of tp and tn goes when the core is drawn and extracted.
 
 .subckt ermlc_wireload vss tp tn tailg vbn
-Ctp tp vss 30f
-Ctn tn vss 30f
+Ctp tp vss 20f
+Ctn tn vss 20f
 Ctailg tailg vss 10f
 Cvbn vbn vss 5f
 .ends ermlc_wireload

@@ -19,6 +19,7 @@ FREQUENCY = 2.44e9
 OMEGA = 2 * math.pi * FREQUENCY
 TAIL_CURRENT = 6.24e-3  # 39 x 160 uA: 4 mA reached loop gain 1.63 at ss_hot on the loopgain bench
 DEVICE_CURRENT = TAIL_CURRENT / 2  # each quad device at balance
+# First-cut load terms; the landed design's locus is calibrated on the benches instead
 LOAD_CONDUCTANCE = 1e-3  # bank and buffer, differential
 BANK_CAPACITANCE = 0.35e-12  # mid code, differential
 BUFFER_CAPACITANCE = 0.15e-12  # buffer input and wires
@@ -62,6 +63,26 @@ CORNERS = {
     "ss_hot": {"process": "ss", "vdd": 1.71, "temp": 85.0, "res": "high", "cap": "high",
                "rescap": "res_high__cap_high"},
 }
+
+# Landed design
+FINAL_WIDTH_N = 300.0  # 4 x 75 um
+FINAL_VARACTOR_UNITS = 16  # a side
+FINAL_VARACTOR = {"width": 15.0, "length": 1.0, "fingers": 6}  # gate on vtune, S/D on vss
+WELL_GRID = np.round(np.arange(-0.1, 1.6001, 0.025), 4)
+
+# Calibration from the block benches, code 4 at vtune 0.85 V
+# osc: signoff sim signoff/ermlc.toml osc --corner tt, run c4_v085 (fosc_ghz, amp_mvpk)
+OSC_FREQUENCY_TT = 2.41756e9
+OSC_AMPLITUDE_TT = 1.06134  # differential peak
+# loopgain: signoff sim signoff/ermlc.toml loopgain --corner tt and --corner ss_hot, run c4_v085
+# (f0 is the small-signal resonance, loss = Re(Y) + Gm, gm of one side of each pair)
+LOOPGAIN = {
+    "tt": {"f0": 2.4518e9, "loss": 11.94e-3, "gm_n": 45.88e-3, "gm_p": 33.08e-3},
+    "ss_hot": {"f0": 2.4147e9, "loss": 12.56e-3, "gm_n": 39.22e-3, "gm_p": 28.49e-3},
+}
+# The final point must lie within one bank step (bit 0, 0.1 pF differential) of the frequency
+# curve: about 3 % of the tank capacitance, or 38 MHz. The first cut lies 0.6 pF off it.
+CURVE_TOLERANCE = 0.1e-12
 
 MOS_VALUES = ["id", "gm", "gds", "vth", "cgg", "cgd", "cdg", "cdd", "capbd", "cgso", "cgdo", "cgbo"]
 
@@ -354,6 +375,66 @@ def varactor_summary(table):
     return summary
 
 
+def final_varactor_deck(corner, vtune):
+    """One landed varactor unit per well voltage, AC on the well at the oscillation."""
+    lines = kit_header(corner)
+    lines.append(f"VG g 0 {vtune}")
+    vectors = []
+    for index, well in enumerate(WELL_GRID):
+        lines.append(f"VW{index} w{index} 0 dc {well} ac 1")
+        lines.append(instance(f"U{index}", f"0 g 0 w{index}", PFET, FINAL_VARACTOR["width"],
+                              FINAL_VARACTOR["length"], FINAL_VARACTOR["fingers"]))
+        vectors.append(f"i(VW{index})")
+    lines += [".control", "set num_threads=1", "set wr_singlescale",
+              f"ac lin 1 {FREQUENCY} {FREQUENCY}",
+              "wrdata DATA_FILE " + " ".join(vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n", (1, 1 + 2 * len(WELL_GRID))
+
+
+def final_varactor(data, vcm, amplitude):
+    """Differential C (small and large signal) and conductance of the landed varactor."""
+    admittance = -(data[0, 1::2] + 1j * data[0, 2::2])
+    capacitance = admittance.imag / OMEGA
+    large = large_signal(WELL_GRID, capacitance, amplitude)
+    # Two sides in series, each with its units in parallel
+    scale = FINAL_VARACTOR_UNITS / 2
+    return {"small": float(np.interp(vcm, WELL_GRID, capacitance)) * scale,
+            "large": float(np.interp(vcm, WELL_GRID, large)) * scale,
+            "conductance": float(np.interp(vcm, WELL_GRID, admittance.real)) * scale}
+
+
+def calibrate(quads, inductor, varactor, bench, osc_frequency):
+    """Loss and capacitance terms that reproduce the benches at the landed design.
+
+    quads and varactor hold each corner's model values at the landed widths, inductor the
+    model's parallel loss. Returns the fixed capacitance, the large-signal factor of the
+    quad capacitance, and per corner a gm scale and the loss the model leaves out."""
+    small = tank_capacitance(INDUCTANCE, 2 * math.pi * bench["tt"]["f0"])
+    large = tank_capacitance(INDUCTANCE, 2 * math.pi * osc_frequency)
+    quad_tt = float(quads["tt"]["capacitance"])
+    fixed = small - quad_tt - varactor["tt"]["small"]
+
+    # Put the swing's extra capacitance that the varactor model does not explain on the quad
+    excess = large - small - (varactor["tt"]["large"] - varactor["tt"]["small"])
+    result = {"fixed": fixed, "quad_factor": 1 + excess / quad_tt,
+              "small_total": small, "large_total": large, "gm_scale": {}, "g_rest": {}}
+    for corner, values in bench.items():
+        g_active = float(quads[corner]["g_active"])
+        result["gm_scale"][corner] = (values["gm_n"] + values["gm_p"]) / 2 / g_active
+        result["g_rest"][corner] = (values["loss"] - inductor[corner]
+                                    - float(quads[corner]["g_output"])
+                                    - varactor[corner]["conductance"])
+    return result
+
+
+def curve_offset(widths, curve, point):
+    """Capacitance of a point above the frequency curve at its width."""
+    width, capacitance = point
+    if not widths[0] <= width <= widths[-1]:
+        raise ValueError(f"Wn {width} um outside the width grid")
+    return capacitance - float(np.interp(width, widths, curve))
+
+
 def nfet_vgs(table, width_n):
     """Gate-source voltage of the nfet at its bias: the tank common mode."""
     return float(device_at(table, DEVICE_CURRENT / width_n)["vgs"])
@@ -370,13 +451,13 @@ def even_fingers(width, finger):
     return count + count % 2
 
 
-def plot(path, widths, boundaries, curve, point):
+def plot(path, widths, boundaries, curves, points):
     """Write the locus figure."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(8, 6), dpi=100)
+    figure, axes = plt.subplots(figsize=(8, 6), dpi=90)
     pico = 1e12
     styles = {"tt": "tab:green", "ss_hot": "tab:red"}
     for corner, boundary in boundaries.items():
@@ -384,15 +465,19 @@ def plot(path, widths, boundaries, curve, point):
                   label=f"start-up, loop gain {GAIN_REQUIRED:g} ({corner})")
     axes.fill_between(widths, 0, np.clip(boundaries["ss_hot"] * pico, 0, None),
                       color="tab:red", alpha=0.08, label="start-up region (ss_hot)")
-    axes.plot(widths, curve * pico, color="tab:blue", label="frequency, 2.44 GHz (tt)")
-    axes.plot([point[0]], [point[1] * pico], "ko", label="design point")
+    for label, curve, style in curves:
+        axes.plot(widths, curve * pico, label=label, **style)
+    for label, (width, capacitance), marker in points:
+        axes.plot([width], [capacitance * pico], marker, label=label)
+        axes.annotate(label, (width, capacitance * pico), textcoords="offset points",
+                      xytext=(8, 8), fontsize=9)
     axes.set_xlim(widths[0], widths[-1])
     axes.set_ylim(0, 3.5)
     axes.set_xlabel("Wn (um)")
     axes.set_ylabel("Cv, differential (pF)")
     axes.set_title("ermlc Cv-Wn locus (generated by ermlc/locus.py)")
     axes.grid(True, alpha=0.3)
-    axes.legend(loc="upper right", fontsize=9)
+    axes.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
@@ -409,6 +494,65 @@ def sweep_devices(workdir):
             data = run_ngspice(deck, f"{kind}_{corner}", workdir, shape)
             tables[kind, corner] = mos_table(data, SWEEP_WIDTH)
     return tables
+
+
+def width_grid(tables):
+    """Quad widths that every device table covers; the pfet a fixed multiple of the nfet."""
+    widths = np.arange(8.0, 400.001, 0.5)
+    for corner in CORNERS:
+        widths = widths[inside(tables["nfet", corner], DEVICE_CURRENT / widths)]
+
+    # Size the pfet as a fixed multiple of the nfet; ss_hot keeps the geometry
+    widths_p = WIDTH_RATIO * widths
+    valid = np.ones_like(widths, dtype=bool)
+    for corner in CORNERS:
+        valid &= inside(tables["pfet", corner], DEVICE_CURRENT / widths_p)
+    if not valid.any():
+        raise ValueError("the pfet table covers no width")
+    return widths[valid], widths_p[valid]
+
+
+def landed_locus(workdir, tables, widths):
+    """Frequency curve and start-up boundaries calibrated on the landed design, and its point."""
+    inductor = {corner: inductor_conductance(
+        INDUCTANCE, SERIES_RESISTANCE_27C * (1 + INDUCTOR_TC1 * (CORNERS[corner]["temp"] - 27)),
+        OMEGA) for corner in CORNERS}
+    final = {corner: quad(tables["nfet", corner], tables["pfet", corner],
+                          FINAL_WIDTH_N, WIDTH_RATIO * FINAL_WIDTH_N, DEVICE_CURRENT)
+             for corner in CORNERS}
+
+    # Sweep the landed varactor unit around each corner's tank common mode
+    varactor = {}
+    for corner in CORNERS:
+        vcm = nfet_vgs(tables["nfet", corner], FINAL_WIDTH_N)
+        deck, shape = final_varactor_deck(corner, VTUNE_MID)
+        data = run_ngspice(deck, f"landed_varactor_{corner}", workdir, shape)
+        varactor[corner] = final_varactor(data, vcm, OSC_AMPLITUDE_TT / 2)
+        varactor[corner]["vcm"] = vcm
+    calibration = calibrate(final, inductor, varactor, LOOPGAIN, OSC_FREQUENCY_TT)
+
+    # Evaluate the calibrated terms over the width grid
+    quads = {corner: quad(tables["nfet", corner], tables["pfet", corner], widths,
+                          WIDTH_RATIO * widths, DEVICE_CURRENT) for corner in CORNERS}
+    curve = (tank_capacitance(INDUCTANCE, OMEGA)
+             - calibration["quad_factor"] * quads["tt"]["capacitance"] - calibration["fixed"])
+    q_varactor = {corner: OMEGA * varactor[corner]["small"] / varactor[corner]["conductance"]
+                  for corner in CORNERS}
+    active = {corner: calibration["gm_scale"][corner] * quads[corner]["g_active"]
+              for corner in CORNERS}
+    boundaries = {corner: startup_boundary(active[corner], quads[corner]["g_output"],
+                                           inductor[corner], calibration["g_rest"][corner],
+                                           q_varactor[corner], OMEGA, GAIN_REQUIRED)
+                  for corner in CORNERS}
+
+    def gain(corner, width, capacitance):
+        return float(np.interp(width, widths, loop_gain(
+            active[corner], quads[corner]["g_output"], inductor[corner],
+            calibration["g_rest"][corner], capacitance, q_varactor[corner], OMEGA)))
+
+    return {"curve": curve, "boundaries": boundaries, "calibration": calibration,
+            "varactor": varactor, "q_varactor": q_varactor, "inductor": inductor,
+            "final": final, "gain": gain, "point": (FINAL_WIDTH_N, varactor["tt"]["large"])}
 
 
 def size_varactor(workdir, vcm):
@@ -464,19 +608,7 @@ def main(argv=None):
     print("sweeping quad devices", flush=True)
     tables = sweep_devices(workdir)
 
-    # Keep the widths that every nfet table covers
-    widths = np.arange(8.0, 300.001, 0.5)
-    for corner in CORNERS:
-        widths = widths[inside(tables["nfet", corner], DEVICE_CURRENT / widths)]
-
-    # Size the pfet as a fixed multiple of the nfet; ss_hot keeps the geometry
-    widths_p = WIDTH_RATIO * widths
-    valid = np.ones_like(widths, dtype=bool)
-    for corner in CORNERS:
-        valid &= inside(tables["pfet", corner], DEVICE_CURRENT / widths_p)
-    if not valid.any():
-        raise ValueError("the pfet table covers no width")
-    widths, widths_p = widths[valid], widths_p[valid]
+    widths, widths_p = width_grid(tables)
 
     # Evaluate the quad, the hot inductor and the room left for the varactor
     tank = tank_capacitance(INDUCTANCE, OMEGA)
@@ -571,19 +703,73 @@ def main(argv=None):
     if gains["ss_hot"][index] < GAIN_TARGET:
         print(f"loop gain target {GAIN_TARGET:g} at ss_hot out of reach: point at the best gain that fits")
 
+    # Calibrate on the landed design
+    print(f"\ncalibrating on the landed design, Wn {FINAL_WIDTH_N:g} um", flush=True)
+    landed = landed_locus(workdir, tables, widths)
+    report_landed(landed, widths, (width_n, c_varactor))
+
     # Plot the locus
     fixed = BANK_CAPACITANCE + BUFFER_CAPACITANCE + c_mim
-    curve = frequency_curve(tank, quads["tt"]["capacitance"], fixed)
-    plot(arguments.out, widths, boundaries, curve, (width_n, c_varactor))
+    first_curve = frequency_curve(tank, quads["tt"]["capacitance"], fixed)
+    curves = [("frequency, 2.44 GHz (tt, calibrated)", landed["curve"],
+               {"color": "tab:blue"}),
+              ("frequency, first-cut terms (tt)", first_curve,
+               {"color": "tab:gray", "linestyle": "--"})]
+    points = [(f"first cut, Wn {width_n:g} um", (width_n, c_varactor), "ks"),
+              (f"final, Wn {FINAL_WIDTH_N:g} um", landed["point"], "ko")]
+    plot(arguments.out, widths, landed["boundaries"], curves, points)
     print(f"wrote {arguments.out} in {time.monotonic() - start:.1f} s")
 
-    # Judge the point against the start-up requirement
+    # Judge the first cut on its own terms, and the final point on the calibrated locus
     worst = gains["ss_hot"][index]
     if worst < GAIN_REQUIRED:
         print(f"no design point: the best fitting point reaches loop gain {worst:.2f} "
               f"< {GAIN_REQUIRED:g} at ss_hot", file=sys.stderr)
         return 1
-    return 0
+    problems = landed_problems(landed, widths)
+    for problem in problems:
+        print(f"final point: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+def report_landed(landed, widths, first_cut):
+    """Print the calibration and both points on the calibrated locus."""
+    calibration = landed["calibration"]
+    print(f"C_total small-signal = {calibration['small_total'] * 1e12:.3f} pF "
+          f"(loopgain f0 {LOOPGAIN['tt']['f0'] / 1e9:.4f} GHz, tt)")
+    print(f"C_total large-signal = {calibration['large_total'] * 1e12:.3f} pF "
+          f"(osc {OSC_FREQUENCY_TT / 1e9:.5f} GHz, tt)")
+    print(f"C_fixed = {calibration['fixed'] * 1e12:.3f} pF (bank, fixed MIM, buffer, wires)")
+    print(f"quad large-signal factor = {calibration['quad_factor']:.3f}")
+    for corner in CORNERS:
+        varactor = landed["varactor"][corner]
+        final = landed["final"][corner]
+        print(f"{corner:7} Vcm {varactor['vcm']:.3f} V: varactor {varactor['small'] * 1e12:.3f} pF "
+              f"small-signal, {varactor['large'] * 1e12:.3f} pF large-signal, "
+              f"Q {landed['q_varactor'][corner]:.0f}; quad {float(final['capacitance']) * 1e12:.3f} pF, "
+              f"Gm model {float(final['g_active']) * 1e3:.2f} mS, "
+              f"gm scale {calibration['gm_scale'][corner]:.3f}, "
+              f"inductor {landed['inductor'][corner] * 1e3:.2f} mS, "
+              f"other loss {calibration['g_rest'][corner] * 1e3:.2f} mS")
+    for label, point in (("first cut", first_cut), ("final", landed["point"])):
+        offset = curve_offset(widths, landed["curve"], point)
+        gains = ", ".join(f"{corner} {landed['gain'](corner, *point):.2f}" for corner in CORNERS)
+        print(f"{label}: Wn {point[0]:g} um, Cv {point[1] * 1e12:.3f} pF, "
+              f"{offset * 1e12:+.3f} pF from the curve, loop gain {gains}")
+
+
+def landed_problems(landed, widths):
+    """Ways in which the final point misses the calibrated locus."""
+    point = landed["point"]
+    problems = []
+    offset = curve_offset(widths, landed["curve"], point)
+    if abs(offset) > CURVE_TOLERANCE:
+        problems.append(f"{offset * 1e12:+.3f} pF from the frequency curve "
+                        f"(tolerance {CURVE_TOLERANCE * 1e12:g} pF)")
+    limit = float(np.interp(point[0], widths, landed["boundaries"]["ss_hot"]))
+    if point[1] > limit:
+        problems.append(f"outside the start-up region at ss_hot ({limit * 1e12:.3f} pF)")
+    return problems
 
 
 if __name__ == "__main__":

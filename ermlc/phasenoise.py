@@ -6,9 +6,11 @@
 (A. Hajimiri, T. H. Lee, "A general theory of phase noise in electrical
 oscillators", IEEE JSSC 33(2), 1998). Device current noise comes from an
 ngspice noise analysis whose input is a differential AC current source across
-the tank; Gamma_rms^2 from the tank waveform's fundamental (see isf_rms2)."""
+the tank; Gamma_rms^2 from the tank waveform's fundamental (see isf_rms2).
+The tail current's noise at the offset adds as FM: Kit^2 S_i / (2 f_off^2)."""
 
 import math
+import re
 
 import numpy as np
 
@@ -39,9 +41,8 @@ def _device_totals(names):
     return [n for n in names if n not in SPECTRA and not _is_part(n, present)]
 
 
-def read_noise(path, frequency):
-    """{device column: differential current noise density (A^2/Hz)} at the
-    row nearest ``frequency`` (Hz): i_n^2 = (onoise_n * inoise / onoise)^2."""
+def _noise_row(path, frequency):
+    """Checked columns of a .noise file, its device totals and the row nearest ``frequency``."""
     data = read_wrdata(path)
     names = list(data)
     scale = names[0]
@@ -65,9 +66,44 @@ def read_noise(path, frequency):
     f = data[scale]
     if not f.min() <= frequency <= f.max():
         raise ValueError(f"{path}: {frequency:.4g} Hz outside {f.min():.4g}..{f.max():.4g} Hz")
-    k = int(np.argmin(np.abs(f - frequency)))
-    gain = data["inoise_spectrum"][k] / onoise[k]  # A/V
+    return data, totals, int(np.argmin(np.abs(f - frequency)))
+
+
+def read_noise(path, frequency):
+    """{device column: differential current noise density (A^2/Hz)} at the
+    row nearest ``frequency`` (Hz): i_n^2 = (onoise_n * inoise / onoise)^2."""
+    data, totals, k = _noise_row(path, frequency)
+    gain = data["inoise_spectrum"][k] / data["onoise_spectrum"][k]  # A/V
     return {c: float((data[c][k] * gain) ** 2) for c in totals}
+
+
+def _flicker_column(name, names):
+    for column in (name + ".1overf", name + "_1overf"):
+        if column in names:
+            return column
+    return None
+
+
+def read_supply_noise(path, frequency, resistance, include, exclude=None):
+    """Supply current noise at the row nearest ``frequency`` (Hz) from a .noise run whose
+    output is the voltage across a series supply resistor of ``resistance`` (ohm).
+
+    Returns ({device: A^2/Hz}, flicker part of their sum in A^2/Hz) for the device totals
+    that match the regular expression ``include`` and not ``exclude``."""
+    if not (resistance > 0 and math.isfinite(resistance)):
+        raise ValueError(f"resistance must be > 0 and finite, got {resistance}")
+    data, totals, k = _noise_row(path, frequency)
+    chosen = [c for c in totals if re.search(include, c)
+              and not (exclude and re.search(exclude, c))]
+    if not chosen:
+        raise ValueError(f"{path}: no device matches {include!r}")
+    densities = {c: float((data[c][k] / resistance) ** 2) for c in chosen}
+    flicker = 0.0
+    for c in chosen:
+        column = _flicker_column(c, data)
+        if column is not None:
+            flicker += float((data[column][k] / resistance) ** 2)
+    return densities, flicker
 
 
 def fundamental(t, v, cycles=20):
@@ -101,6 +137,19 @@ def isf_rms2(t, v, cycles=20):
     return 0.5 * (v_peak / fundamental(t, v, cycles)) ** 2
 
 
+def cycle_mean(t, v, x, cycles=20):
+    """Mean of x over the last ``cycles`` whole periods of v (trapezoidal in time)."""
+    t, v = _tv(t, v)
+    x = np.asarray(x, dtype=float)
+    if x.shape != t.shape or not np.all(np.isfinite(x)):
+        raise ValueError("x must be finite and as long as t")
+    tc, _ = _last_cycles(t, v, cycles)
+    inside = (t > tc[0]) & (t < tc[-1])
+    tw = np.concatenate(([tc[0]], t[inside], [tc[-1]]))
+    xw = np.concatenate(([np.interp(tc[0], t, x)], x[inside], [np.interp(tc[-1], t, x)]))
+    return float(np.trapezoid(xw, tw) / (tc[-1] - tc[0]))
+
+
 def tank_capacitance(f0, inductance):
     """C = 1 / ((2 pi f0)^2 L)."""
     if not (f0 > 0 and inductance > 0):
@@ -132,6 +181,55 @@ def leeson_dbc(f0, f_offset, q, p_signal, noise_factor, temp_k):
         raise ValueError(f"noise factor {noise_factor} < 1")
     return 10 * math.log10(2 * noise_factor * BOLTZMANN * temp_k / p_signal
                            * (f0 / (2 * q * f_offset)) ** 2)
+
+
+def _finite(name, value):
+    if isinstance(value, (str, bytes, bool)):
+        raise ValueError(f"{name} is not a number: {value!r}")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be finite, got {value}")
+    return value
+
+
+def tail_gain(f_plus, f_minus, i_plus, i_minus):
+    """Kit = df/dItail (Hz/A) from two runs with the tail current moved."""
+    f_plus, f_minus = _finite("f_plus", f_plus), _finite("f_minus", f_minus)
+    i_plus, i_minus = _finite("i_plus", i_plus), _finite("i_minus", i_minus)
+    if not (f_plus > 0 and f_minus > 0):
+        raise ValueError(f"frequencies must be > 0, got {f_plus} and {f_minus}")
+    # An equal pair means that one measure failed or the step never reached the tail.
+    if f_plus == f_minus:
+        raise ValueError(f"both runs at {f_plus:.6g} Hz: the step did not move the frequency")
+    if i_plus == i_minus:
+        raise ValueError(f"both runs at {i_plus:.6g} A: the step did not move the current")
+    return (f_plus - f_minus) / (i_plus - i_minus)
+
+
+def tail_fm_dbc(kit, density, f_offset):
+    """Tail current noise turned into FM: 10 log10(Kit^2 S_i / (2 f_off^2)) in dBc/Hz,
+    with S_i the one-sided density (A^2/Hz) at the offset."""
+    kit = _finite("kit", kit)
+    density = _finite("tail current density", density)
+    f_offset = _finite("f_offset", f_offset)
+    if kit == 0:
+        raise ValueError("kit is zero")
+    if not density > 0:
+        raise ValueError(f"tail current density must be > 0, got {density}")
+    if not f_offset > 0:
+        raise ValueError(f"f_offset must be > 0, got {f_offset}")
+    return 10 * math.log10(kit ** 2 * density / (2 * f_offset ** 2))
+
+
+def power_sum_dbc(*terms):
+    """Sum of phase-noise terms in dBc/Hz as powers."""
+    if not terms:
+        raise ValueError("no terms to add")
+    values = [_finite("term", term) for term in terms]
+    return 10 * math.log10(sum(10 ** (value / 10) for value in values))
 
 
 def estimate(noise_path, t, v, f0, inductance, f_offset=3e6):

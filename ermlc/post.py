@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from ermlc import freq
+from ermlc import freq, netlist, stress
 
 CYCLES = 20
 
@@ -34,7 +34,7 @@ def steady_window(t, v, cycles=CYCLES):
 
 
 def oscillation(path, vdd):
-    """Frequency, tank and output amplitudes and supply power of one steady run."""
+    """Frequency, tank and output amplitudes, supply power and steady window of one run."""
     data = freq.read_wrdata(path)
     t = data["time"]
     tank = data["vtank"]
@@ -45,13 +45,22 @@ def oscillation(path, vdd):
         "amp": freq.amplitude(t, tank, CYCLES),
         "vout": freq.amplitude(t, data["vout"], CYCLES),
         "power": vdd * window_mean(t, data["isup"], start, stop),
+        "window": (start, stop),
     }
 
 
+OSC_RUNS = ["c4_v085", "c4_v020", "c4_v150", "c0_v085", "c7_v085"]
+
+
 def osc(folder, vdd):
+    # read the deck that ngspice ran for its 1.8 V devices
+    deck = os.path.join(folder, "run.sp")
+    devices = stress.rated_devices(netlist.read(deck, title=True))
+    print(f"{deck}: {len(devices)} devices of 1.8 V rating on "
+          f"{len(stress.needed_nodes(devices))} nodes")
+
     # print the main run's frequency under the judged name, the others under their own
-    names = ["c4_v085", "c4_v020", "c4_v150", "c0_v085", "c7_v085"]
-    for index, name in enumerate(names, start=1):
+    for index, name in enumerate(OSC_RUNS, start=1):
         figures = oscillation(os.path.join(folder, f"osc_{index}.txt"), vdd)
         print(f"run {name}: {figures['f'] / 1e9:.5f} GHz")
         if name == "c4_v085":
@@ -61,6 +70,12 @@ def osc(folder, vdd):
         print(f"amp_mvpk = {figures['amp'] * 1e3:.2f}")
         print(f"vout_mvpk = {figures['vout'] * 1e3:.2f}")
         print(f"power_mw = {figures['power'] * 1e3:.3f}")
+
+        # largest voltage across a 1.8 V device over the same window
+        waves = stress.read_nodes(os.path.join(folder, f"osc_nodes_{index}.txt"))
+        worst = stress.worst(devices, waves, *figures["window"])
+        print(f"run {name}: vmax {worst.describe()}")
+        print(f"vmax_v = {worst.volts:.4f}")
 
 
 def resonance(f, yre, yim):
@@ -91,16 +106,51 @@ def loop_gain(gm_n, gm_p, g_net):
     return gm / loss
 
 
-def loopgain(folder, vdd):
-    names = ["c4_v085", "c4_v020", "c4_v150", "c0_v085", "c7_v085"]
-    for index, name in enumerate(names, start=1):
-        data = freq.read_wrdata(os.path.join(folder, f"loopgain_{index}.txt"))
-        f0, g_net = resonance(data["frequency"], data["yre"], data["yim"])
-        gm_n, gm_p = float(data["gmnv"][0]), float(data["gmpv"][0])
-        gain = loop_gain(gm_n, gm_p, g_net)
-        print(f"run {name}: f0 {f0 / 1e9:.4f} GHz, gmn {gm_n * 1e3:.2f} mS, gmp {gm_p * 1e3:.2f} mS, "
-              f"Re(Y) {g_net * 1e3:.2f} mS, loss {(g_net + (gm_n + gm_p) / 2) * 1e3:.2f} mS")
-        print(f"gain = {gain:.4f}")
+LOOPGAIN_COLUMNS = ("yre", "yim", "gmn1v", "gmp1v", "gmn2v", "gmp2v")
+
+
+def loopgain_run(path):
+    """Resonance, quad gm and loop gain of one AC run of the loopgain bench. The gm columns
+    are the sums over one side of each pair (1) and over the other side (2)."""
+    data = freq.read_wrdata(path)
+    missing = [name for name in LOOPGAIN_COLUMNS if name not in data]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)}")
+    gm = {}
+    for name in LOOPGAIN_COLUMNS[2:]:
+        column = data[name]
+        if np.ptp(column) > 1e-9 * abs(column[0]):
+            raise ValueError(f"{path}: {name} is not one operating-point value")
+        gm[name] = float(column[0])
+    f0, g_net = resonance(list(data.values())[0], data["yre"], data["yim"])
+    gain = loop_gain(gm["gmn1v"], gm["gmp1v"], g_net)
+    return {"f0": f0, "g_net": g_net, "gain": gain,
+            "gm_n": gm["gmn1v"], "gm_p": gm["gmp1v"], "gm_n2": gm["gmn2v"], "gm_p2": gm["gmp2v"],
+            "loss": g_net + (gm["gmn1v"] + gm["gmp1v"]) / 2}
+
+
+def tail_headroom(vsd, vdsats):
+    """Source-drain voltage, largest |Vdsat| and their difference for the tail devices.
+    The difference is negative in triode. A tail whose drain sits above its source
+    means the wrong nodes were read."""
+    vdsats = np.abs(np.atleast_1d(np.asarray(vdsats, dtype=float)))
+    if vdsats.size == 0 or not np.all(np.isfinite(vdsats)) or not np.isfinite(vsd):
+        raise ValueError("tail VSD and Vdsat must be finite numbers")
+    if vsd <= 0:
+        raise ValueError(f"tail VSD {vsd:.4g} V: the drain is not below the source")
+    if np.max(vdsats) == 0:
+        raise ValueError("tail Vdsat reads 0")
+    vdsat = float(np.max(vdsats))
+    return float(vsd), vdsat, float(vsd) - vdsat
+
+
+def tail_headroom_file(path):
+    """tail_headroom from the bench's operating-point file (columns vsd and vdsat)."""
+    data = freq.read_wrdata(path)
+    missing = [name for name in ("vsd", "vdsat") if name not in data]
+    if missing or data["vsd"].size != 1:
+        raise ValueError(f"{path}: one row with vsd and vdsat expected")
+    return tail_headroom(float(data["vsd"][0]), data["vdsat"])
 
 
 def push(folder, vdd):
@@ -127,7 +177,7 @@ def main(argv=None):
     COMMANDS[argv[0]](run_folder(), vdd)
 
 
-COMMANDS = {"osc": osc, "loopgain": loopgain, "push": push}
+COMMANDS = {"osc": osc, "push": push}
 
 if __name__ == "__main__":
     main()

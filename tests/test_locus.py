@@ -1,4 +1,4 @@
-"""Checks of the Cv-Wn locus on hand-computable devices."""
+"""Checks of the Cv-Wn locus."""
 
 import math
 
@@ -193,3 +193,61 @@ def test_failed_simulation_raises(monkeypatch, tmp_path, returncode, output):
     monkeypatch.setattr(locus.subprocess, "run", fake_run)
     with pytest.raises(RuntimeError):
         locus.run_ngspice("* deck\n.end\n", "failing", tmp_path, (1, 2))
+
+
+# The landed design on the calibrated locus: these run ngspice on the kit (a few seconds)
+@pytest.fixture(scope="module")
+def landed(tmp_path_factory):
+    print("sweeping the kit's devices and the landed varactor")
+    workdir = tmp_path_factory.mktemp("locus")
+    tables = locus.sweep_devices(workdir)
+    widths, _ = locus.width_grid(tables)
+    return widths, locus.landed_locus(workdir, tables, widths)
+
+
+def test_final_point_on_frequency_curve(landed):
+    widths, result = landed
+    offset = locus.curve_offset(widths, result["curve"], result["point"])
+    print(f"final point {offset * 1e12:+.3f} pF from the curve, "
+          f"tolerance {locus.CURVE_TOLERANCE * 1e12:g} pF")
+    assert abs(offset) <= locus.CURVE_TOLERANCE
+    assert locus.landed_problems(result, widths) == []
+
+
+@pytest.mark.parametrize("width_shift, capacitance_shift", [
+    (0.0, 0.25e-12), (0.0, -0.25e-12), (-112.5, 0.0), (60.0, 0.0)])
+def test_wrong_point_off_frequency_curve(landed, width_shift, capacitance_shift):
+    widths, result = landed
+    width, capacitance = result["point"]
+    wrong = (width + width_shift, capacitance + capacitance_shift)
+    offset = locus.curve_offset(widths, result["curve"], wrong)
+    print(f"point moved to Wn {wrong[0]:g} um, Cv {wrong[1] * 1e12:.3f} pF: "
+          f"{offset * 1e12:+.3f} pF from the curve")
+    assert abs(offset) > locus.CURVE_TOLERANCE
+    assert locus.landed_problems(dict(result, point=wrong), widths)
+
+
+def test_final_point_inside_startup(landed):
+    widths, result = landed
+    width, capacitance = result["point"]
+    for corner in locus.CORNERS:
+        limit = np.interp(width, widths, result["boundaries"][corner])
+        print(f"{corner}: Cv {capacitance * 1e12:.3f} pF, start-up limit {limit * 1e12:.3f} pF")
+        assert capacitance < limit
+
+
+def test_calibration_reproduces_loopgain(landed):
+    # the calibrated model gives the loopgain bench's own gain at the landed point
+    _, result = landed
+    width = locus.FINAL_WIDTH_N
+    for corner, bench in locus.LOOPGAIN.items():
+        expected = (bench["gm_n"] + bench["gm_p"]) / 2 / bench["loss"]
+        capacitance = result["varactor"][corner]["small"]
+        got = result["gain"](corner, width, capacitance)
+        print(f"{corner}: loop gain {got:.3f}, bench {expected:.3f}")
+        assert got == pytest.approx(expected, rel=0.01)
+
+
+def test_curve_offset_outside_grid():
+    with pytest.raises(ValueError):
+        locus.curve_offset(WIDTHS, np.zeros_like(WIDTHS), (500.0, 1e-12))

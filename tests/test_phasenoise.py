@@ -1,6 +1,7 @@
 """Tests of ermlc.phasenoise against a closed-form LC tank and hand-made
 noise files."""
 
+import importlib.util
 import math
 from pathlib import Path
 
@@ -177,3 +178,123 @@ def test_estimate_top_three():
     est = pn.estimate(CASES / "noise_three_devices.txt", T, COS, F0, L)
     assert [n for n, _ in est["top"]] == [XM1, XM2, "onoise_r1"]
     assert est["density"] == pytest.approx((81e-9 * 4e-6) * 1e-9, rel=1e-6, abs=0)
+
+
+# tail current noise turned into FM
+KIT = -4.2e9
+S_TAIL = 1.8e-10 ** 2
+
+
+def load_bench():
+    """benches/pn.py as a module, for its device patterns."""
+    path = Path(__file__).parent.parent / "benches" / "pn.py"
+    spec = importlib.util.spec_from_file_location("pn_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_tail_fm_closed_form():
+    # Kit^2 S / (2 f^2) = 1.764e19 * 3.24e-20 / 1.8e13 = 3.175e-14
+    got = pn.tail_fm_dbc(KIT, S_TAIL, FOFF)
+    print(f"tail FM: {got:.3f} dBc/Hz")
+    assert got == pytest.approx(-134.983, abs=0.01)
+    assert pn.tail_fm_dbc(-KIT, S_TAIL, FOFF) == pytest.approx(got, abs=1e-12)
+    # a lost or doubled factor 2 is 3 dB
+    assert pn.tail_fm_dbc(KIT, 2 * S_TAIL, FOFF) - got == pytest.approx(3.0103, abs=1e-3)
+    assert pn.tail_fm_dbc(2 * KIT, S_TAIL, FOFF) - got == pytest.approx(6.0206, abs=1e-3)
+    assert pn.tail_fm_dbc(KIT, S_TAIL, 2 * FOFF) - got == pytest.approx(-6.0206, abs=1e-3)
+
+
+@pytest.mark.parametrize("args", [(None, S_TAIL, FOFF), ("abc", S_TAIL, FOFF),
+                                  (float("nan"), S_TAIL, FOFF), (0.0, S_TAIL, FOFF),
+                                  (KIT, -S_TAIL, FOFF), (KIT, 0.0, FOFF),
+                                  (KIT, float("inf"), FOFF), (KIT, "1e-20", FOFF),
+                                  (KIT, S_TAIL, 0.0), (KIT, S_TAIL, None)])
+def test_tail_fm_bad_input(args):
+    print("bad input:", args)
+    with pytest.raises(ValueError):
+        pn.tail_fm_dbc(*args)
+
+
+def test_tail_gain_both_orders():
+    # 1 MHz down for 240 uA up
+    got = pn.tail_gain(2.4345e9, 2.4355e9, 7.41e-3, 7.17e-3)
+    print(f"Kit {got:.4e} Hz/A")
+    assert got == pytest.approx(-1e6 / 240e-6, rel=1e-6)
+    assert pn.tail_gain(2.4355e9, 2.4345e9, 7.17e-3, 7.41e-3) == pytest.approx(got, rel=1e-12)
+    assert pn.tail_gain(2.4355e9, 2.4345e9, 7.41e-3, 7.17e-3) == pytest.approx(-got, rel=1e-12)
+
+
+@pytest.mark.parametrize("args", [(2.44e9, 2.44e9, 7.4e-3, 7.2e-3),
+                                  (2.43e9, 2.44e9, 7.2e-3, 7.2e-3),
+                                  (None, 2.44e9, 7.4e-3, 7.2e-3),
+                                  (2.43e9, float("nan"), 7.4e-3, 7.2e-3),
+                                  (2.43e9, 2.44e9, "7.4e-3 mA", 7.2e-3),
+                                  (0.0, 2.44e9, 7.4e-3, 7.2e-3)])
+def test_tail_gain_bad_pair(args):
+    print("bad pair:", args)
+    with pytest.raises(ValueError):
+        pn.tail_gain(*args)
+
+
+def test_power_sum():
+    assert pn.power_sum_dbc(-130.0, -130.0) == pytest.approx(-126.9897, abs=1e-3)
+    # unequal terms in both orders
+    first = pn.power_sum_dbc(-131.95, -124.42)
+    print(f"-131.95 and -124.42 dBc/Hz add to {first:.3f}")
+    assert first == pytest.approx(-123.71, abs=0.01)
+    assert pn.power_sum_dbc(-124.42, -131.95) == pytest.approx(first, abs=1e-12)
+    assert pn.power_sum_dbc(-130.0) == pytest.approx(-130.0, abs=1e-12)
+    for bad in [(), (-130.0, None), (-130.0, float("nan")), ("x", -130.0)]:
+        with pytest.raises(ValueError):
+            pn.power_sum_dbc(*bad)
+
+
+def test_supply_noise_with_bench_patterns():
+    bench = load_bench()
+    densities, flicker = pn.read_supply_noise(CASES / "noise_supply.txt", 3e6, 0.1,
+                                              bench.TAIL_DEVICES, bench.TAIL_EXCLUDED)
+    print("tail current noise at 3 MHz:", {k: f"{v:.3e}" for k, v in densities.items()})
+    # Mref 2e-11 V and Rf 1e-11 V across 0.1 ohm; the buffer leg, buffer and Rsup left out
+    ref = "onoise.m.xvco.xcore.xmref.msky130_fd_pr__pfet_01v8"
+    assert set(densities) == {ref, "onoise_r.xvco.xbias.xrf.rbody"}
+    assert densities[ref] == pytest.approx(4e-20, rel=1e-6, abs=0)
+    assert sum(densities.values()) == pytest.approx(5e-20, rel=1e-6, abs=0)
+    assert flicker == pytest.approx(1e-20, rel=1e-6, abs=0)
+    # the 2 MHz row holds 1.5 times the noise voltage
+    low, _ = pn.read_supply_noise(CASES / "noise_supply.txt", 2.1e6, 0.1,
+                                  bench.TAIL_DEVICES, bench.TAIL_EXCLUDED)
+    assert sum(low.values()) == pytest.approx(2.25 * 5e-20, rel=1e-6, abs=0)
+
+
+def test_supply_noise_bad_input():
+    with pytest.raises(ValueError):
+        pn.read_supply_noise(CASES / "noise_supply.txt", 3e6, 0.1, r"\.xvco\.xnone\.")
+    with pytest.raises(ValueError):
+        pn.read_supply_noise(CASES / "noise_supply.txt", 3e6, 0.0, r"\.xvco\.")
+    with pytest.raises(ValueError):
+        pn.read_supply_noise(CASES / "noise_supply.txt", 30e6, 0.1, r"\.xvco\.")
+    with pytest.raises(FileNotFoundError):
+        pn.read_supply_noise(CASES / "no_such_noise.txt", 3e6, 0.1, r"\.xvco\.")
+
+
+@pytest.mark.parametrize("name", ["noise_truncated_row.txt", "noise_text_in_number.txt",
+                                  "noise_missing_onoise_spectrum.txt", "noise_totals_mismatch.txt",
+                                  "noise_nan.txt", "noise_empty.txt"])
+def test_supply_noise_garbled(name):
+    print("garbled:", name)
+    with pytest.raises(ValueError):
+        pn.read_supply_noise(CASES / name, 2.44e9, 0.1, r"onoise")
+
+
+def test_cycle_mean():
+    # supply current with a 2 f0 ripple: its mean over whole cycles
+    current = 7e-3 + 2e-3 * np.cos(2 * 2 * np.pi * F0 * T + 0.3)
+    got = pn.cycle_mean(T, COS, current)
+    print(f"mean supply current {got * 1e3:.5f} mA")
+    assert got == pytest.approx(7e-3, rel=1e-4, abs=0)
+    with pytest.raises(ValueError):
+        pn.cycle_mean(T, COS, current[:-1])
+    with pytest.raises(NoOscillation):
+        pn.cycle_mean(T, np.zeros_like(T), current)

@@ -94,3 +94,118 @@ def test_settled_frequency_rejects_a_drifting_run():
         freq.settled_frequency(t, chirp)
     steady = np.sin(2 * np.pi * 2.44e9 * t)
     assert freq.settled_frequency(t, steady) == pytest.approx(2.44e9, rel=1e-5)
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    rows = np.column_stack([np.broadcast_to(columns[name], np.shape(columns[names[0]]))
+                            for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(f"{name:>18}" for name in names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:18.10e}" for value in row) + "\n")
+
+
+def loopgain_file(path, g_net, gm_n=40e-3, gm_p=30e-3, gm_n2=None, gm_p2=None):
+    f = np.linspace(1.8e9, 3.2e9, 701)
+    yre, yim = tank(f, g_net)
+    columns = {"frequency": f, "yre": yre, "yim": yim, "gmn1v": gm_n, "gmp1v": gm_p,
+               "gmn2v": gm_n if gm_n2 is None else gm_n2, "gmp2v": gm_p if gm_p2 is None else gm_p2}
+    write_wrdata(path, columns)
+    return path
+
+
+def test_loopgain_run_known_gain(tmp_path):
+    run = post.loopgain_run(loopgain_file(tmp_path / "loopgain_1.txt", -23e-3))
+    assert run["f0"] == pytest.approx(2.44e9, rel=1e-4)
+    assert run["g_net"] == pytest.approx(-23e-3, rel=1e-6)
+    assert run["loss"] == pytest.approx(12e-3, rel=1e-5)
+    assert run["gain"] == pytest.approx(35 / 12, rel=1e-5)
+
+
+def test_loopgain_run_uses_one_side_and_reports_the_other(tmp_path):
+    path = loopgain_file(tmp_path / "loopgain_1.txt", -23e-3, gm_n2=41e-3, gm_p2=29e-3)
+    run = post.loopgain_run(path)
+    assert (run["gm_n"], run["gm_p"], run["gm_n2"], run["gm_p2"]) == (40e-3, 30e-3, 41e-3, 29e-3)
+    assert run["gain"] == pytest.approx(35 / 12, rel=1e-5)
+
+
+def test_loopgain_run_fails_on_a_missing_column(tmp_path):
+    path = loopgain_file(tmp_path / "loopgain_1.txt", -23e-3)
+    text = path.read_text().replace("gmp2v", "gmpxv")
+    path.write_text(text)
+    with pytest.raises(ValueError, match="no column gmp2v"):
+        post.loopgain_run(path)
+
+
+def test_loopgain_run_fails_when_gm_moves_over_the_sweep(tmp_path):
+    path = loopgain_file(tmp_path / "loopgain_1.txt", -23e-3, gm_n=np.linspace(40e-3, 41e-3, 701))
+    with pytest.raises(ValueError, match="not one operating-point value"):
+        post.loopgain_run(path)
+
+
+def test_tail_headroom_in_saturation_and_triode():
+    assert post.tail_headroom(0.328, [0.248]) == pytest.approx((0.328, 0.248, 0.080))
+    # triode at bias is a figure, not an error: the review's ss_cold numbers
+    vsd, vdsat, headroom = post.tail_headroom(0.061, [0.222])
+    assert headroom == pytest.approx(-0.161)
+
+
+def test_tail_headroom_takes_the_largest_magnitude():
+    # extracted fingers each carry their own Vdsat, in either sign convention
+    assert post.tail_headroom(0.3, [0.21, -0.25, 0.24])[1] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("vsd, vdsats", [(-0.1, [0.2]), (0.0, [0.2]), (0.3, []),
+                                         (0.3, [0.0]), (float("nan"), [0.2]), (0.3, [np.inf])])
+def test_tail_headroom_rejects_impossible_values(vsd, vdsats):
+    with pytest.raises(ValueError):
+        post.tail_headroom(vsd, vdsats)
+
+
+def test_tail_headroom_file(tmp_path):
+    write_wrdata(tmp_path / "tail_op.txt", {"v(vdd)": [1.8], "vsd": [0.3], "vdsat": [0.2]})
+    assert post.tail_headroom_file(tmp_path / "tail_op.txt")[2] == pytest.approx(0.1)
+    write_wrdata(tmp_path / "tail_op.txt", {"v(vdd)": [1.8], "vsd": [0.3]})
+    with pytest.raises(ValueError):
+        post.tail_headroom_file(tmp_path / "tail_op.txt")
+
+
+def osc_folder(folder, swing=1.2, drop=None):
+    """Five steady runs with node waveforms on the stress case's deck."""
+    with open(os.path.join(CASES, "stress_deck.sp")) as handle:
+        (folder / "run.sp").write_text(handle.read())
+    t = np.arange(0, 20e-9, 1 / 2.44e9 / 40)
+    phase = np.sin(2 * np.pi * 2.44e9 * t)
+    for index in range(1, 6):
+        write_wrdata(folder / f"osc_{index}.txt", {"time": t, "vtank": phase, "vout": 0.8 * phase,
+                                                   "isup": np.full_like(t, 7e-3)})
+        nodes = {"time": t, "vdd": np.full_like(t, 1.8), "na": 0.9 + 0.8 * phase,
+                 "nb": 0.7 - swing * phase, "bias": np.full_like(t, 1.0),
+                 "xp.mid": np.full_like(t, 0.2), "vsup#branch": np.full_like(t, -7e-3)}
+        if drop:
+            del nodes[drop]
+        write_wrdata(folder / f"osc_nodes_{index}.txt", nodes)
+
+
+def test_osc_prints_vmax_for_every_run(tmp_path, capsys):
+    osc_folder(tmp_path)
+    post.osc(str(tmp_path), 1.8)
+    out = capsys.readouterr().out
+    values = [float(line.split(" = ")[1]) for line in out.splitlines()
+              if line.startswith("vmax_v = ")]
+    assert values == pytest.approx([2.3] * 5, abs=2e-3)
+    assert out.count("gate to source of xp.xmp (pfet_01v8)") == 5
+
+
+def test_osc_fails_on_an_unsaved_node(tmp_path):
+    osc_folder(tmp_path, drop="bias")
+    with pytest.raises(ValueError, match="not saved: bias"):
+        post.osc(str(tmp_path), 1.8)
+
+
+def test_osc_fails_without_the_deck(tmp_path):
+    osc_folder(tmp_path)
+    (tmp_path / "run.sp").unlink()
+    with pytest.raises(FileNotFoundError):
+        post.osc(str(tmp_path), 1.8)
