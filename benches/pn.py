@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from ermlc import freq, phasenoise  # noqa: E402
+from ermlc import freq, netlist, phasenoise  # noqa: E402
 
 TARGET = 2.44e9
 OFFSET = 3e6
@@ -52,11 +52,8 @@ REQUIRED_SOURCES = {
 
 # contributor groups for the report, first match wins
 GROUPS = [
-    ("quad nfet", r"\.xcore\.xmn"),
-    ("quad pfet", r"\.xcore\.xmp"),
     ("inductor", r"\.xind\."),
-    ("varactors", r"\.xcore\.xcv"),
-    ("tail and mirror", r"\.xcore\.xm(tail|ref)"),
+    ("core, other", r"\.xcore\."),
     ("bank", r"\.xbank\."),
     ("buffer", r"\.xbuf\."),
     ("bias", r"\.xbias\."),
@@ -341,7 +338,29 @@ def check_sources(densities):
             raise BenchError(f"no noise from the {label} in the .noise output")
 
 
-def group_of(name):
+# core devices by their role, since the extracted core's devices are renumbered
+ROLE_GROUPS = {"quad_n1": "quad nfet", "quad_n2": "quad nfet", "quad_p1": "quad pfet",
+               "quad_p2": "quad pfet", "tail": "tail and mirror", "mirror": "tail and mirror",
+               "varactor": "varactors"}
+
+
+def core_groups(env):
+    """{core device path: group}, found by connectivity in the netlist ngspice reads."""
+    deck = env["dir"] / "pn_circuit.sp"
+    deck.write_text("\n".join(circuit(env) + [".end"]) + "\n")
+    parsed = netlist.read(str(deck), title=True)
+    paths = netlist.instances(parsed, netlist.CORE_CELL)
+    if len(paths) != 1:
+        raise BenchError(f"{len(paths)} instances of {netlist.CORE_CELL}, one expected")
+    roles = netlist.core_roles(parsed, paths[0])
+    return {device.name.lower(): ROLE_GROUPS[role]
+            for role, devices in roles.items() for device in devices}
+
+
+def group_of(name, core):
+    for path, label in core.items():
+        if f".{path}." in name:
+            return label
     for label, pattern in GROUPS:
         if re.search(pattern, name):
             return label
@@ -462,8 +481,10 @@ def main():
     print(f"leeson_f2_dbc = {leeson[2.0]:.2f}")
     print(f"leeson_noise_factor_dbc = {leeson[factor]:.2f}")
     groups = {}
+    core = core_groups(env)
     for name, density in densities.items():
-        groups[group_of(name)] = groups.get(group_of(name), 0.0) + density
+        label = group_of(name, core)
+        groups[label] = groups.get(label, 0.0) + density
     for label, density in sorted(groups.items(), key=lambda item: -item[1]):
         print(f"noise share {100 * density / est['density']:5.1f}%  {label}")
     for name, density in est["top"]:

@@ -23,10 +23,17 @@ XRt2 pb2 vdd vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRb2 pb2 vss vss sky130_fd_pr__res_high_po w=0.35 l=50
 XMd2 pb2 b2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* switched pairs
+* Each pair has a series switch and two quarter-width grounding switches. The grounding
+* switches hold the on plates' common mode, which otherwise follows the tank's 2 f0 swing
+* below vss and lifts the series switch's VGS above vdd.
+
 * bit 0: 0.21 pF a side, 0.10 pF differential
 XC0p tp p0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC0n tn n0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMs0 p0 b0 n0 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XMg0p p0 b0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.87 ps=13.74
+XMg0n n0 b0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.87 ps=13.74
 XR0p p0 pb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 XR0n n0 pb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
@@ -34,6 +41,8 @@ XR0n n0 pb0 vss sky130_fd_pr__res_high_po w=0.35 l=20
 XC1p tp p1 sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
 XC1n tn n1 sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
 XMs1 p1 b1 n1 vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+XMg1p p1 b1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=1.74 pd=17.16 ps=12.87
+XMg1n n1 b1 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=1.74 pd=17.16 ps=12.87
 XR1p p1 pb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 XR1n n1 pb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
@@ -41,6 +50,8 @@ XR1n n1 pb1 vss sky130_fd_pr__res_high_po w=0.35 l=20
 XC2p tp p2 sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1
 XC2n tn n2 sky130_fd_pr__cap_mim_m3_1 w=20.1 l=20.1
 XMs2 p2 b2 n2 vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
+XMg2p p2 b2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+XMg2n n2 b2 vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 XR2p p2 pb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 XR2n n2 pb2 vss sky130_fd_pr__res_high_po w=0.35 l=20
 
