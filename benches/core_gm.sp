@@ -1,7 +1,4 @@
-* ermlc_core negative conductance at 2.44 GHz, core alone
-* The 1 uH inductor only closes the DC path between tp and tn (15 kohm at 2.44 GHz, under 0.1 mS),
-* so 1/(v(tp) - v(tn)) for 1 A across the tank is the core's own differential admittance:
-* gneg_ms is minus its real part, cdiff_ff its imaginary part as a capacitance.
+* ermlc_core negative conductance at 2.44 GHz
 
 Xcore vdd 0 tp tn vtune iref tailg ermlc_core
 
@@ -15,6 +12,8 @@ Vt vt 0 dc 0.85
 Rt vt vtune 1k
 
 * close the DC path across the tank and drive the test current
+* The 1 uH inductor reads 15 kohm at 2.44 GHz (under 0.1 mS), so 1/(v(tp) - v(tn)) is the
+* core's own differential admittance.
 Ltank tp tn 1u
 Iac tn tp dc 0 ac 1
 

@@ -1,8 +1,4 @@
-* ermlc supply pushing: mid tuning, the bank code nearest 2.44 GHz, supply 1.71 and 1.89 V
-* The code is chosen by AC resonance at the corner's own supply (as a band selection would);
-* then one transient at each supply, each written to its own file so that a failed run can't
-* leave the other's figure behind (design review DR10). The post prints both frequencies and
-* mhz_per_v, and fails on a missing run, no oscillation or two identical frequencies.
+* ermlc supply pushing
 .include $ROOT/blocks/ermlc.spice
 .include $ROOT/benches/harness.spice
 

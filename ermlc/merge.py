@@ -1,18 +1,4 @@
-"""Parallel-finger merge of an extracted netlist
-
-Magic writes every finger of a MOS device as its own instance, so the extracted core has
-about 1000 transistors where its schematic has 59, and every transient runs about 20 times
-slower. Fingers with the same model, length, gate, body and pair of channel nets are one
-device: they are written back as one instance with the summed width, nf set to the finger
-count, and the summed junction areas and perimeters on the side each finger connects.
-Every other line (capacitors, the MIM, comments) is kept as it is.
-
-The kit's MOS model lumps the body resistance per instance, so fingers whose body is a signal
-net (the varactors' wells on the tank) are merged only up to the schematic's unit, given as
-NET=FINGERS; one instance per side would read a varactor Q of a few units.
-
-    python3 -m ermlc.merge EXTRACTED OUT [NET=FINGERS ...]
-"""
+"""Parallel-finger merge of an extracted netlist"""
 
 import re
 import sys
@@ -72,6 +58,12 @@ def parse_mos(line, where):
     return words[0], d, g, s, b, words[5].lower(), params
 
 
+# Magic writes every finger as its own instance, about 1000 transistors where the schematic
+# has 59, and the transients run about 20 times slower. Parallel fingers (same model, length,
+# gate, body and channel nets) become one instance with the summed width, nf set to the
+# finger count, and summed junction areas and perimeters on the side each finger connects.
+# The kit's MOS model lumps the body resistance per instance, so fingers whose body is a
+# signal net (the varactor wells on the tank) merge only up to the schematic's unit.
 def merge(text, units=None):
     """Merged netlist text and (device count before, after). units maps a body net to the
     largest finger count of one merged device on that body."""

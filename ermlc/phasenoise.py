@@ -1,13 +1,4 @@
-"""Phase noise in the 1/f^2 region by Hajimiri and Lee's theory:
-
-    L(f_off) = 10 log10( sum_n(i_n^2/df * Gamma_rms^2) / (8 pi^2 f_off^2 q_max^2) ),
-    q_max = C_tank * V_peak
-
-(A. Hajimiri, T. H. Lee, "A general theory of phase noise in electrical
-oscillators", IEEE JSSC 33(2), 1998). Device current noise comes from an
-ngspice noise analysis whose input is a differential AC current source across
-the tank; Gamma_rms^2 from the tank waveform's fundamental (see isf_rms2).
-The tail current's noise at the offset adds as FM: Kit^2 S_i / (2 f_off^2)."""
+"""Phase-noise estimate after Hajimiri and Lee"""
 
 import math
 import re
@@ -157,6 +148,10 @@ def tank_capacitance(f0, inductance):
     return 1.0 / ((2 * math.pi * f0) ** 2 * inductance)
 
 
+# L(f_off) = 10 log10( sum_n(i_n^2/df) Gamma_rms^2 / (8 pi^2 f_off^2 q_max^2) ),
+# q_max = C_tank V_peak (A. Hajimiri, T. H. Lee, "A general theory of phase noise in
+# electrical oscillators", IEEE JSSC 33(2), 1998). The densities are referred to a
+# differential current across the tank.
 def phase_noise_dbc(densities, gamma_rms2, f_offset, v_peak, c_tank):
     """L(f_offset) in dBc/Hz; densities: dict or float in A^2/Hz."""
     vals = list(densities.values()) if isinstance(densities, dict) else [densities]

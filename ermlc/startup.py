@@ -1,19 +1,4 @@
-"""Start-up figures from the startup bench (benches/startup.sp).
-
-Run by signoff after the deck, in its run folder: python3 -m ermlc.startup
-At each point (code 4 at 0.85 V, code 7 at 1.5 V) it reads startup_POINT_noise.txt
-(.noise at bias), startup_POINT_a.txt (enabled from the operating point) and
-startup_POINT_b.txt (enable edge after the bias filter settled with en low).
-Prints t90_ns, isup_50ns_ma, isup_100ns_ma and amp_a_mvpk for each.
-
-Each step fails the bench rather than print a figure it can't stand behind:
-- the kick across the tank must be there, with a density within a factor 2 of the
-  tank's own thermal noise (inductor, varactors and bank from .noise at f0);
-- run A must reach at least 300 mV, flat within 1% over its last 20 cycles
-  (design review DR4: without the kick a symmetric netlist may never start);
-- the tail gate must be settled before the enable edge in run B;
-- run B's envelope must reach 90% of run A's amplitude.
-"""
+"""Start-up figures from the startup bench"""
 
 import os
 import re
