@@ -4,8 +4,10 @@ Design review
 The plan was reviewed against the specification before any circuit existed, by reading only.
 Each review worked concrete cases through the plan in one area: ordinary operation (O), limits,
 errors and mode changes (L), and the budgets (B). A second reading of the plan and the
-specification added case R2-1. Every finding below changed the plan or a bench. The last column
-names the test or run that covers it; ``doc/review.md`` gives its present status.
+specification added case R2-1. A review of the first landing, which read the landed netlists
+and benches and reran single points by hand, added R3-1 to R3-8. Every finding below changed
+the plan, a block or a bench. The last column names the test or run that covers it;
+``doc/review.md`` gives its present status.
 
 .. list-table::
    :header-rows: 1
@@ -99,3 +101,61 @@ names the test or run that covers it; ``doc/review.md`` gives its present status
      - Gm = (gmn + gmp)/2 from the device operating points, G = Re(Y) of the whole tank with the
        core attached plus Gm, and the bench prints Gm/G.
      - ``tests/test_post.py`` (the 21.9/11.7 case); own row ``loop_gain_loaded_tank`` at ss_hot.
+   * - R3-1
+     - The off bank plates were held at vdd and rode the tank's swing: 1.30 to 2.67 V against
+       the switch's 0 V gate at ff_cold, code 0. No bench looked at device voltages.
+     - L
+     - Off plates rest on a mid-rail divider. Each pair has two quarter-width grounding
+       switches that hold the on plates' common mode near vss. ``osc`` prints ``vmax_v``, the
+       largest \|VGS\|, \|VGD\| or \|VDS\| of every 1.8 V device, with its own row.
+     - Row ``vmax_v`` (at most 1.95 V) at every corner; ``tests/test_stress.py``.
+   * - R3-2
+     - The varactor wells' junction to the substrate was missing from the schematic, and vtune
+       was driven through 1 kohm alone, so it rippled 117 to 166 mV at f0 and 2 f0.
+     - O
+     - The extracted core carries the well capacitance (Magic's n-well area and edge terms,
+       about 143 fF a side). Every bench drives vtune through the shared harness
+       (``benches/harness.spice``), 1 kohm and 9.8 pF. The fixed MIM was recentred for the
+       extracted core.
+     - Row ``function_tt`` on the extracted core.
+   * - R3-3
+     - At ss_cold the tail is in triode at the operating point, and two sizing comments said
+       the opposite.
+     - B
+     - ``loopgain`` prints the tail's VSD and Vdsat at bias. Comments corrected, and the
+       phase-noise figure at ss_cold is stated as taken at the bias point.
+     - ``loopgain`` at every corner (``tail_headroom_mv``).
+   * - R3-4
+     - Start-up and loop gain were judged only near the centre of the code and tuning plane,
+       and t90 was set by the tail current's recovery from the enable charge (a time constant
+       near 50 ns), not by growth.
+     - L, B
+     - ``loopgain`` runs codes 0, 4 and 7 at both tuning ends and mid range, and ``startup``
+       runs code 7 at 1.5 V too. A balance capacitor, held at vss while en is low, takes the
+       tail gate's charge at enable.
+     - Rows ``startup_time``, ``loop_gain`` and ``loop_gain_loaded_tank`` at every point.
+   * - R3-5
+     - The phase-noise estimate left out the tail's low-frequency noise turned into FM.
+     - O
+     - ``pn`` adds Kit^2 S_i / (2 f_off^2), with Kit from two transients with the tail
+       current moved and S_i from .noise of the supply current. The bias filter's corner moved
+       from about 9.5 MHz to about 0.8 MHz and the pass switch grew, so the row still holds at
+       ff_cold.
+     - Row ``phase_noise``; ``tests/test_phasenoise.py`` (closed form of the tail term).
+   * - R3-6
+     - The locus did not place the design that landed: its frequency curve left no varactor
+       at Wn 300 um.
+     - B
+     - Loss and capacitance terms recalibrated from the loopgain and osc benches. The plot
+       shows the first-cut and the final point.
+     - ``tests/test_locus.py`` holds the final point within 0.1 pF of the frequency curve.
+   * - R3-7
+     - The buffer's well junctions were ideal capacitors standing in for the kit's diode.
+     - O
+     - The followers sit in the substrate with their body on vss, so there is no isolated well.
+     - Row ``buffer_swing`` at every corner.
+   * - R3-8
+     - A 0 V ammeter sat in the product's top level.
+     - O
+     - Removed. ``startup`` reads the supply current from the bench's source.
+     - ``blocks/ermlc.spice`` holds only the blocks.

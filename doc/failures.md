@@ -103,3 +103,45 @@ schematic.
 - Note: with the balance in place the filter resistor no longer sets start-up. Drawn ten times
   long it gave 96.8 ns at ss_cold, code 7, vtune 1.5 V, still inside the row, so it was not kept as
   the planted bias fault.
+
+## Extracted core 7 % low in frequency
+- Seen: `signoff sim signoff/ermlc.toml osc --corner tt` with the drawn core's extraction:
+  2.2538 GHz at code 4, vtune 0.85 V (row function_tt: 2.402 to 2.483), 2.4175 GHz on the
+  schematic.
+- Cause: the extraction adds about 0.48 pF of differential capacitance. The varactor wells
+  give about 143 fF a side to vss (1193 um2 each), tp and tn couple 254 fF each to vtop and
+  146 fF to each other.
+- Fix: the fixed MIM from 30 to 19 um a side, and the routing estimate outside the core from
+  30 to 20 fF a side. The same bench reads 2.4442 GHz.
+
+## Phase noise over the row at ff_cold once the tail's noise was counted
+- Seen: `signoff run signoff/ermlc.toml` after the tail term joined the estimate (design review
+  R3-5): -119.67 dBc/Hz at ff_cold (row: at most -120); the tail term alone was about
+  -120 dBc/Hz, with Kit -22 GHz/A.
+- Cause: the 39:1 mirror multiplies the reference's noise, and the bias filter's corner (about
+  9.5 MHz) lay above the 3 MHz offset. Mref, the filter resistor and the enable pass switch
+  made 47, 30 and 21 % of the tail's noise at tt.
+- Fix: the filter capacitor from 20 to 60 pF, the filter resistor from 1 to 3 um (about
+  2 kohm), the pass switch from 4 to 40 um. The same run reads -124.55 dBc/Hz at ff_cold.
+- Side effect: with the filter's time constant near 200 ns, t90 at ss_cold, code 7 rose to
+  81.8 ns (`startup --corner ss_cold`), because the balance capacitor (4 pF) left the tail
+  under-fed there. At 5.4 pF it balances at ss_cold and overshoots a little elsewhere: 27.2 ns
+  at ss_cold, 10.5 ns or less at the other corners.
+
+## Bank switch VGS above the supply
+- Seen: `signoff sim signoff/ermlc.toml osc --corner ff_cold`: vmax_v 1.941 V (row: at most
+  1.95), gate to source of the bit 2 pull-down and series switch, with b2 rippling above vdd.
+- Attempt 1: 0.5 to 1 pF of MIM on each bit line. It held the gates still but left the plates'
+  dips below vss, and vmax_v rose to 1.962 V.
+- Cause: the on plates' common mode follows the tank's 2 f0 swing through the MIM, since the
+  series switch only shorts the differential part, so the plates dip below vss.
+- Fix: two quarter-width grounding switches a pair, gated by the bit. The same run reads
+  1.917 V.
+
+## Planted bias fault that the checks could not judge
+- Seen: `signoff run signoff/ermlc.toml`, fault `bias_balance_phase` (the balance precharge
+  switch driven by the wrong enable phase): the osc post stopped with "not settled" at tt,
+  because the tail gate falls slowly through the 60 pF filter and the frequency drifts. A
+  bench that stops is no catch, so the fault was not caught by row power.
+- Kept as a listed miss in signoff/pending. Fault `buffer_gate_bias` (the followers' gate
+  resistors tied to vss) was added as the planted circuit fault, and row buffer_swing catches it.
