@@ -70,15 +70,15 @@ FINAL_VARACTOR_UNITS = 16  # a side
 FINAL_VARACTOR = {"width": 15.0, "length": 1.0, "fingers": 6}  # gate on vtune, S/D on vss
 WELL_GRID = np.round(np.arange(-0.1, 1.6001, 0.025), 4)
 
-# Calibration from the block benches, code 4 at vtune 0.85 V
-# osc: signoff sim signoff/ermlc.toml osc --corner tt, run c4_v085 (fosc_ghz, amp_mvpk)
-OSC_FREQUENCY_TT = 2.41756e9
-OSC_AMPLITUDE_TT = 1.06134  # differential peak
-# loopgain: signoff sim signoff/ermlc.toml loopgain --corner tt and --corner ss_hot, run c4_v085
+# Calibration from the block benches, code 4 at vtune 0.85 V, core extracted
+# osc: signoff run signoff/ermlc.toml, osc at tt, run c4_v085 (fosc_ghz, amp_mvpk)
+OSC_FREQUENCY_TT = 2.44267e9
+OSC_AMPLITUDE_TT = 1.03758  # differential peak
+# loopgain: the same run, loopgain at tt and ss_hot, run c4_v085
 # (f0 is the small-signal resonance, loss = Re(Y) + Gm, gm of one side of each pair)
 LOOPGAIN = {
-    "tt": {"f0": 2.4518e9, "loss": 11.94e-3, "gm_n": 45.88e-3, "gm_p": 33.08e-3},
-    "ss_hot": {"f0": 2.4147e9, "loss": 12.56e-3, "gm_n": 39.22e-3, "gm_p": 28.49e-3},
+    "tt": {"f0": 2.4777e9, "loss": 12.12e-3, "gm_n": 45.88e-3, "gm_p": 33.08e-3},
+    "ss_hot": {"f0": 2.4644e9, "loss": 12.56e-3, "gm_n": 39.22e-3, "gm_p": 28.50e-3},
 }
 # The final point must lie within one bank step (bit 0, 0.1 pF differential) of the frequency
 # curve: about 3 % of the tank capacitance, or 38 MHz. The first cut lies 0.6 pF off it.

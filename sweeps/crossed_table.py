@@ -7,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 CONFIG = Path("sweeps/crossed.toml")
+LIMITS = Path("signoff/ermlc.limits.toml")
 SUMMARY = re.compile(r"^(\w+) (\w+): (.+)$")
 
 
@@ -14,6 +15,13 @@ def corners():
     with CONFIG.open("rb") as handle:
         table = tomllib.load(handle)
     return table["corner"]
+
+
+def corner_bound_rows():
+    """Rows whose limit holds only at the corners they name, with those corners."""
+    with LIMITS.open("rb") as handle:
+        table = tomllib.load(handle)
+    return {row["about"]: row["corners"] for row in table["spec"] if "corners" in row}
 
 
 def main(log_path, table_path, out_path):
@@ -48,7 +56,12 @@ def main(log_path, table_path, out_path):
     for corner in corners():
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | "
                      f"{corner['temp']} | {corner.get('res', 'typical')} |")
-    lines += ["", "## Rows", "", rows, "", "## Bench figures", "",
+    bound = corner_bound_rows()
+    notes = [f"- {about}: judged only at {', '.join(names)}" for about, names in bound.items()
+             if about in rows]
+    lines += ["", "## Rows", "", "These rows hold only at the corners that they name, so a miss "
+              "here is printed for information:", "", *notes, "", rows, "",
+              "## Bench figures", "",
               "| bench | corner | figures |", "|---|---|---|", *figures, ""]
     Path(out_path).write_text("\n".join(lines))
     print(f"wrote {out_path}")

@@ -1,35 +1,30 @@
 # Design review: status
 
 The review table itself (failing case, severity, fix) is `doc/design_review.rst`. This page gives
-each case's present status and the test or run that shows it. Figures are from the schematic
-(every block as transistors, junction areas and estimated wire loads), from the runs named; the
-core is not drawn yet, so no figure here comes from an extracted layout.
-
-Runs: `signoff run signoff/ermlc.toml` (CI, all four corners) and
-`signoff sim signoff/ermlc.toml BENCH --corner C` (one bench at one corner).
+each case's present status and the test or run that shows it. Figures are from
+`signoff run signoff/ermlc.toml` (CI, all four corners) unless another run is named. The core is
+simulated from its extracted layout (capacitance only, fingers merged per schematic unit), the
+bias, bank and buffer from their schematics with junction areas and estimated wire loads.
 
 | Case | Status | Test or run that shows it |
 |---|---|---|
-| DR1 enable charge on the bias filter | met at every corner: t90 51.7 to 82.5 ns against 100 (ss_hot worst), after the filter resistor went from 1.03 to 0.70 kohm (97.5 ns at ss_hot before) | `startup` at tt, ss_hot, ss_cold and ff_cold; it prints the tail current at 50 and 100 ns after en (ss_hot: 4.46 and 5.60 mA) |
-| DR2 tuning slope changes sign | fixed on the third recorded attempt (doc/failures.md): the varactors' source and drain moved from the tank to vss, so no channel forms at any vtune; the AC slope is negative at every point of every code at every corner | `tune` at every corner checks the sign of the AC slope over 13 points and 8 codes; rows `coverage` (59.1 MHz worst, ss_cold) and `coverage_mismatch` (62.3 MHz worst, ff_cold) |
-| DR3 frequency judged at three tuning voltages | fixed: `osc` prints `fosc_ghz` once, at code 4 and 0.85 V | row `function_tt`: 2.4220 GHz at tt (2.402 to 2.483) |
-| DR4 no differential seed in start-up | fixed: a seeded noise current at the tank's thermal level in both runs; the post checks its density within a factor 2 | `tests/test_startup.py`: a case without the kick and a case that never oscillates fail the post; `startup` prints the kick's density against the tank's at every corner |
+| DR1 enable charge on the bias filter | met at every corner: t90 6.4 to 12.0 ns against 100, worst at ss_cold; the balance capacitor takes the tail gate's charge (R3-4) | `startup` at every corner, at code 4, 0.85 V and code 7, 1.5 V; it prints the supply current 50 and 100 ns after en |
+| DR2 tuning slope changes sign | fixed on the third recorded attempt (doc/failures.md): the varactors' source and drain sit on vss, so no channel forms at any vtune | `tune` checks the sign of the AC slope over 13 points and 8 codes at every corner; rows `coverage` (64.2 MHz worst, ff_cold) and `coverage_mismatch` (61.6 MHz worst, ff_cold) |
+| DR3 frequency judged at three tuning voltages | fixed: `osc` prints `fosc_ghz` once, at code 4 and 0.85 V | row `function_tt`: 2.4427 GHz at tt |
+| DR4 no differential seed in start-up | fixed: a seeded noise current at the tank's thermal level in both runs; the post checks its density within a factor 2 | `tests/test_startup.py`: a case without the kick and a case that never oscillates fail the post |
 | DR5 model lacks the tank's common mode | not built: the Verilog-A model does not exist yet | row `model_agreement`, in `signoff/pending` |
-| DR6 inductor without temperature coefficient | fixed: series loss with tc1 3.5e-3/K; Q 6.10 at 27 C, 5.1 at 85 C | `tests/test_inductor.py`; `loopgain` at ss_hot (2.37 against 2) |
-| DR7 buffer swing without margin, one code | fixed: vout printed at codes 0, 4 and 7 and three tuning voltages, worst taken | row `buffer_swing` at every corner (worst 723 mV at ss_hot, against 300) |
-| DR8 pushing through the tail's VSD | met: at most 14.6 MHz/V (ff_cold) against 30, inside the 15 MHz/V budget | row `pushing` at every corner (`push`) |
-| DR9 CPU time of the benches | frequency runs start from a differential .ic; `tune` picks codes by AC resonance and runs transients for two codes only | CI wall time, printed at the end of `.ci/run` (1 min 32 s on a clean clone, the whole `signoff run` included; aim 30 min) |
+| DR6 inductor without temperature coefficient | fixed: series loss with tc1 3.5e-3/K; Q 6.10 at 27 C, 5.1 at 85 C | `tests/test_inductor.py`; `loopgain` at ss_hot (2.20 against 2) |
+| DR7 buffer swing without margin, one code | fixed: vout printed at codes 0, 4 and 7 and three tuning voltages, worst taken | row `buffer_swing` at every corner (worst 660 mV at ss_hot, against 300) |
+| DR8 pushing through the tail's VSD | met: at most 16.5 MHz/V (ff_cold) against 30 | row `pushing` at every corner |
+| DR9 CPU time of the benches | frequency runs start from a differential .ic; `tune` runs transients for two codes only; the extracted core is simulated with its fingers merged, about 20 times faster than Magic's netlist | CI wall time, printed at the end of `.ci/run` |
 | DR10 pushing read as 0 when a run failed | fixed: each supply run prints its own frequency; a missing, dead or identical pair fails | `tests/test_post.py` (`push_dead`, `push_missing`, `push_same` cases) |
-| DR11 crossed corners not simulated | not run: one-off runs at ss with cap low, ff with cap high, ff at 85 C and 1.71 V | listed in `signoff/pending` (`crossed-corners`) |
-| R2-1 loop gain counted varactor loss on the wrong side | fixed: `loopgain` prints Gm/(Re(Y) + Gm), Gm = (gmn + gmp)/2 from the device operating points, Re(Y) of the tank with the core attached | `tests/test_post.py` (the 21.9 mS / 11.7 mS case reads 1.87 and fails); own row `loop_gain_loaded_tank` at ss_hot (2.37 against 2) |
-
-Three changes to the plan came later, each checked by every bench at every corner and not by a
-separate review:
-- the varactors' source and drain sit on vss, not on the tank (the n-well stays on the tank), for
-  DR2; their junctions are now tank-to-vss capacitance, and the fixed MIM went from 31.3 to 30 um;
-- a 9.8 pF MIM from the tail node (vtop) to vss keeps the tail's drain quiet, so the start kick of
-  the frequency benches pumps little charge into the bias filter;
-- the buffer's p-well to deep n-well junctions are modelled by their capacitance (26 fF a side),
-  not by the kit's pw2dn diode, whose series resistance of about 1e-11 ohm stalled the start-up
-  bench (doc/failures.md). The junction stays reversed in use; only its capacitance loads the
-  output.
+| DR11 crossed corners not simulated | run: every row holds at ss with low passives at 85 C, ff with high passives at -40 C and ff at 85 C and 1.71 V (coverage 56.9 MHz worst); function_tt, a typical-corner row, is printed there for information | `make crossed`, `doc/crossed.md` |
+| R2-1 loop gain counted varactor loss on the wrong side | fixed: Gm/(Re(Y) + Gm) with Gm from the device operating points | `tests/test_post.py`; own row `loop_gain_loaded_tank` at ss_hot (2.20 against 2) |
+| R3-1 off bank switches over their rating | fixed: off plates at mid-rail, grounding switches on the on plates; vmax_v 1.917 V worst (ff_cold) against 1.95 | row `vmax_v` at every corner; a hand copy of the osc deck at ff_cold, code 0, read the off plates at 0.25 to 1.58 V |
+| R3-2 well junction and vtune impedance | fixed: the extraction carries the varactor wells (about 143 fF a side to vss); every bench drives vtune through 1 kohm and 9.8 pF (`benches/harness.spice`); the fixed MIM went from 30 to 19 um a side | row `function_tt` on the extracted core (2.4427 GHz) |
+| R3-3 tail in triode at ss_cold | recorded: VSD 62 mV against Vdsat 222 mV at bias; comments corrected; the phase-noise figure at ss_cold is stated as taken at the bias point | `loopgain` prints `tail_headroom_mv` at every corner (-160 mV at ss_cold, -8 mV at ss_hot) |
+| R3-4 worst points and start-up speed | fixed: loop gain at 9 points (2.20 worst, ss_hot, code 7, 1.5 V), start-up at code 7, 1.5 V too, and the balance capacitor against the enable charge (t90 12.0 ns worst, against the plan's 70 ns aim) | rows `loop_gain`, `loop_gain_loaded_tank`, `startup_time` |
+| R3-5 tail noise in the phase-noise estimate | fixed: the tail part is added; the bias filter's corner went to about 0.8 MHz and the pass switch to 40 um, so ff_cold reads -124.4 dBc/Hz against -120 | row `phase_noise`; `tests/test_phasenoise.py` (the tail term against its closed form) |
+| R3-6 the locus places the landed design | fixed: loss and capacitance recalibrated from the loopgain and osc benches; the final point lies 0.007 pF from the frequency curve | `tests/test_locus.py`; `make locus` |
+| R3-7 ideal junction capacitors in the buffer | fixed: the followers sit in the substrate, body on vss | row `buffer_swing` |
+| R3-8 ammeter in the top level | fixed: removed; `startup` reads the bench supply's current | `blocks/ermlc.spice` |
