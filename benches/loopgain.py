@@ -1,9 +1,6 @@
 #!/usr/bin/env python3
 """ermlc start-up loop gain and tail headroom"""
 
-import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -11,7 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ermlc import netlist, post  # noqa: E402
+from ermlc import netlist, post, spice  # noqa: E402
+from ermlc.spice import RunError as BenchError  # noqa: E402
 
 # code 4 across the tuning range, then the bank's ends at both tuning ends and mid range
 POINTS = [(4, 0.85), (4, 0.2), (4, 1.5),
@@ -20,28 +18,6 @@ POINTS = [(4, 0.85), (4, 0.2), (4, 1.5),
 BIAS_POINT = (4, 0.85)
 AC_SWEEP = "ac lin 701 1.8g 3.2g"
 PROBES_PER_LINE = 8
-
-SPICEINIT = """\
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-LOG_FAULTS = re.compile(r"^\s*error|singular|timestep too small|transient op|aborted|"
-                        r"no convergence|cannot|not found|doAnalyses:", re.IGNORECASE | re.MULTILINE)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def point_name(code, vtune):
@@ -113,42 +89,8 @@ def body(env, roles, supply, vtop):
     return lines + [".endc", ".end"]
 
 
-def run_ngspice(env, name, lines, outputs):
-    folder = env["dir"]
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text("\n".join(lines) + "\n")
-    print(f"running {deck.name}", flush=True)
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"{deck.name}: ngspice exit {result.returncode}, see {log}")
-    fault = LOG_FAULTS.search(text)
-    if fault:
-        raise BenchError(f"{deck.name}: '{fault.group(0).strip()}' in {log}")
-    temps = re.findall(r"Doing analysis at TEMP = ([-0-9.e+]+)", text)
-    if len(temps) != len(POINTS) + 1:
-        raise BenchError(f"{deck.name}: {len(temps)} analyses, {len(POINTS) + 1} expected")
-    for temp in temps:
-        if abs(float(temp) - env["temp"]) > 1e-6:
-            raise BenchError(f"{deck.name} ran at {temp} C, not {env['temp']} C")
-    missing = [output for output in outputs if not (folder / output).is_file()]
-    if missing:
-        raise BenchError(f"{deck.name}: no {missing[0]} written, see {log}")
-
-
 def main():
-    env = {"header": setting("SIGNOFF_HEADER"), "netlist": setting("SIGNOFF_NETLIST"),
-           "dir": Path(setting("SIGNOFF_DIR")), "vdd": float(setting("SIGNOFF_VDD")),
-           "temp": float(setting("SIGNOFF_TEMP")), "corner": setting("SIGNOFF_CORNER")}
-    for key in ("header", "netlist"):
-        if not Path(env[key]).is_file():
-            raise BenchError(f"no file {env[key]}")
-    (env["dir"] / ".spiceinit").write_text(SPICEINIT)
+    env = spice.environment()
     clock = time.monotonic()
 
     # find the core's devices in the netlist that ngspice will read
@@ -168,7 +110,8 @@ def main():
 
     # simulate the operating point and the nine AC points
     outputs = ["tail_op.txt"] + [f"loopgain_{k}.txt" for k in range(1, len(POINTS) + 1)]
-    run_ngspice(env, "loopgain", deck_head + body(env, roles, supply, vtop), outputs)
+    spice.run(env, "loopgain", deck_head + body(env, roles, supply, vtop), outputs,
+              analyses=len(POINTS) + 1)
     print(f"simulated in {time.monotonic() - clock:.0f} s", flush=True)
 
     # print the tail's headroom at bias

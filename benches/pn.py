@@ -2,9 +2,7 @@
 """ermlc phase noise at 3 MHz from 2.44 GHz"""
 
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from ermlc import freq, netlist, phasenoise  # noqa: E402
+from ermlc import freq, netlist, phasenoise, spice  # noqa: E402
+from ermlc.spice import RunError as BenchError  # noqa: E402
 
 TARGET = 2.44e9
 OFFSET = 3e6
@@ -61,17 +60,6 @@ GROUPS = [
 ]
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def setting(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
-
-
 def circuit(env):
     """Deck head: models, cells, top and the bench harness."""
     return [
@@ -88,33 +76,6 @@ def setting_lines(env, code, vtune):
     """Control lines that set the bank code and the tuning voltage."""
     lines = [f"alter vb{k} dc={env['vdd'] * ((code >> k) & 1):.4f}" for k in range(3)]
     return lines + [f"alter vt dc={vtune:.4f}"]
-
-
-def run_ngspice(env, name, lines):
-    """Write NAME.sp in the run folder, run it in batch and check its log."""
-    folder = env["dir"]
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text("\n".join(lines) + "\n")
-    print(f"running {name}.sp", flush=True)
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"{name}.sp: ngspice exit {result.returncode}, see {log}")
-    for pattern in (r"^\s*Error", r"Transient op", r"simulation\(s\) aborted",
-                    r"Timestep too small", r"doAnalyses: "):
-        match = re.search(pattern, text, re.MULTILINE | re.IGNORECASE)
-        if match:
-            raise BenchError(f"{name}.sp: '{match.group(0).strip()}' in {log}")
-    temps = re.findall(r"Doing analysis at TEMP = ([-0-9.e+]+) and TNOM = ([-0-9.e+]+)", text)
-    if not temps:
-        raise BenchError(f"{name}.sp: no analysis ran, see {log}")
-    for temp, _ in temps:
-        if abs(float(temp) - env["temp"]) > 1e-6:
-            raise BenchError(f"{name}.sp ran at {temp} C, not {env['temp']} C")
-    return text, float(temps[0][1])
 
 
 def control(lines):
@@ -171,7 +132,7 @@ def ac_scan(env):
                      "let yi = imag(1 / (v(xvco.tp) - v(xvco.tn)))",
                      f"wrdata ac_{code}_{index}.txt yi",
                      "destroy all"]
-    run_ngspice(env, "ac", lines + control(body))
+    spice.run(env, "ac", lines + control(body))
     vcm = read_scalars(env["dir"] / "ac_op.txt", ["vcm"])["vcm"]
     table = {}
     for code in CODES:
@@ -240,7 +201,7 @@ def transient(env, index, code, vtune, vcm):
     body = setting_lines(env, code, vtune) + ["tran 2p 20n 0 4p",
             "let vtank = v(xvco.tp) - v(xvco.tn)",
             f"wrdata tran_{index}.txt vtank"]
-    run_ngspice(env, f"tran_{index}", lines + control(body))
+    spice.run(env, f"tran_{index}", lines + control(body))
     data = freq.read_wrdata(env["dir"] / f"tran_{index}.txt")
     t, v = data["time"], data["vtank"]
     # breakpoints can repeat a time point: keep the last value
@@ -262,7 +223,7 @@ def noise(env, code, vtune, f0):
             f"noise v(xvco.tp,xvco.tn) iac lin 3 {f0 - 1e6:.6e} {f0 + 1e6:.6e} 1",
             "setplot noise1",
             "wrdata noise.txt all"]
-    text, tnom = run_ngspice(env, "noise", lines + control(body))
+    text, tnom = spice.run(env, "noise", lines + control(body))
     if "Using SPARSE" not in text:
         raise BenchError("noise.sp did not run on the Sparse solver")
     names = ["@l.xvco.xind.lp[inductance]", "@l.xvco.xind.ln[inductance]",
@@ -291,7 +252,7 @@ def tail_run(env, sign, code, vtune, vcm):
             "let vtank = v(xvco.tp) - v(xvco.tn)",
             "let isup = -i(vsup)",
             f"wrdata {name}.txt vtank isup"]
-    run_ngspice(env, name, lines + control(body))
+    spice.run(env, name, lines + control(body))
     data = freq.read_wrdata(data_path)
     t, v, current = data["time"], data["vtank"], data["isup"]
     keep = np.append(np.diff(t) > 0, True)
@@ -323,7 +284,7 @@ def tail_noise(env, code, vtune):
             f"ac lin 1 {OFFSET:.6e} {OFFSET:.6e}",
             f"let share = mag(v(vsup) - v(vdd)) / {SUPPLY_RESISTANCE}",
             "print share > tail_share.txt"]
-    text, _ = run_ngspice(env, "tail_noise", lines + control(body))
+    text, _ = spice.run(env, "tail_noise", lines + control(body))
     if "Using SPARSE" not in text:
         raise BenchError("tail_noise.sp did not run on the Sparse solver")
     op = read_scalars(env["dir"] / "tail_op.txt", ["v(vdd)", f"v({TAIL_NODE})"])
@@ -368,16 +329,7 @@ def group_of(name, core):
 
 
 def main():
-    env = {
-        "header": setting("SIGNOFF_HEADER"),
-        "netlist": setting("SIGNOFF_NETLIST"),
-        "dir": Path(setting("SIGNOFF_DIR")),
-        "vdd": float(setting("SIGNOFF_VDD")),
-        "temp": float(setting("SIGNOFF_TEMP")),
-        "corner": setting("SIGNOFF_CORNER"),
-    }
-    if not env["dir"].is_dir():
-        raise BenchError(f"run folder {env['dir']} is missing")
+    env = spice.environment()
     temp_k = env["temp"] + KELVIN
 
     # pick the code on the small-signal resonance

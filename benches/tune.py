@@ -2,8 +2,6 @@
 """ermlc tuning range"""
 
 import os
-import re
-import subprocess
 import sys
 import time
 
@@ -12,7 +10,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from ermlc import freq, tune  # noqa: E402
+from ermlc import freq, spice, tune  # noqa: E402
+from ermlc.spice import RunError as BenchError  # noqa: E402
 
 CODES = range(8)
 VTUNE = [round(0.2 + 1.3 * k / 12, 6) for k in range(13)]
@@ -21,20 +20,6 @@ AC_POINTS = 561
 AC_START, AC_STOP = 1.2e9, 4.0e9
 CYCLES = 20
 
-# Lines of an ngspice log that void a run. A failed operating point that falls back to a
-# transient one is caught by "Transient op".
-LOG_FAULTS = re.compile(r"error|singular|timestep too small|transient op|aborted|"
-                        r"no convergence|cannot|not found|unknown", re.IGNORECASE)
-
-# Use the settings that signoff gives its deck benches, so tune and osc read the same circuit.
-SPICEINIT = """\
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
 # The same circuit in both decks, so that a mismatch sample draws the same devices in each.
 CIRCUIT = f"""\
 .include {ROOT}/benches/harness.spice
@@ -42,24 +27,6 @@ CIRCUIT = f"""\
 * differential probe current across the tank, zero in the transients
 Iac xvco.tn xvco.tp dc 0 ac 1
 """
-
-
-class BenchError(Exception):
-    """A run that could not be made or read."""
-
-
-def environment():
-    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"]
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {', '.join(missing)}")
-    for name in names[:2]:
-        if not os.path.isfile(os.environ[name]):
-            raise BenchError(f"{name}: no file {os.environ[name]}")
-    folder = os.environ["SIGNOFF_DIR"]
-    if not os.path.isdir(folder):
-        raise BenchError(f"SIGNOFF_DIR: no folder {folder}")
-    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder
 
 
 def bits(code):
@@ -134,30 +101,6 @@ def tran_deck(header, netlist, vdd, runs):
     return deck("ermlc tuning: oscillation at the tuning ends", header, netlist, "\n".join(lines))
 
 
-def run_ngspice(folder, name, text, outputs):
-    """Run one deck in batch from the run folder; raise on any sign of failure."""
-    for output in outputs:
-        path = os.path.join(folder, output)
-        if os.path.exists(path):
-            os.remove(path)
-    path = os.path.join(folder, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, name + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        faults = [line.strip() for line in handle if LOG_FAULTS.search(line)]
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit code {result.returncode}, see {log}")
-    if faults:
-        raise BenchError(f"{name}: {faults[0]} (see {log})")
-    missing = [output for output in outputs if not os.path.isfile(os.path.join(folder, output))]
-    if missing:
-        raise BenchError(f"{name}: no {missing[0]} written, see {log}")
-
-
 def ac_resonances(folder):
     """{code: resonance frequencies over VTUNE} from the AC files."""
     expect = np.linspace(AC_START, AC_STOP, AC_POINTS)
@@ -195,23 +138,21 @@ def oscillation(folder, runs):
     return {code: tuple(pair) for code, pair in found.items()}
 
 
-def transients(folder, header, netlist, vdd, code, label):
+def transients(env, code, label):
     runs = [(code, vtune, f"tran_c{code}_v{round(vtune * 100):03d}.txt") for vtune in VTUNE_ENDS]
-    run_ngspice(folder, label, tran_deck(header, netlist, vdd, runs), [name for *_, name in runs])
-    return oscillation(folder, runs)[code]
+    text = tran_deck(env["header"], env["netlist"], env["vdd"], runs)
+    spice.run(env, label, text.splitlines(), [name for *_, name in runs])
+    return oscillation(str(env["dir"]), runs)[code]
 
 
 def main():
-    header, netlist, folder = environment()
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    # set up ngspice in the run folder
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
+    env = spice.environment()
+    folder = str(env["dir"])
     clock = time.monotonic()
 
     # find the small-signal resonance of every code over the tuning range
     ac_files = [f"ac_c{code}_{k}.txt" for code in CODES for k in range(len(VTUNE))]
-    run_ngspice(folder, "tune_ac", ac_deck(header, netlist), ac_files)
+    spice.run(env, "tune_ac", ac_deck(env["header"], env["netlist"]).splitlines(), ac_files)
     table = ac_resonances(folder)
     print(f"ac sweeps done in {time.monotonic() - clock:.0f} s")
 
@@ -233,7 +174,7 @@ def main():
         print(f"ac code {code}: margin {tune.margin_mhz(*ends[code]):.1f} MHz")
 
     # run the best code at both tuning ends
-    measured = {ranking[0]: transients(folder, header, netlist, vdd, ranking[0], "tune_tran1")}
+    measured = {ranking[0]: transients(env, ranking[0], "tune_tran1")}
 
     # The small-signal resonance at the operating point reads 1 to 2% low against the
     # oscillation, which averages the varactor over the swing. Scale every code by the
@@ -245,7 +186,7 @@ def main():
     second = next(code for code in ranking if code not in measured)
 
     # run the best of the scaled codes at both tuning ends
-    measured[second] = transients(folder, header, netlist, vdd, second, "tune_tran2")
+    measured[second] = transients(env, second, "tune_tran2")
 
     # take the better code's margin from the transients
     margins = []
