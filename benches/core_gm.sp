@@ -2,14 +2,16 @@
 
 Xcore vdd 0 tp tn vtune iref tailg ermlc_core
 
-* feed the supply, sink 160 uA from the mirror, tail gate through the filter resistor
+* feed the supply, sink 160 uA from the mirror, tail gate through a filter like the bias block's
 Vdd vdd 0 {vdd}
 Iref iref 0 dc 160u
-Rtail tailg iref 700
+Rtail tailg iref 2k
+XCtail vdd tailg sky130_fd_pr__cap_mim_m3_1 w=173 l=173
 
-* drive vtune at mid-range through its source resistance
+* drive vtune at mid-range as the testbench harness does
 Vt vt 0 dc 0.85
 Rt vt vtune 1k
+XCt vtune 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * close the DC path across the tank and drive the test current
 * The 1 uH inductor reads 15 kohm at 2.44 GHz (under 0.1 mS), so 1/(v(tp) - v(tn)) is the

@@ -59,8 +59,10 @@ the tail-node MIM sits below. The core measures 129.1 by 217.4 um (28,062 um2).
 
 `signoff/core.toml` signs the core off alone: DRC (KLayout and Magic), LVS, extraction with
 capacitance only, and row `core_gneg`, the core's differential negative conductance at
-2.44 GHz (bench `core_gm`, at least 19.6 mS, twice the inductor's parallel loss at 85 C). Its
-planted fault swaps the cross-coupling of the nfet pair, and LVS catches it.
+2.44 GHz (bench `core_gm`, at least 19.6 mS, twice the inductor's parallel loss at 85 C). On
+the extraction (`signoff run signoff/core.toml`) it reads 35.3 mS at tt, 30.7 at ss_hot, 22.0
+at ss_cold, where the tail is in triode at bias, and 40.0 at ff_cold. Its planted fault swaps
+the cross-coupling of the nfet pair, and LVS catches it.
 
 Magic writes every finger as its own device, about 1000 transistors where the schematic has
 59, which made each transient about 20 times slower. `make extract` runs `signoff extract` and
