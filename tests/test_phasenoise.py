@@ -12,6 +12,9 @@ from ermlc import phasenoise as pn
 from ermlc.freq import NoOscillation
 
 CASES = Path(__file__).parent / "cases"
+GARBLED = ["noise_truncated_row.txt", "noise_text_in_number.txt",
+           "noise_missing_onoise_spectrum.txt", "noise_totals_mismatch.txt",
+           "noise_nan.txt", "noise_empty.txt"]
 K = 1.380649e-23
 TEMP = 300.0
 R, L, F0, VPK, FOFF = 125.0, 1.34e-9, 2.44e9, 0.5, 3e6
@@ -155,9 +158,7 @@ def test_read_noise_three_devices():
         pn.read_noise(CASES / "noise_three_devices.txt", 5e9)  # outside the sweep
 
 
-@pytest.mark.parametrize("name", ["noise_truncated_row.txt", "noise_text_in_number.txt",
-                                  "noise_missing_onoise_spectrum.txt", "noise_totals_mismatch.txt",
-                                  "noise_nan.txt", "noise_empty.txt"])
+@pytest.mark.parametrize("name", GARBLED)
 def test_read_noise_garbled(name):
     print("garbled:", name)
     with pytest.raises(ValueError):
@@ -279,9 +280,7 @@ def test_supply_noise_bad_input():
         pn.read_supply_noise(CASES / "no_such_noise.txt", 3e6, 0.1, r"\.xvco\.")
 
 
-@pytest.mark.parametrize("name", ["noise_truncated_row.txt", "noise_text_in_number.txt",
-                                  "noise_missing_onoise_spectrum.txt", "noise_totals_mismatch.txt",
-                                  "noise_nan.txt", "noise_empty.txt"])
+@pytest.mark.parametrize("name", GARBLED)
 def test_supply_noise_garbled(name):
     print("garbled:", name)
     with pytest.raises(ValueError):
