@@ -159,7 +159,7 @@ make layout-png  # doc/core_layout.png
 ```
 
 `make test` is the test command that CI runs (`.ci/run`): `make check`, `make extract`, then
-`signoff run` on every configuration in `signoff/`, then the pending list. It took 3 min 9 s on
+`signoff run` on every configuration in `signoff/`, then the pending list. It took 2 min 56 s on
 a clean clone with 8 cores. The merged extraction simulates about as fast as the schematic did;
 Magic's netlist as written would have made every transient about 20 times slower. One bench at one corner: `signoff sim signoff/ermlc.toml BENCH --corner tt` (benches: osc,
 tune, startup, loopgain, pn, push).
