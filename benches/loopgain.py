@@ -24,11 +24,6 @@ def point_name(code, vtune):
     return f"c{code}_v{round(vtune * 100):03d}"
 
 
-def setting_lines(vdd, code, vtune):
-    lines = [f"alter vb{bit} dc={vdd * ((code >> bit) & 1):.4f}" for bit in range(3)]
-    return lines + [f"alter vt dc={vtune:.4f}"]
-
-
 def sum_lines(name, devices, parameter):
     """Control lines that add parameter over devices into the vector name."""
     lines = [f"let {name} = 0"]
@@ -66,7 +61,7 @@ def body(env, roles, supply, vtop):
 
     # tail at bias
     lines += ["* tail at the operating point, code 4 and 0.85 V"]
-    lines += setting_lines(env["vdd"], *BIAS_POINT)
+    lines += spice.setting_lines(env["vdd"], *BIAS_POINT)
     lines += ["op", f"let vsd = v({supply}) - v({vtop})"]
     lines += max_lines("vdsat", roles["tail"], "vdsat")
     lines += ["wrdata tail_op.txt vsd vdsat", "destroy all", ""]
@@ -74,7 +69,7 @@ def body(env, roles, supply, vtop):
     # admittance and quad gm at each point
     for index, (code, vtune) in enumerate(POINTS, start=1):
         lines += [f"* code {code}, vtune {vtune} V"]
-        lines += setting_lines(env["vdd"], code, vtune)
+        lines += spice.setting_lines(env["vdd"], code, vtune)
         lines += [AC_SWEEP,
                   "let y = 1 / (v(xvco.tp) - v(xvco.tn))",
                   "let yre = real(y)",
@@ -95,17 +90,10 @@ def main():
 
     # find the core's devices in the netlist that ngspice will read
     deck_head = head(env)
-    probe_deck = env["dir"] / "loopgain_circuit.sp"
-    probe_deck.write_text("\n".join(deck_head + [".end"]) + "\n")
-    circuit = netlist.read(str(probe_deck), title=True)
-    paths = netlist.instances(circuit, netlist.CORE_CELL)
-    if len(paths) != 1:
-        raise BenchError(f"{len(paths)} instances of {netlist.CORE_CELL}, one expected")
-    roles = netlist.core_roles(circuit, paths[0])
-    _, core_nets = netlist.instance_nets(circuit, paths[0])
+    path, core_nets, roles = spice.find_core(env, "loopgain", deck_head)
     supply = core_nets[netlist.CORE_PORTS.index("vdd")]
-    vtop = ".".join(paths[0] + ("vtop",))
-    print(f"core {'.'.join(paths[0])}: " + ", ".join(f"{role} {len(devices)}"
+    vtop = ".".join(path + ("vtop",))
+    print(f"core {'.'.join(path)}: " + ", ".join(f"{role} {len(devices)}"
                                                     for role, devices in roles.items()), flush=True)
 
     # simulate the operating point and the nine AC points

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from ermlc import freq, netlist, phasenoise, spice  # noqa: E402
+from ermlc import freq, phasenoise, spice  # noqa: E402
 from ermlc.spice import RunError as BenchError  # noqa: E402
 
 TARGET = 2.44e9
@@ -72,12 +72,6 @@ def circuit(env):
     ]
 
 
-def setting_lines(env, code, vtune):
-    """Control lines that set the bank code and the tuning voltage."""
-    lines = [f"alter vb{k} dc={env['vdd'] * ((code >> k) & 1):.4f}" for k in range(3)]
-    return lines + [f"alter vt dc={vtune:.4f}"]
-
-
 def control(lines):
     head = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     return head + lines + [".endc", ".end"]
@@ -117,11 +111,12 @@ def ac_scan(env):
     vdd = env["vdd"]
     lines = circuit(env)
     lines += ["* differential probe across the tank", "Iac xvco.tn xvco.tp dc 0 ac 1", ""]
-    body = ["* bias point and Vcm at code 0"] + setting_lines(env, 0, VTUNE_GRID[0]) + [
-            "op",
-            "let vcm = (v(xvco.tp) + v(xvco.tn)) / 2",
-            "print vcm > ac_op.txt",
-            "destroy all"]
+    body = ["* bias point and Vcm at code 0"]
+    body += spice.setting_lines(env["vdd"], 0, VTUNE_GRID[0])
+    body += ["op",
+             "let vcm = (v(xvco.tp) + v(xvco.tn)) / 2",
+             "print vcm > ac_op.txt",
+             "destroy all"]
     for code in CODES:
         body.append(f"* code {code}")
         for k in range(3):
@@ -198,7 +193,7 @@ def transient(env, index, code, vtune, vcm):
     lines += ["* start near the amplitude",
               f".ic v(xvco.tp)={vcm + SWING_START:.4f} v(xvco.tn)={vcm - SWING_START:.4f}",
               ".save v(xvco.tp) v(xvco.tn)", ""]
-    body = setting_lines(env, code, vtune) + ["tran 2p 20n 0 4p",
+    body = spice.setting_lines(env["vdd"], code, vtune) + ["tran 2p 20n 0 4p",
             "let vtank = v(xvco.tp) - v(xvco.tn)",
             f"wrdata tran_{index}.txt vtank"]
     spice.run(env, f"tran_{index}", lines + control(body))
@@ -216,7 +211,7 @@ def noise(env, code, vtune, f0):
     lines += ["* differential probe across the tank", "Iac xvco.tn xvco.tp dc 0 ac 1", "",
               "* KLU gives wrong .noise results: keep Sparse", ".option sparse", ""]
     # A summary count of 1 makes ngspice keep every device's noise as a vector.
-    body = setting_lines(env, code, vtune) + ["op",
+    body = spice.setting_lines(env["vdd"], code, vtune) + ["op",
             "print @l.xvco.xind.lp[inductance] @l.xvco.xind.ln[inductance] > ind.txt",
             "print @r.xvco.xind.rsp[resistance] @r.xvco.xind.rsn[resistance] >> ind.txt",
             "print @r.xvco.xind.rsp[tc1] @r.xvco.xind.rsn[tc1] >> ind.txt",
@@ -248,7 +243,7 @@ def tail_run(env, sign, code, vtune, vcm):
               "* start near the amplitude",
               f".ic v(xvco.tp)={vcm + SWING_START:.4f} v(xvco.tn)={vcm - SWING_START:.4f}",
               ".save v(xvco.tp) v(xvco.tn) i(vsup)", ""]
-    body = setting_lines(env, code, vtune) + [f"tran 2p {TAIL_STOP} 0 4p",
+    body = spice.setting_lines(env["vdd"], code, vtune) + [f"tran 2p {TAIL_STOP} 0 4p",
             "let vtank = v(xvco.tp) - v(xvco.tn)",
             "let isup = -i(vsup)",
             f"wrdata {name}.txt vtank isup"]
@@ -274,7 +269,7 @@ def tail_noise(env, code, vtune):
               f"Itail vdd {TAIL_NODE} dc 0 ac 1",
               "Idraw vdd 0 dc 0 ac 0", "",
               "* KLU gives wrong .noise results: keep Sparse", ".option sparse", ""]
-    body = setting_lines(env, code, vtune) + ["op",
+    body = spice.setting_lines(env["vdd"], code, vtune) + ["op",
             f"print v(vdd) v({TAIL_NODE}) > tail_op.txt",
             f"noise v(vdd,vsup) itail lin 3 {OFFSET - 1e6:.6e} {OFFSET + 1e6:.6e} 1",
             "setplot noise1",
@@ -307,13 +302,7 @@ ROLE_GROUPS = {"quad_n1": "quad nfet", "quad_n2": "quad nfet", "quad_p1": "quad 
 
 def core_groups(env):
     """{core device path: group}, found by connectivity in the netlist ngspice reads."""
-    deck = env["dir"] / "pn_circuit.sp"
-    deck.write_text("\n".join(circuit(env) + [".end"]) + "\n")
-    parsed = netlist.read(str(deck), title=True)
-    paths = netlist.instances(parsed, netlist.CORE_CELL)
-    if len(paths) != 1:
-        raise BenchError(f"{len(paths)} instances of {netlist.CORE_CELL}, one expected")
-    roles = netlist.core_roles(parsed, paths[0])
+    _, _, roles = spice.find_core(env, "pn", circuit(env))
     return {device.name.lower(): ROLE_GROUPS[role]
             for role, devices in roles.items() for device in devices}
 

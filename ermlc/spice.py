@@ -5,6 +5,8 @@ import re
 import subprocess
 from pathlib import Path
 
+from ermlc import netlist
+
 # Use the settings that signoff gives its deck benches, so command and deck benches read the
 # same circuit.
 SPICEINIT = """\
@@ -81,3 +83,22 @@ def run(env, name, lines, outputs=(), analyses=None):
     if missing:
         raise RunError(f"{deck.name}: no {missing[0]} written, see {log}")
     return text, float(found[0][1])
+
+
+def setting_lines(vdd, code, vtune):
+    """Control lines that set the harness's bank bits to code and its tuning voltage."""
+    lines = [f"alter vb{bit} dc={vdd * ((code >> bit) & 1):.4f}" for bit in range(3)]
+    return lines + [f"alter vt dc={vtune:.4f}"]
+
+
+def find_core(env, name, lines):
+    """Instance path, port nets and device roles of the one core in the circuit that the deck
+    lines give, read as ngspice will read them (NAME_circuit.sp in the run folder)."""
+    deck = env["dir"] / f"{name}_circuit.sp"
+    deck.write_text("\n".join(lines + [".end"]) + "\n")
+    parsed = netlist.read(str(deck), title=True)
+    paths = netlist.instances(parsed, netlist.CORE_CELL)
+    if len(paths) != 1:
+        raise RunError(f"{len(paths)} instances of {netlist.CORE_CELL}, one expected")
+    _, nets = netlist.instance_nets(parsed, paths[0])
+    return paths[0], nets, netlist.core_roles(parsed, paths[0])
