@@ -6,6 +6,9 @@
 # make extract extract the drawn core and merge its fingers for the benches
 # make locus   the Cv-Wn design locus: sizes and doc/locus.png
 # make crossed the rows at crossed corners, outside CI, into doc/crossed.md
+# make model   compile the Verilog-A model (OpenVAF) into build/model
+# make records the model's tuning curves and spur against ripple frequency, into doc/
+# make datasheet  the datasheet's generated tables and plots from the last signoff run
 
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -29,7 +32,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: check extract signoff pending
+test: check model extract signoff pending
 
 locus:
 	$(PYTHON) -m ermlc.locus --out doc/locus.png
@@ -62,3 +65,29 @@ extract: layout
 
 layout-png: layout
 	klayout -zz -r layout/core_png.py
+
+.PHONY: model
+
+# Verilog-A model, compiled for ngspice's OSDI
+model: build/model/ermlc_vco.osdi
+
+build/model/ermlc_vco.osdi: model/ermlc_vco.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+.PHONY: records
+
+# Model records too long for CI: tuning curves of every code and the spur against ripple
+# frequency at the four corners, into doc/ (tables and plots, committed)
+records: model extract
+	mkdir -p build
+	-signoff sim signoff/ermlc.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 \
+		--out build/records > build/records.log 2>&1
+	$(PYTHON) sweeps/model_records.py build/records/spec/model doc
+
+.PHONY: datasheet
+
+# Rewrites doc/datasheet.md's generated blocks, so it stays out of make test
+datasheet:
+	$(PYTHON) doc/datasheet.py build/signoff/ermlc/spec/values.csv
+	$(PYTHON) doc/plots.py build/signoff/ermlc/spec

@@ -54,8 +54,9 @@ the plan, a block or a bench. The last column names the test or run that covers 
        oscillation (0.4 to 1.4 % in frequency against a 0.5 % limit).
      - O, B
      - Vcm is a model parameter, and the core is characterised under a differential sine drive
-       at three or four amplitudes.
-     - Row ``model_agreement`` (the model is not built yet).
+       at five amplitudes, with the tank's harmonic impedance across it.
+     - Row ``model_agreement`` (bench ``model``) at every corner and code, and the planted
+       fault ``bank_bit_order``.
    * - DR6
      - The inductor had no temperature coefficient. At 85 C its Q falls from 6.1 to 5.1 and the
        loop gain by 15 %.

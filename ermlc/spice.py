@@ -47,21 +47,25 @@ def environment():
     return env
 
 
-def run(env, name, lines, outputs=(), analyses=None):
+def run(env, name, lines, outputs=(), analyses=None, temperatures=None):
     """Write NAME.sp in the run folder, run it in batch and return its log text and TNOM.
-    Raises RunError on a non-zero exit, a fault in the log, an analysis at another
-    temperature, a count of analyses other than the one given, or a missing output."""
+    Raises RunError on a non-zero exit, a fault in the log, an analysis at a temperature
+    other than the corner's (or, with temperatures, than those listed in order), a count of
+    analyses other than the one given, or a missing output."""
     folder = env["dir"]
     for output in outputs:
         (folder / output).unlink(missing_ok=True)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
+    errors = folder / f"{name}.err"
     deck.write_text("\n".join(lines) + "\n")
     print(f"running {deck.name}", flush=True)
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
+
+    # Keep ngspice's two streams apart: written to one file, a note on stderr can land in the
+    # middle of a line on stdout.
+    with open(log, "w") as out, open(errors, "w") as err:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=err)
+    text = log.read_text(errors="replace") + errors.read_text(errors="replace")
     if result.returncode != 0:
         raise RunError(f"{deck.name}: ngspice exit {result.returncode}, see {log}")
     fault = LOG_FAULTS.search(text)
@@ -75,9 +79,12 @@ def run(env, name, lines, outputs=(), analyses=None):
         raise RunError(f"{deck.name}: no analysis ran, see {log}")
     if analyses is not None and len(found) != analyses:
         raise RunError(f"{deck.name}: {len(found)} analyses, {analyses} expected")
-    for temp, _ in found:
-        if abs(float(temp) - env["temp"]) > 1e-6:
-            raise RunError(f"{deck.name} ran at {temp} C, not {env['temp']} C")
+    expected = [env["temp"]] * len(found) if temperatures is None else list(temperatures)
+    if len(expected) != len(found):
+        raise RunError(f"{deck.name}: {len(found)} analyses, {len(expected)} temperatures given")
+    for (temp, _), want in zip(found, expected):
+        if abs(float(temp) - want) > 1e-6:
+            raise RunError(f"{deck.name} ran at {temp} C, not {want} C")
 
     missing = [output for output in outputs if not (folder / output).is_file()]
     if missing:

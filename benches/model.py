@@ -1,0 +1,485 @@
+#!/usr/bin/env python3
+"""ermlc Verilog-A model against the transistors"""
+
+import math
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+import numpy as np  # noqa: E402
+
+from ermlc import fit, freq, spice, spur  # noqa: E402
+from ermlc.spice import RunError as BenchError  # noqa: E402
+
+F_DRIVE = 2.44e9
+CYCLES = 20
+STOP = "26n"
+# The model's envelope and common mode recover from the start over about 15 ns; it is cheap,
+# so it runs longer than the transistors and both are read over their last 20 cycles.
+MODEL_STOP = "40n"
+SOURCE_OHMS = 5.0
+SOURCE_FILTER_HENRY = 2e-9
+SHUNT_CODE = 4
+SOURCE_AMPLITUDES = (0.7, 0.9, 1.1, 1.3, 1.5)
+PUSH_SUPPLIES = (1.71, 1.89)
+TEMP_STEP = 10.0
+CODES = range(8)
+VTUNES = (0.2, 0.85, 1.5)
+CV_RANGE = (-1.1, 1.8)
+CV_STEP = 0.05
+
+# spur point and ripple: mid-range tuning, as for pushing
+SPUR_POINT = (4, 0.85)
+RIPPLE_VOLTS = 0.01
+RIPPLE_HZ = 10e6
+SPUR_SETTLE = 40e-9
+SPUR_PERIODS = 4
+RIPPLE_TOLERANCE = 0.2
+
+CALIBRATION_STEPS = 2
+IREF = 160e-6  # the harness's reference current
+
+TRAN = "tran 2p {stop} 0 4p"
+START = ".ic v(xvco.tp)=1.1 v(xvco.tn)=0.1"
+
+
+def head(env, title, top):
+    return [f"* {title} at {env['corner']}", f".include {env['header']}",
+            f".include {env['netlist']}", f".include {top}",
+            f".include {ROOT / 'benches' / 'harness.spice'}", ""]
+
+
+def compiled_model(config):
+    """The compiled model that the configuration gives ngspice in [spice] osdi. signoff loads
+    it into its own decks; a command bench is handed no such setting, so it reads it here."""
+    with open(config, "rb") as handle:
+        paths = tomllib.load(handle).get("spice", {}).get("osdi", [])
+    if len(paths) != 1:
+        raise BenchError(f"{config}: [spice] osdi lists {len(paths)} models, one expected")
+    path = ROOT / paths[0]
+    if not path.is_file():
+        raise BenchError(f"no compiled model {path}: run make model")
+    return path
+
+
+def control(lines, osdi=None):
+    first = [".control"] + ([f"pre_osdi {osdi}"] if osdi else [])
+    return first + ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"] + lines \
+        + [".endc", ".end"]
+
+
+def active_top(env):
+    """The top without its bank and inductor: core, bias, buffer and wire loads as wired."""
+    source = ROOT / "blocks" / "ermlc.spice"
+    kept, dropped = [], []
+    for line in source.read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1] in ("ermlc_bank", "ermlc_ind"):
+            dropped.append(words[-1])
+            continue
+        if words and words[0].lower() == ".include":
+            line = f".include {ROOT / 'blocks' / words[1]}"
+        kept.append(line)
+    if sorted(dropped) != ["ermlc_bank", "ermlc_ind"]:
+        raise BenchError(f"{source}: expected one bank and one inductor, found {dropped}")
+    path = env["dir"] / "active_top.spice"
+    path.write_text("\n".join(kept) + "\n")
+    return path
+
+
+def drive_lines(env):
+    """Differential sine at f0 into the tank nodes through the source impedance: 5 ohm and a
+    series filter tuned to f0, so that the harmonics are not shorted by the source. The bank
+    (at its centre code) and the inductor are across the port as blocks of their own, with
+    ammeters, so that the driven circuit sees the tank's impedance at the harmonics as when it
+    oscillates. The common mode is left to the circuit (1 Gohm to ground)."""
+    filter_l = SOURCE_FILTER_HENRY
+    filter_c = 1 / ((2 * math.pi * F_DRIVE) ** 2 * filter_l)
+    bits = [env["vdd"] * ((SHUNT_CODE >> bit) & 1) for bit in range(3)]
+    return [
+        f".include {ROOT / 'blocks' / 'ermlc_ind.spice'}",
+        ".param amp=1.0",
+        f"Vdp sp cm sin(0 {{amp/2}} {F_DRIVE:g})",
+        f"Vdn cm sn sin(0 {{amp/2}} {F_DRIVE:g})",
+        "Rcm cm 0 1g",
+        f"Rsp sp sp2 {SOURCE_OHMS:g}", f"Lsp sp2 sp3 {filter_l:g}",
+        f"Csp sp3 xvco.tp {filter_c:g}",
+        f"Rsn sn sn2 {SOURCE_OHMS:g}", f"Lsn sn2 sn3 {filter_l:g}",
+        f"Csn sn3 xvco.tn {filter_c:g}",
+        "Vmbp xvco.tp bp 0", "Vmbn xvco.tn bn 0",
+        "Xshunt vdd 0 bp bn kb0 kb1 kb2 ermlc_bank",
+        *(f"Vk{bit} kb{bit} 0 {level:g}" for bit, level in enumerate(bits)),
+        "Vmlp xvco.tp lp 0", "Vmln xvco.tn ln 0",
+        "Xshuntl lp ln ermlc_ind",
+        ".save " + " ".join(DRIVE_PROBES),
+    ]
+
+
+DRIVE_PROBES = ["v(xvco.tp)", "v(xvco.tn)", "v(sp)", "v(sp2)", "v(sn)", "v(sn2)",
+                "i(vmbp)", "i(vmbn)", "i(vmlp)", "i(vmln)"]
+
+
+def read_drive(path, extra=(), shunt=True):
+    """Tank voltage, the driven circuit's current and its mean common mode from a drive run.
+    With the shunt blocks, the current is the port's less the bank's and the inductor's."""
+    data = freq.read_wrdata(path)
+    probes = DRIVE_PROBES if shunt else ["v(xvco.tp)", "v(xvco.tn)", "v(sp)", "v(sn)"]
+    names = ["time", *probes, *extra]
+    if list(data)[:len(names)] != names:
+        raise BenchError(f"{path}: columns {list(data)}")
+    t, vp, vn = data["time"], data["v(xvco.tp)"], data["v(xvco.tn)"]
+    if shunt:
+        port = ((data["v(sp)"] - data["v(sp2)"])
+                - (data["v(sn)"] - data["v(sn2)"])) / (2 * SOURCE_OHMS)
+        current = (port - (data["i(vmbp)"] - data["i(vmbn)"]) / 2
+                   - (data["i(vmlp)"] - data["i(vmln)"]) / 2)
+    else:
+        current = ((data["v(sp)"] - vp) - (data["v(sn)"] - vn)) / (2 * SOURCE_OHMS)
+    g, c, amplitude = fit.admittance(t, vp - vn, current, F_DRIVE, CYCLES)
+    _, vcm = fit.harmonic(t, (vp + vn) / 2, F_DRIVE, CYCLES)
+    ripple, _ = fit.harmonic(t, (vp + vn) / 2, F_DRIVE, CYCLES, order=2)
+    square, _ = fit.harmonic(t, (vp - vn) ** 2, F_DRIVE, CYCLES, order=2)
+    point = {"amplitude": amplitude, "g": g, "c": c, "vcm": vcm,
+             "ripple": float((ripple / square).real)}
+    return point, data
+
+
+# characterisation runs
+
+def inductor(env):
+    deck = [f"* ermlc inductor at {env['corner']}", f".include {env['header']}",
+            f".include {ROOT / 'blocks' / 'ermlc_ind.spice'}",
+            "Xind a 0 ermlc_ind", "Iac 0 a dc 0 ac 1", ".save v(a)"]
+    hot = env["temp"] + TEMP_STEP
+    lines = []
+    for name in ("corner", "step"):
+        lines += [f"ac lin 1 {F_DRIVE:g} {F_DRIVE:g}", f"let r_{name} = real(v(a))",
+                  f"let l_{name} = imag(v(a)) / (2 * pi * {F_DRIVE:g})",
+                  f"echo inductor {name} $&r_{name} $&l_{name}", f"option temp={hot:g}"]
+    text, _ = spice.run(env, "model_inductor", deck + control(lines[:-1]), analyses=2,
+                        temperatures=[env["temp"], hot])
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "inductor":
+            values[words[1]] = (float(words[2]), float(words[3]))
+    if sorted(values) != ["corner", "step"]:
+        raise BenchError("inductor: missing AC readings")
+    (r, inductance), (r_hot, _) = values["corner"], values["step"]
+    if not (r > 0 and inductance > 0):
+        raise BenchError(f"inductor: R {r}, L {inductance}")
+    return {"l_tank": inductance, "r_tank": r, "tc_tank": (r_hot / r - 1) / TEMP_STEP,
+            "t_tank": env["temp"]}
+
+
+def drive_active(env, top, supplies, amplitudes, name):
+    """The active circuit driven at each (supply, source amplitude)."""
+    lines, files = [], []
+    for k, (supply, amplitude) in enumerate(zip(supplies, amplitudes)):
+        amplitude = float(amplitude)
+        path = f"{name}_{k}.txt"
+        files.append(path)
+        lines += [f"alterparam amp={amplitude:g}", "reset", f"alter vsup dc={supply:g}",
+                  TRAN.format(stop=STOP),
+                  f"wrdata {path} {' '.join(DRIVE_PROBES)} v(outp) v(outn) i(vsup) v(vdd) v(iref)",
+                  "destroy all"]
+    deck = head(env, "ermlc active circuit under drive", top) + drive_lines(env) + [
+        ".save v(outp) v(outn) i(vsup) v(vdd) v(iref)"]
+    spice.run(env, name, deck + control(lines), files, analyses=len(files))
+    points = []
+    for path, amplitude in zip(files, amplitudes):
+        point, data = read_drive(env["dir"] / path,
+                                 ("v(outp)", "v(outn)", "i(vsup)", "v(vdd)", "v(iref)"))
+        t = data["time"]
+        out, _ = fit.harmonic(t, data["v(outp)"] - data["v(outn)"], F_DRIVE, CYCLES)
+        _, out_dc = fit.harmonic(t, (data["v(outp)"] + data["v(outn)"]) / 2, F_DRIVE, CYCLES)
+        _, supply_current = fit.harmonic(t, -data["i(vsup)"], F_DRIVE, CYCLES)
+        _, reference = fit.harmonic(t, data["v(vdd)"] - data["v(iref)"], F_DRIVE, CYCLES)
+        point.update(buf_gain=abs(out) / point["amplitude"], buf_dc=out_dc, isup=supply_current,
+                     vref=reference, source=amplitude, file=path)
+        points.append(point)
+        print(f"drive {path}: {point['amplitude']:.3f} V, G {point['g'] * 1e3:.3f} mS, "
+              f"C {point['c'] * 1e12:.4f} pF, Vcm {point['vcm']:.4f} V")
+    return points
+
+
+def varactor_cv(env, top, vcm):
+    """C-V of the active circuit's tank against vtune with the tank held at vcm (1 H feeds)."""
+    vtunes = np.round(np.arange(vcm + CV_RANGE[0], vcm + CV_RANGE[1] + 1e-9, CV_STEP), 4)
+    deck = head(env, "ermlc varactor C-V", top) + [
+        f"Vhold hold 0 {vcm:.4f}", "Lhp hold xvco.tp 1", "Lhn hold xvco.tn 1",
+        "Iac xvco.tn xvco.tp dc 0 ac 1", ".save v(xvco.tp) v(xvco.tn)"]
+    lines = []
+    for vtune in vtunes:
+        lines += [f"alter vt dc={vtune:g}", f"ac lin 1 {F_DRIVE:g} {F_DRIVE:g}",
+                  "let y = 1 / (v(xvco.tp) - v(xvco.tn))",
+                  f"let c = imag(y) / (2 * pi * {F_DRIVE:g})", "let g = real(y)",
+                  "echo cv $&c $&g", "destroy all"]
+    text, _ = spice.run(env, "model_cv", deck + control(lines), analyses=len(vtunes))
+    rows = [line.split()[1:] for line in text.splitlines() if line.startswith("cv ")]
+    if len(rows) != len(vtunes) or any(len(row) != 2 for row in rows):
+        raise BenchError(f"C-V: {len(rows)} readings for {len(vtunes)} points")
+    table = np.array(rows, dtype=float)
+    return vtunes - vcm, table[:, 0], table[:, 1]
+
+
+def bank(env, vcm, amplitude):
+    """Capacitance and loss of ermlc_bank alone per code, driven as in the tank."""
+    deck = [f"* ermlc bank at {env['corner']}", f".include {env['header']}",
+            f".include {env['netlist']}", f"Vsup vdd 0 {env['vdd']:g}",
+            *(f"Vb{b} b{b}s 0 0\nRb{b} b{b}s b{b} 1k" for b in range(3)),
+            f"Vcm cm 0 {vcm:.4f}",
+            f"Vdp sp cm sin(0 {amplitude / 2:.4f} {F_DRIVE:g})",
+            f"Vdn cm sn sin(0 {amplitude / 2:.4f} {F_DRIVE:g})",
+            f"Rsp sp xvco.tp {SOURCE_OHMS:g}", f"Rsn sn xvco.tn {SOURCE_OHMS:g}",
+            "Xbank vdd 0 xvco.tp xvco.tn b0 b1 b2 ermlc_bank",
+            ".save v(xvco.tp) v(xvco.tn) v(sp) v(sn)"]
+    lines, files = [], []
+    for code in CODES:
+        files.append(f"bank_{code}.txt")
+        lines += spice.setting_lines(env["vdd"], code, 0)[:3]
+        lines += [TRAN.format(stop=STOP), f"wrdata {files[-1]} v(xvco.tp) v(xvco.tn) v(sp) v(sn)",
+                  "destroy all"]
+    spice.run(env, "model_bank", deck + control(lines), files, analyses=len(files))
+    table = []
+    for code, path in zip(CODES, files):
+        point, _ = read_drive(env["dir"] / path, shunt=False)
+        print(f"bank code {code}: C {point['c'] * 1e12:.4f} pF, G {point['g'] * 1e3:.3f} mS")
+        table.append((point["c"], point["g"]))
+    return table
+
+
+# parameter set
+
+def parameters(env, tank, points, cv, bank_table, pushed):
+    points = sorted(points, key=lambda p: p["amplitude"])
+    amplitudes = np.array([p["amplitude"] for p in points])
+    working = fit.working_amplitude(
+        amplitudes, [p["g"] for p in points],
+        tank_conductance(tank) + bank_table[SPUR_POINT[0]][1])
+    at = lambda key: float(np.interp(working, amplitudes, [p[key] for p in points]))  # noqa: E731
+    print(f"working amplitude at code {SPUR_POINT[0]}: {working:.3f} V")
+
+    vgb, capacitance, conductance = cv
+    c_low, weights, centres, width = fit.fit_varactor(vgb, capacitance)
+    var_r = fit.series_resistance(capacitance - c_low, conductance, F_DRIVE)
+    print(f"varactor: {(capacitance.max() - capacitance.min()) * 1e12:.3f} pF of tuning, "
+          f"{var_r:.2f} ohm in series a side")
+    ripple = at("ripple")
+    envelope = amplitudes ** 2 / 2
+    vcm = [p["vcm"] for p in points]
+
+    # the core's capacitance: what the varactors' describing function leaves of the measured C
+    def core_rest(p):
+        return p["c"] - fit.varactor_describing(VTUNES[1], p["vcm"], p["amplitude"], ripple,
+                                                weights, centres, width)
+
+    rest = [core_rest(p) for p in points]
+    gm, isat, gloss = fit.fit_tanh(amplitudes, [p["g"] for p in points])
+
+    # supply pushing, each side taken against the knots at its own amplitude
+    low, high = pushed
+    span = PUSH_SUPPLIES[1] - PUSH_SUPPLIES[0]
+
+    def offset(p, values):
+        return np.interp(p["amplitude"] ** 2 / 2, envelope, values)
+
+    push_vcm = ((high["vcm"] - offset(high, vcm)) - (low["vcm"] - offset(low, vcm))) / span
+    push_c = ((core_rest(high) - offset(high, rest)) - (core_rest(low) - offset(low, rest))) / span
+    factors = [isat_factor(p["amplitude"], p["g"], gm, isat, gloss) for p in pushed]
+    push_isat = (factors[1] - factors[0]) / span
+
+    card = {
+        **tank,
+        **{f"cbank{code}": c for code, (c, _) in enumerate(bank_table)},
+        **{f"gbank{code}": g for code, (_, g) in enumerate(bank_table)},
+        "var_r": var_r, "var_first": float(centres[0]),
+        "var_step": float(centres[1] - centres[0]), "var_width": float(width),
+        **{f"var_a{k}": 2 * float(w) for k, w in enumerate(weights)},
+        **{f"env_m{k}": float(m) for k, m in enumerate(envelope)},
+        **{f"core_c{k}": float(c) for k, c in enumerate(rest)},
+        **{f"vcm{k}": float(v) for k, v in enumerate(vcm)},
+        "gm": gm, "isat": isat, "gloss": gloss,
+        "vcm_ripple": ripple,
+        "vdd0": env["vdd"], "push_vcm": push_vcm, "push_c": push_c, "push_isat": push_isat,
+        "buf_gain": at("buf_gain"), "buf_dc": at("buf_dc"), "isup": at("isup"),
+        "iref0": IREF, "vref0": at("vref"),
+    }
+    return card
+
+
+def tank_conductance(tank):
+    omega = 2 * math.pi * F_DRIVE
+    return tank["r_tank"] / (tank["r_tank"] ** 2 + (omega * tank["l_tank"]) ** 2)
+
+
+def isat_factor(amplitude, conductance, gm, isat, gloss):
+    """Factor on isat that makes the fitted conductance read the measured one, by bisection."""
+    low, high = 0.2, 5.0
+
+    def error(factor):
+        return gloss + fit.tanh_conductance(amplitude, gm, isat * factor)[0] - conductance
+
+    if error(low) * error(high) > 0:
+        raise BenchError(f"supply run at {amplitude:.3f} V: no isat factor in {low} to {high}")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if error(low) * error(middle) <= 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def write_card(env, card, name="ermlc_vco_fit.spice"):
+    lines = ["* ermlc_vco parameters from the model bench", f"* corner {env['corner']}",
+             ".model ermlc_vco_fit ermlc_vco"]
+    lines += [f"+ {key}={value:.9g}" for key, value in card.items()]
+    path = env["dir"] / name
+    path.write_text("\n".join(lines) + "\n")
+    print(f"parameter set written to {path.name}")
+    return path
+
+
+# frequency against tuning voltage
+
+def frequency_runs(env, deck, name, model):
+    lines, files = [], []
+    for code in CODES:
+        for vtune in VTUNES:
+            files.append(f"{name}_c{code}_v{round(vtune * 100):03d}.txt")
+            lines += spice.setting_lines(env["vdd"], code, vtune)
+            lines += [TRAN.format(stop=MODEL_STOP if model else STOP),
+                      "let vtank = v(xvco.tp) - v(xvco.tn)",
+                      f"wrdata {files[-1]} vtank", "destroy all"]
+    deck = deck + [START, ".save v(xvco.tp) v(xvco.tn)"]
+    osdi = env["osdi"] if model else None
+    spice.run(env, name, deck + control(lines, osdi), files, analyses=len(files))
+    found = {}
+    for path in files:
+        data = freq.read_wrdata(env["dir"] / path)
+        try:
+            found[path[len(name) + 1:]] = freq.settled_frequency(data["time"], data["vtank"],
+                                                                 CYCLES)
+        except (KeyError, ValueError) as exc:
+            raise BenchError(f"{path}: {exc}") from None
+    return found
+
+
+def model_deck(env, card_path, title):
+    # Hold the model to reltol 1e-5: at the default 1e-3 the Newton iterations stop before
+    # the varactor charge balances, and about 80 uA of DC leaks into vtune.
+    return [f"* {title} at {env['corner']}", f".include {env['header']}",
+            f".include {card_path}", f".include {ROOT / 'model' / 'ermlc_model.spice'}",
+            f".include {ROOT / 'benches' / 'harness.spice'}", ".options reltol=1e-5", ""]
+
+
+def drive_model(env, card, amplitudes, name):
+    """The model with its bank and inductor opened, driven as the active circuit is."""
+    opened = {**card, "l_tank": 1e-3, "r_tank": 0.0,
+              **{f"{kind}{code}": 0.0 for kind in ("cbank", "gbank") for code in CODES}}
+    card_path = write_card(env, opened, f"{name}_card.spice")
+    lines, files = [], []
+    for k, amplitude in enumerate(amplitudes):
+        files.append(f"{name}_{k}.txt")
+        lines += [f"alterparam amp={amplitude:g}", "reset", TRAN.format(stop=STOP),
+                  f"wrdata {files[-1]} {' '.join(DRIVE_PROBES)}", "destroy all"]
+    deck = model_deck(env, card_path, "ermlc model under drive") + [
+        f".include {env['netlist']}"] + drive_lines(env)
+    spice.run(env, name, deck + control(lines, env["osdi"]), files, analyses=len(files))
+    return files
+
+
+def calibrate(env, card, points):
+    """Move the core's capacitance knots until the model, driven as the active circuit was and
+    with the same bank and inductor blocks across it, reads the transistors' capacitance at
+    each amplitude."""
+    points = sorted(points, key=lambda p: p["amplitude"])
+    sources = [p["source"] for p in points]
+    for step in range(CALIBRATION_STEPS):
+        files = drive_model(env, card, sources, f"calibrate{step}")
+        errors = []
+        for k, (path, point) in enumerate(zip(files, points)):
+            model, _ = read_drive(env["dir"] / path)
+            errors.append((point["c"] - model["c"], point["g"] - model["g"]))
+            card[f"core_c{k}"] += errors[-1][0]
+        print(f"calibration {step}: C error " + " ".join(f"{e * 1e15:+.2f}" for e, _ in errors)
+              + " fF, G error " + " ".join(f"{e * 1e6:+.1f}" for _, e in errors) + " uS")
+    return card
+
+
+def spur_run(env, card_path):
+    code, vtune = SPUR_POINT
+    stop = SPUR_SETTLE + SPUR_PERIODS / RIPPLE_HZ + 2e-9
+    lines = [f"alter @vsup[sin] = [ {env['vdd']:g} {RIPPLE_VOLTS:g} {RIPPLE_HZ:g} ]",
+             *spice.setting_lines(env["vdd"], code, vtune),
+             TRAN.format(stop=f"{stop * 1e9:.1f}n"), "let vtank = v(xvco.tp) - v(xvco.tn)",
+             "wrdata spur.txt vtank v(vdd)"]
+    deck = model_deck(env, card_path, "ermlc model under supply ripple") + [
+        START, ".save v(xvco.tp) v(xvco.tn) v(vdd)"]
+    spice.run(env, "model_spur", deck + control(lines, env["osdi"]), ["spur.txt"], analyses=1)
+    data = freq.read_wrdata(env["dir"] / "spur.txt")
+    t = data["time"]
+    keep = t >= SPUR_SETTLE
+    ripple, _ = fit.harmonic(t[keep], data["v(vdd)"][keep], RIPPLE_HZ, SPUR_PERIODS)
+    if abs(abs(ripple) - RIPPLE_VOLTS) > RIPPLE_TOLERANCE * RIPPLE_VOLTS:
+        raise BenchError(f"spur: {abs(ripple) * 1e3:.2f} mV of ripple on vdd, "
+                         f"{RIPPLE_VOLTS * 1e3:g} mV asked")
+    carrier, deviation = spur.deviation(t, data["vtank"], RIPPLE_HZ, SPUR_PERIODS,
+                                        start=SPUR_SETTLE)
+    level = spur.sideband_dbc(deviation / RIPPLE_HZ)
+    print(f"spur: {abs(ripple) * 1e3:.2f} mV at {RIPPLE_HZ / 1e6:g} MHz on vdd, carrier "
+          f"{carrier / 1e9:.5f} GHz, deviation {deviation / 1e3:.1f} kHz")
+    return level
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise BenchError("usage: model.py CONFIG")
+    osdi = compiled_model(ROOT / sys.argv[1])
+    env = spice.environment()
+    env["osdi"] = osdi
+    clock = time.monotonic()
+    top = active_top(env)
+
+    # characterise the blocks at this corner and view
+    tank = inductor(env)
+    print(f"inductor: {tank['l_tank'] * 1e9:.4f} nH, {tank['r_tank']:.3f} ohm, "
+          f"tc {tank['tc_tank'] * 1e3:.3f}e-3/K")
+    points = drive_active(env, top, [env["vdd"]] * len(SOURCE_AMPLITUDES), SOURCE_AMPLITUDES,
+                          "drive")
+    amplitudes = np.array([p["amplitude"] for p in points])
+    middle = int(np.argmin(np.abs(amplitudes - np.median(amplitudes))))
+    cv = varactor_cv(env, top, points[middle]["vcm"])
+    bank_table = bank(env, points[middle]["vcm"], points[middle]["amplitude"])
+    pushed = drive_active(env, top, PUSH_SUPPLIES, [SOURCE_AMPLITUDES[middle]] * 2, "push")
+    card = calibrate(env, parameters(env, tank, points, cv, bank_table, pushed), points)
+    card_path = write_card(env, card)
+    print(f"characterised in {time.monotonic() - clock:.0f} s")
+
+    # run the transistors and the model over every code and three tuning voltages
+    top_deck = head(env, "ermlc transistors", ROOT / "blocks" / "ermlc.spice")
+    transistors = frequency_runs(env, top_deck, "fet", model=False)
+    model = frequency_runs(env, model_deck(env, card_path, "ermlc model"), "va", model=True)
+    for point, f_fet in transistors.items():
+        print(f"{point[:-4]}: transistors {f_fet / 1e9:.5f} GHz, "
+              f"model {model[point] / 1e9:.5f} GHz, {(model[point] - f_fet) / f_fet * 100:+.3f} %")
+    worst, where = fit.worst_error(transistors, model)
+    print(f"largest error at {where[:-4]}")
+
+    level = spur_run(env, card_path)
+    print(f"bench done in {time.monotonic() - clock:.0f} s")
+    print(f"ftune_err_pct = {worst:.4f}")
+    print(f"spur_dbc = {level:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, fit.FitError, ValueError, OSError) as exc:
+        print(f"model bench failed: {exc}")
+        sys.exit(1)

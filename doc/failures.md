@@ -145,3 +145,32 @@ schematic.
   bench that stops is no catch, so the fault was not caught by row power.
 - Kept as a listed miss in signoff/pending. Fault `buffer_gate_bias` (the followers' gate
   resistors tied to vss) was added as the planted circuit fault, and row buffer_swing catches it.
+
+## Model frequency off by up to 0.95 % at the lowest tuning voltage (met on the third attempt)
+- Seen: `signoff sim signoff/ermlc.toml model --corner ff_cold` with the core characterised under a
+  pure sine through 5 ohm: ftune_err_pct 0.955 % at code 0, vtune 0.2 V (row: at most 0.5); tt
+  0.443 %, ss_cold 0.446 %, ss_hot 0.186 %. The error grew with the tank amplitude and was largest
+  at the low codes.
+- Cause: the 5 ohm source shorts the harmonics, so the characterisation never saw the third
+  harmonic that the transistors make at the bottom of a large swing. With the bank and the
+  inductor across the drive as blocks, the transistors' active capacitance at 1.26 V read 33 to
+  44 fF above the model's at every tuning voltage, and their tank voltage carried 35 to 58 mV of
+  third harmonic in quadrature, against under 5 mV in the model. An odd polynomial trim of the
+  core's current, fitted to the third harmonic, was tried first: it moved the error around and
+  let the model's amplitude run away at start-up, so it was dropped.
+- Fix, second attempt: the drive goes through 5 ohm and a series filter tuned to f0, with the
+  bank (code 4) and the inductor across the port and the bank's and inductor's currents taken
+  out through ammeters, and the model's capacitance knots are calibrated in the same set-up.
+  ftune_err_pct 0.19, 0.13, 0.38 and 0.48 % at tt, ss_hot, ss_cold and ff_cold.
+- Fix, third attempt: the varactors' series resistance (2.2 to 2.4 ohm a side, from the C-V
+  bench's conductance) and a finer C-V fit (20 steps, residual under 8 fF): 0.22, 0.14, 0.28 and
+  0.30 %.
+
+## DC leak into vtune from the model at the default tolerance
+- Seen: a hand run of the model at tt, code 6, 0.85 V: vtune settled at 0.931 V against 0.85 V,
+  80 uA through the 1 kohm feed, and the frequency drifted 0.2 % over 40 ns.
+- Cause: at reltol 1e-3 ngspice stops the Newton iterations before the varactor charges of the
+  OSDI model balance. The charge computed from the waveforms was periodic, so the current was a
+  solver artefact. At reltol 1e-5 the leak fell to 0.3 uA.
+- Fix: every model deck sets reltol 1e-5. The transistor decks keep the default, because their
+  frequency moved 0.004 % between the two settings.

@@ -11,3 +11,4 @@ Every file here is written by this project for its tests. Nothing is taken from 
 | start-up folders (`ok`, `nokick`, `dead`, `unsettled`, `weakkick`) | generated at test time into a temporary folder by `tests/cases/make_startup_cases.py`, so none is committed | `tests/test_startup.py` |
 | extracted-style `ermlc_core` netlists | generated at test time by `tests/cases/make_netlist_cases.py` in the layout extractor's manner (one device per finger, drain and source swapped on alternate fingers, dummies, parasitic capacitors), with devices added or left out per test, so none is committed | `tests/test_netlist.py` |
 | `stress_deck.sp` | a small fixed deck, committed as it is: a rated pair, a level shifter, a dummy and a device of another rating under one subcircuit instance; the tests write its node waveforms (synthetic sines, not simulations) | `tests/test_stress.py`, `tests/test_post.py` |
+| `spur_*.txt` | small fixed files in the layout of a `wrdata` transient, committed as they are: garbled ones (empty, no header, text in a number, nan, three columns, a repeated name) and a record one carrier period long; the good FM and AM waveforms are synthetic and written at test time into a temporary folder | `tests/test_spur.py` |

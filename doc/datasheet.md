@@ -1,0 +1,394 @@
+# ermlc datasheet
+
+ermlc is a 2.4 GHz voltage-controlled oscillator for a Bluetooth Low Energy radio on sky130A. It
+is a complementary cross-coupled LC oscillator. An nfet_01v8_lvt pair (4 x 75 um a side) and a
+pfet_01v8 pair (4 x 225 um a side) drive a differential tank made of a lumped 1.34 nH inductor,
+16 pfet_01v8 varactor units a side and a 3-bit MIM bank. A single pfet_01v8 tail at the supply
+(L 0.5 um) mirrors 39 times the 160 uA that you sink from `iref`, about 6.2 mA. AC-coupled nfet
+source followers buffer the tank into 50 fF a side. After you select a bank code, `vtune` covers
+2.402 to 2.483 GHz with at least 20 MHz to spare at each end, at every corner.
+
+The quad, the tail with its mirror reference and the varactors form the drawn core
+(`ermlc_core`, Magic with the PDK's device generators). The bias, bank and buffer blocks are
+transistor-level schematics. The inductor is not drawn, and the top netlist carries it as a
+lumped model between the tank nodes `tp` and `tn`.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| `vdd` | supply | 1.71 to 1.89 V | Supply of every block |
+| `vss` | ground | 0 V | Ground and substrate |
+| `en` | input | 1.8 V logic | High enables the tail and the buffer sinks. Low holds the tail gate at `vdd` |
+| `b0`, `b1`, `b2` | input | 1.8 V logic | Bank code, `b0` the least significant bit. A set bit adds capacitance and lowers the frequency |
+| `vtune` | input, analog | 0.2 to 1.5 V | Fine tuning. The frequency falls as `vtune` rises |
+| `iref` | input, current sink | 160 uA | Gate and drain of the mirror reference, a pfet diode to `vdd` |
+| `outp`, `outn` | output, analog | at least 300 mV peak differential (row `buffer_swing`) | Source followers, AC-coupled from the tank, 50 fF load a side |
+
+The `iref` pin sits 1.17 to 1.33 V below `vdd`, from 0.38 V at ss_cold to 0.59 V at ff_cold
+(mean over the last 5 ns of the osc bench's code 4, 0.85 V run, `signoff run
+signoff/ermlc.toml`, extracted core). Your current sink must hold 160 uA down to that voltage.
+
+## Operating conditions
+
+| Condition | Value | Note |
+|---|---|---|
+| Supply `vdd` | 1.71 to 1.89 V | 1.8 V typical |
+| Temperature | -40 to 85 C | |
+| Reference current | 160 uA sunk from `iref` | The tail carries 39 times this current |
+| Tuning voltage | 0.2 to 1.5 V | The testbenches drive `vtune` through 1 kohm and 9.8 pF, as the last pole of a loop filter |
+| Output load | 50 fF a side | A cap_mim_m3_1 of 4.85 by 4.85 um in the testbenches |
+| Tank inductor | 1.34 nH differential, Q 6.1 at 2.4 GHz and 27 C | Lumped, between `tp` and `tn`, outside the drawn core. Series loss 3.31 ohm with tc1 3.5e-3/K, so Q is 5.1 at 85 C |
+| `en`, `b0` to `b2` | 0 V or `vdd` | The testbenches drive them through 1 kohm with 1 ns edges |
+
+The figures below are taken at four corners. Mismatch runs six samples at ss_hot and ff_cold.
+One-off runs at crossed corners (ss with low passives at 85 C, ff with high passives at -40 C,
+ff at 85 C and 1.71 V) are recorded in `doc/crossed.md`.
+
+| Corner | Process | `vdd` (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 | 27 | typical |
+| ss_hot | ss | 1.71 | 85 | high |
+| ss_cold | ss | 1.71 | -40 | high |
+| ff_cold | ff | 1.89 | -40 | low |
+
+## Normal operation
+
+Sink 160 uA from `iref`, set the bank code, then raise `en`. The oscillation reaches 90 % of its
+steady amplitude within the time of row `startup_time`, and you can then close your
+synthesizer's loop on `vtune`. ermlc has no automatic band selection, so you choose the code. The table gives the
+code that the tune bench picks at each corner and the frequency at both ends of `vtune` for that
+code (transients of the tune bench, `signoff run signoff/ermlc.toml`, extracted core).
+
+| Corner | Code | At `vtune` 0.2 V (GHz) | At `vtune` 1.5 V (GHz) | Spare beyond the band (MHz) |
+|---|---|---|---|---|
+| tt | 5 | 2.56406 | 2.31219 | 81.06 |
+| ss_hot | 4 | 2.56456 | 2.29535 | 81.56 |
+| ss_cold | 4 | 2.56632 | 2.32860 | 73.40 |
+| ff_cold | 6 | 2.54723 | 2.32023 | 64.23 |
+
+The tuning gain is far from constant. On the tune bench's small-signal resonances of the picked
+codes, the slope runs from 55 to 66 MHz/V at the top of the range to a peak of 586 to 727 MHz/V,
+which lies between 0.74 and 1.07 V at every corner (727 MHz/V at ss_cold). Each bank step moves the
+frequency by 32 to 42 MHz on average (osc bench, codes 0 and 7 at 0.85 V, ff_cold and ss_hot).
+The tuning curves per code, from the behavioural model, are under "Behavioural model" below.
+
+With `en` low the tail gate sits at `vdd` and the buffer sinks are off. The supply then draws
+0.22 to 0.29 mA, most of it the 160 uA reference that you sink and the rest mainly the bank's
+plate dividers
+(startup bench, run B before `en` rises, every corner and both bench points).
+
+## Electrical characteristics
+
+Every locked row of the specification and the project's own rows (`loop_gain_loaded_tank`,
+`vmax_v`) are listed. The phase-noise rows are estimates, as described below.
+
+<!-- table: begin -->
+<!-- Generated by doc/datasheet.py from build/signoff/ermlc/spec/values.csv; rerun the script instead of editing. -->
+
+This table is generated by `doc/datasheet.py` from `build/signoff/ermlc/spec/values.csv`, written by `signoff run signoff/ermlc.toml` (signoff 1.6c). Min and max are the extremes over every corner and point, typ is the worst point at tt, and the worst point of all is named with its corner. In rows marked extracted core, ermlc_core was simulated from its extracted layout (build/extracted/ermlc_core.merged.spice, parasitics c) and ermlc_bias, ermlc_bank and ermlc_buf from their schematics, with junction areas and estimated wire loads. signoff's own table calls this view the schematic, because those blocks are not drawn.
+
+| Row | Parameter | Limit | Min | Typ | Max | Unit | Worst at | View | Bench and corners |
+|---|---|---|---|---|---|---|---|---|---|
+| function_tt | Frequency at code 4, vtune 0.85 V | 2.402 to 2.483 at tt | 2.442669 | 2.442669 | 2.442669 | GHz | tt | extracted core | osc: tt |
+| function | Tank amplitude, peak differential, 5 points | ≥ 300 | 828.87 | 974.19 | 1278.5 | mV | ss_hot | extracted core | osc: tt, ss_hot, ss_cold, ff_cold |
+| coverage | Spare range beyond 2.402 and 2.483 GHz, best code | ≥ 20 | 64.23 | 81.06 | 81.56 | MHz | ff_cold | extracted core | tune: tt, ss_hot, ss_cold, ff_cold |
+| coverage_mismatch | The same under mismatch, 6 samples | ≥ 20 at ss_hot, ff_cold | 61.57 |  | 82.55 | MHz | ff_cold sample 4 | extracted core | tune: ss_hot, ff_cold, 6 samples each |
+| startup_time | Start-up, en to 90 % of the steady amplitude | ≤ 100 | 6.4 | 8.48 | 12.04 | ns | ss_cold | extracted core | startup: tt, ss_hot, ss_cold, ff_cold |
+| loop_gain | Small-signal loop gain at resonance, 9 points | ≥ 2 | 2.1973 | 2.7897 | 4.3166 |  | ss_hot | extracted core | loopgain: tt, ss_hot, ss_cold, ff_cold |
+| phase_noise | Phase noise at 3 MHz from 2.44 GHz (estimate) | ≤ -120 | -135.32 | -129.72 | -124.36 | dBc/Hz | ff_cold | extracted core | pn: tt, ss_hot, ss_cold, ff_cold |
+| phase_noise_stretch | The same, stretch row (estimate) | ≤ -124 (stretch) | -135.32 | -129.72 | -124.36 | dBc/Hz | ff_cold | extracted core | pn: tt, ss_hot, ss_cold, ff_cold |
+| pushing | Supply pushing over 1.71 to 1.89 V, vtune 0.85 V | ≤ 30 | 0.435 | 3.121 | 16.506 | MHz/V | ff_cold | extracted core | push: tt, ss_hot, ss_cold, ff_cold |
+| buffer_swing | Buffer output, peak differential, 50 fF a side | ≥ 300 | 660.23 | 785.9 | 994.97 | mV | ss_hot | extracted core | osc: tt, ss_hot, ss_cold, ff_cold |
+| power | Supply power, enabled | ≤ 20 at tt | 13.102 | 13.227 | 13.227 | mW | tt | extracted core | osc: tt |
+| model_agreement | Model frequency against the transistors, every code | ≤ 0.5 | | | | % | not measured | model | model: not in this run |
+| spur_stretch | Model spur from 10 mV of 10 MHz supply ripple | ≤ -40 (stretch) | | | | dBc | not measured | model | model: not in this run |
+| area | Drawn core (bounding box) | reported (stretch) | 28061.992 | 28061.992 | 28061.992 | um2 | drawn core | drawn layout | layout (bounding box) |
+| loop_gain_loaded_tank | Loop gain against the whole loaded tank | ≥ 2 at ss_hot | 2.1973 |  | 3.3196 |  | ss_hot | extracted core | loopgain: ss_hot |
+| vmax_v | Largest VGS, VGD or VDS of a 1.8 V device | ≤ 1.95 | 1.71 | 1.8342 | 1.9166 | V | ff_cold | extracted core | osc: tt, ss_hot, ss_cold, ff_cold |
+
+<!-- table: end -->
+
+## Power
+
+The supply power with `en` high is judged at tt only. The osc bench reports it at every corner
+and at each of its five points (code 4 at `vtune` 0.2, 0.85 and 1.5 V, codes 0 and 7 at
+0.85 V), from `signoff run signoff/ermlc.toml` on the extracted core.
+
+| Corner | Power (mW) | Steady supply current, code 4, 0.85 V (mA) |
+|---|---|---|
+| tt | 13.102 to 13.227 | 7.353 |
+| ss_hot | 12.416 to 12.488 | 7.354 |
+| ss_cold | 12.032 to 12.162 | 7.196 |
+| ff_cold | 13.723 to 13.882 | 7.311 |
+
+The supply current column is run A of the startup bench at the same corner. The tail takes
+about 6.2 mA of it, the two buffer sinks are mirrored 10:1 from a 50 uA leg, and the reference
+current flows from `vdd` through the mirror reference.
+
+## Area and layout
+
+![ermlc_core layout](core_layout.png)
+
+The drawn core measures 129.1 by 217.4 um, 28,062 um2 (row `area`, the bounding box of
+`build/layout/ermlc_core.gds`). Each quad pair is placed in common centroid, the tail and its
+mirror reference are interdigitated with dummies at the row ends, and the two varactor arrays
+are mirrored about the differential axis. The bias, bank and buffer blocks are not drawn yet,
+so their area is not reported, and the inductor is outside the core.
+
+## Phase noise
+
+The phase-noise figure is an estimate. ngspice has no periodic noise analysis and its devices
+are silent in transient, so `benches/pn.py` builds the figure from two parts and adds them as
+powers.
+
+- The tank part follows Hajimiri and Lee's impulse sensitivity function. Every device's white
+  noise density at the oscillation frequency comes from .noise at bias and is referred to a
+  differential current across the tank. The tank swing and the impulse sensitivity
+  (Gamma_rms^2 = 0.5 (V_peak / V_1)^2) come from the steady-state transient waveform, and the
+  tank capacitance from the inductance and f0 (`ermlc/phasenoise.py`).
+- The tail part is the tail current's noise at 3 MHz turned into FM, Kit^2 S_i / (2 f_off^2).
+  Kit comes from two transients with 120 uA added to or taken from the tail node. S_i comes from
+  .noise of the supply current with flicker noise included, counting the core's and the bias
+  block's devices.
+
+The bench first tunes each corner to 2.44 GHz within 4 MHz in transient. The contributors at
+3 MHz are in the table (pn bench, `signoff run signoff/ermlc.toml`, extracted core). The quad and
+inductor columns split the tank part by each group's share of the tank's noise density.
+
+| Corner | Code, `vtune` | f0 (GHz) | Tank part | Quad | Inductor | Tail FM | Total (dBc/Hz) |
+|---|---|---|---|---|---|---|---|
+| tt | 4, 0.8601 V | 2.44272 | -131.55 | -132.1 (87.4 %) | -140.9 (11.6 %) | -134.36 | -129.72 |
+| ss_hot | 4, 0.7657 V | 2.44014 | -129.91 | -130.7 (84.3 %) | -138.3 (14.6 %) | -140.83 | -129.57 |
+| ss_cold | 3, 0.9039 V | 2.44026 | -136.47 | -137.3 (82.4 %) | -144.6 (15.4 %) | -141.66 | -135.32 |
+| ff_cold | 5, 0.8261 V | 2.43666 | -133.66 | -134.1 (90.5 %) | -144.3 (8.6 %) | -124.91 | -124.36 |
+
+![Phase-noise contributors at 3 MHz](pn_contributors.png)
+
+The plot is made by `python3 doc/plots.py` from the command logs of the pn bench in the same
+run, at all four corners.
+
+The quad dominates the tank part at every corner. The tail part sets the total at ff_cold,
+where the tail moves the frequency fastest (Kit -20.2 GHz/A against -8.1 GHz/A at tt). There the
+mirror reference makes 42 % of the tail's current noise and the bias filter resistor 48 %. As a
+cross-check, Leeson's formula with the inductor's Q and the noise factor of the same .noise run
+gives -131.33 dBc/Hz at tt against -131.55 for the tank part.
+
+Note these limits of the estimate:
+
+- At ss_cold the .noise densities are taken at the bias point, where the tail is in triode and
+  carries about 2.5 mA against about 6 mA while oscillating, so the ss_cold tail part reads low.
+- The up-conversion of flicker noise through the impulse sensitivity's DC part and through the
+  varactors' AM-to-PM conversion is left out.
+- The tail's noise near 2 f0 folded by the switching pair is left out.
+- The device noise is taken at bias and weighted by the whole impulse sensitivity, without its
+  cyclostationary modulation, which over-reads the switching pair.
+- Noise on `vtune` is left out, because your loop filter sets it.
+
+## Start-up
+
+The startup bench runs two points, code 4 at `vtune` 0.85 V and code 7 at 1.5 V, where the tank
+is lossiest. Devices are silent in transient, so a seeded random current across the tank, sized
+from .noise to the tank's own thermal noise, stands in for the noise that starts the
+oscillation. Run A starts enabled and gives the steady amplitude. Run B settles with `en` low,
+checks that the tail gate has settled, then raises `en` at 5 ns through a 1 ns edge. The start-up
+time runs from `en` crossing `vdd`/2 to the last upward crossing of 90 % of the steady amplitude
+by the tank envelope (`signoff run signoff/ermlc.toml`, extracted core).
+
+| Corner | t90, code 4, 0.85 V (ns) | t90, code 7, 1.5 V (ns) | Steady amplitude, code 7 (mV peak) |
+|---|---|---|---|
+| tt | 7.61 | 8.48 | 934.6 |
+| ss_hot | 8.80 | 10.23 | 769.1 |
+| ss_cold | 10.43 | 12.04 | 1103.8 |
+| ff_cold | 6.40 | 6.83 | 1098.2 |
+
+![Start-up envelope after enable](startup.png)
+
+The plot is made by `python3 doc/plots.py` from run B of the startup bench at code 7, 1.5 V,
+the slowest point, at tt and ss_cold of the same run. It shows the overshoot before the
+amplitude settles.
+
+With `en` low the tail gate rests at `vdd`. When `en` rises the gate joins the filtered bias,
+and a balance capacitor in `ermlc_bias`, held at `vss` while disabled, takes the gate's charge.
+So the filter node hardly moves, and start-up is set by the growth of the oscillation, although
+the bias filter's own time constant is near 200 ns.
+
+## Supply pushing
+
+The push bench picks the code whose small-signal resonance at `vtune` 0.85 V lies nearest
+2.44 GHz and runs it at 1.71 and 1.89 V of supply at each corner's process and temperature
+(`signoff run signoff/ermlc.toml`, extracted core).
+
+| Corner | Code | At 1.71 V (GHz) | At 1.89 V (GHz) | Pushing (MHz/V) |
+|---|---|---|---|---|
+| tt | 5 | 2.407021 | 2.406460 | 3.121 |
+| ss_hot | 3 | 2.369814 | 2.369892 | 0.435 |
+| ss_cold | 5 | 2.450648 | 2.449067 | 8.787 |
+| ff_cold | 5 | 2.432243 | 2.429272 | 16.506 |
+
+The uncascoded tail lets the supply move the tail current, and the current moves the tank's
+common mode and amplitude. Pushing is largest at ff_cold.
+
+## Behavioural model
+
+`model/ermlc_vco.va` is a Verilog-A model of the oscillator for system simulation, written with
+`ddt` only and compiled by OpenVAF (`make model` writes `build/model/ermlc_vco.osdi`).
+`model/ermlc_model.spice` wraps it in a subcircuit `ermlc` with the IP's own pins, so a
+testbench that instantiates the transistor top runs the model unchanged. The model holds:
+
+- the tank inductor as series L and R, with R's temperature coefficient,
+- the bank's capacitance and loss for each code, selected by `b0` to `b2`,
+- the varactors as a charge Q(V) on each tank node, V being `vtune` against that node, through
+  the well's series resistance,
+- the core's negative conductance, -Isat tanh(Gm v / Isat) plus a linear loss, enabled by `en`
+  and scaled by the current into `iref`,
+- the core's capacitance and the tank's common mode Vcm as functions of the swing's envelope,
+  with Vcm's twice-f0 ripple,
+- supply pushing as coefficients on Vcm, the core's capacitance and Isat,
+- the outputs as the tank voltage scaled by the buffer's gain.
+
+Every parameter comes from block benches at the same corner and on the same view as the
+transistor rows, inside the `model` bench (`benches/model.py`):
+
+- The inductor block is read by AC at the corner's temperature and 10 C above it.
+- The active circuit (the core, bias, buffer and wire loads as wired in the top, without the
+  bank and the inductor) is driven by a differential sine at 2.44 GHz at five amplitudes from
+  0.7 to 1.45 V. The source is 5 ohm in series with a filter tuned to 2.44 GHz, and the bank
+  block (code 4) and the inductor block sit across the port behind ammeters, so the harmonics
+  see the tank's impedance as when the circuit oscillates. The in-phase current gives Gm, Isat
+  and the loss, the quadrature current the capacitance, and the mean of the tank nodes Vcm.
+- The varactor's C-V and loss come from AC at the working Vcm with `vtune` swept, and the
+  bank's capacitance and loss per code from `ermlc_bank` alone.
+- Pushing comes from the same drive at 1.71 and 1.89 V.
+- The core's capacitance at each amplitude is then corrected until the model, driven the same
+  way, reads the transistors' capacitance.
+
+The bench writes the parameter set of each corner as `ermlc_vco_fit.spice` into its run folder
+(`build/signoff/ermlc/spec/model/CORNER/`). To use the model, include that file and
+`model/ermlc_model.spice`, load `build/model/ermlc_vco.osdi` with `pre_osdi`, and set
+`.options reltol=1e-5`. At the default tolerance ngspice stops its iterations before the
+varactor charge balances, and a DC current of about 80 uA leaks into `vtune`.
+
+Row `model_agreement` runs the model and the transistors (extracted core) in the same testbench
+at every code and at `vtune` 0.2, 0.85 and 1.5 V, and takes the largest frequency error.
+Row `spur_stretch` runs the model at code 4, `vtune` 0.85 V with 10 mV of 10 MHz ripple on the
+supply. The spur is read from the deviation of the instantaneous frequency (zero crossings,
+a sine fitted at the ripple frequency), as 20 log10(J1(beta)/J0(beta)) with beta the deviation
+over the ripple frequency (`ermlc/spur.py`).
+
+<!-- model: begin -->
+<!-- Generated by doc/datasheet.py from build/signoff/ermlc/spec/values.csv; rerun the script instead of editing. -->
+
+- Model frequency against the transistors, every code: not measured, because `build/signoff/ermlc/spec/values.csv` has no model_agreement row (limit ≤ 0.5 %).
+- Model spur from 10 mV of 10 MHz supply ripple: not measured, because `build/signoff/ermlc/spec/values.csv` has no spur_stretch row (limit ≤ -40 dBc (stretch)).
+
+These lines are generated by `doc/datasheet.py` from `build/signoff/ermlc/spec/values.csv`.
+
+<!-- model: end -->
+
+In the same runs the model's tank amplitude lies within -6.2 and +3.5 % of the transistors'
+over the 24 points of each corner (`signoff sim signoff/ermlc.toml model` at each corner, the
+same benches). The model has no noise sources, and its start-up from `en` is not fitted.
+
+![Tuning curves per code, model](tuning.png)
+
+![Spur against ripple frequency, model](spur.png)
+
+The tuning curves (14 points of `vtune`, every code, `doc/tuning.csv` with the tuning gain) and
+the spur against ripple frequency (1 to 30 MHz, `doc/spur.csv`) are records made on the model by
+`make records`, which runs the model bench at the four corners and then
+`sweeps/model_records.py` on the parameter sets it wrote. Because the spur follows the
+frequency deviation, it falls 20 dB a decade with the ripple frequency. At ff_cold, where
+pushing is largest, 10 mV below about 8.5 MHz gives more than -40 dBc.
+
+## Porting note from the 3.3 V design
+
+The method and the inductor come from the 3.3 V design of "Design of a radio-frequency
+oscillator integrated in CMOS technology". Its second design (section 4.1) uses the same
+characterised inductor, 1.34 nH with Q 6.1, with an initial 2.5 mA, a 100 um nfet width,
+2.12 pF of varactor and a tail of 35 um. Three choices changed in the port to sky130A at 1.8 V.
+
+### Varactor type
+
+The source tunes with an accumulation-mode varactor (section 2.3), chosen for its monotonic and
+nearly linear C-V and its tuning range, and simulated with the foundry's own varactor model
+(section 3). Its second design uses 1000 um of varactor at a control voltage of 2.4 V
+(section 4.1).
+
+ermlc uses pfet_01v8 devices, 16 units of 15 by 1 um a side, with the gate on `vtune`, the
+n-well on the tank node and source and drain on `vss`. The specification fixes pfet_01v8 MOS
+varactors. The PDK's own varactor cells (sky130_fd_pr__cap_var_lvt and _hvt) were not
+characterised for this design.
+
+The hook-up matters because a pfet inverts. With source and drain on the tank, as first built,
+the model's channel inverted at 85 C below a `vtune` - Vcm of about -0.33 V, drawing holes from
+the p+ source and drain. The capacitance turned back up, and at ss_hot the tuning slope
+reversed below `vtune` 0.31 V (design review DR2, doc/failures.md, on the schematic). With source and drain
+on `vss`, their junctions are reverse biased by the tank's common mode (0.65 to 0.70 V at bias,
+pn bench at the four corners), and no channel forms anywhere in the 0.2 to 1.5 V window. The
+gate-to-well capacitance then moves only between depletion and accumulation, and the C-V is
+monotonic. The tune bench checks the sign of the small-signal slope at 13 points of every code
+at every corner, and it is negative at all of them in `signoff run signoff/ermlc.toml`. The
+price is fixed capacitance from the tank to `vss`, in the source and drain junctions and in the
+n-well's junction to the substrate (about 143 fF a side for the wells in the extraction).
+
+### Uncascoded tail
+
+The source places one current transistor between the nfet pair's sources and ground (section 2),
+sets it by its gate voltage and keeps it in saturation (section 3), with V_BIAS 1.7 V for its
+second design (section 4.1).
+
+ermlc has one pfet_01v8 tail at the supply, W 1248 um and L 0.5 um, mirrored 39:1 from `iref`,
+and no cascode. At ss_cold and 1.71 V the quad's thresholds alone take about 1.6 V. An operating
+point at ss_cold on the schematic core, run for design review case R3-3, reads 0.680 V for
+nfet_01v8_lvt and 0.914 V for pfet_01v8, 1.59 V together. That leaves about 0.12 V for the tail,
+where the specification had counted on 0.3 V, and a cascode would need its own saturation
+voltage on top. In `signoff run signoff/ermlc.toml` the loopgain bench reads the tail at bias
+at VSD 61.8 mV against a Vdsat of 222.2 mV at ss_cold (extracted core), so the tail is in
+triode there. Its headroom (VSD - Vdsat) is 80 mV at tt, -8 mV at ss_hot, -160 mV at ss_cold
+and 167 mV at ff_cold. Once oscillating, the swing pulls the tank's common mode down and the
+tail saturates. In the osc bench's code 4, 0.85 V run at ss_cold its VSD averages 0.44 V over
+the last 5 ns, twice the Vdsat read at bias. The cost of the missing cascode is supply pushing, 16.5 MHz/V at ff_cold against
+a limit of 30.
+
+### Coarse bank
+
+The source has no switched capacitors. It sizes the varactor so that the linear part of its
+C-V spans the band (section 2.3) and reports its results without process or temperature
+corners (section 4).
+
+ermlc adds a 3-bit bank of cap_mim_m3_1 pairs (0.21, 0.41 and 0.82 pF a side) with nfet_01v8
+switches, beside a fixed MIM pair. On the 1.8 V supply `vtune` spans 0.2 to 1.5 V, and that
+window alone moves code 4 by 238 to 269 MHz (osc bench, transients at both ends, every corner).
+This is about twice the 121 MHz that the band with 20 MHz at each end needs, but the corners
+move the same code too. Code 4 at 0.85 V runs from 2.4106 GHz at ss_hot to 2.4600 GHz at
+ff_cold, and its low end from 2.2954 to 2.3741 GHz. With code 4 fixed, the least spare would be
+27.9 MHz (ff_cold, where 1.5 V reaches only 2.3741 GHz). At the crossed corners of
+`doc/crossed.md` (`make crossed`, a `signoff sim` run outside CI on the same views), code 4 at
+0.85 V spans 2.3909 GHz (ff with high passives at -40 C) to
+2.4883 GHz (ss with low passives at 85 C), so mid tuning leaves the band at both ends. With the
+code chosen per corner the tune bench reads 64.23 MHz worst (ff_cold) and 61.57 MHz under
+mismatch, and 56.93 MHz at the crossed corners. Each bank step of about 37 MHz (tt) moves the
+whole range, which a fixed tank cannot do after fabrication.
+
+## How the figures were made
+
+Every figure on this page comes from the latest full `signoff run signoff/ermlc.toml`, whose
+outputs are in `build/signoff/ermlc/` (`report.json`, `spec/values.csv`, and each bench's run
+folders under `spec/BENCH/CORNER/`), unless another run is named. The core is simulated from
+its extracted layout (capacitance only, fingers merged per schematic unit by `make extract`),
+the bias, bank and buffer from their schematics with junction areas and estimated wire loads.
+The figures quoted from the design review and doc/failures.md are earlier runs on the views
+named there.
+
+To refresh the generated parts after a new run, run these from the project's root with the
+packages of `requirements.txt`:
+
+```
+python3 doc/datasheet.py build/signoff/ermlc/spec/values.csv
+python3 doc/plots.py build/signoff/ermlc/spec
+```
+
+Both stop with a message and a non-zero exit on a missing file, a missing row or value, or a
+line they cannot read. The hand-written tables above are typed from the same run's bench logs
+and must be updated with them.
