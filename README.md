@@ -60,8 +60,8 @@ and 27 C, ss_hot 1.71 V and 85 C, ss_cold 1.71 V and -40 C, ff_cold 1.89 V and -
 | power | from the supply, enabled (mW) | 13.23 | | | | at most 20 at tt | met |
 | vmax_v | largest \|VGS\|, \|VGD\| or \|VDS\| of a 1.8 V device, worst of 5 points (V) | 1.834 | 1.750 | 1.754 | 1.917 | at most 1.95 | met |
 | area | drawn core (um2) | 28062 | | | | stretch | measured |
-| model_agreement | model against transistors, every code at vtune 0.2, 0.85 and 1.5 V (%) | 0.22 | 0.14 | 0.28 | 0.30 | at most 0.5 | met (model) |
-| spur_stretch | model spur from 10 mV of 10 MHz supply ripple, code 4, 0.85 V (dBc) | -58.6 | -56.7 | -55.7 | -41.4 | at most -40 | met (stretch, model) |
+| model_agreement | model against transistors, every code at vtune 0.2, 0.85 and 1.5 V (%) | 0.24 | 0.15 | 0.30 | 0.30 | at most 0.5 | met (model) |
+| spur_stretch | model spur from 10 mV of 10 MHz supply ripple, code 4, 0.85 V (dBc) | -58.7 | -56.4 | -55.2 | -41.4 | at most -40 | met (stretch, model) |
 
 The osc points are code 4 at vtune 0.2, 0.85 and 1.5 V and codes 0 and 7 at 0.85 V. Loop gain
 is taken at codes 0, 4 and 7, each at vtune 0.2, 0.85 and 1.5 V, and is least at code 7,
@@ -80,7 +80,7 @@ inductor by AC, the active circuit under a differential sine at 2.44 GHz at five
 the tank's harmonic impedance across it, the varactor's C-V, the bank alone per code, and the
 supply at 1.71 and 1.89 V), writes the parameter set into its run folder, and then runs the
 model and the transistors at every code at vtune 0.2, 0.85 and 1.5 V. The largest error is at
-code 0 in every corner.
+code 0, 0.85 V at tt, ss_hot and ss_cold, and at code 5, 1.5 V at ff_cold.
 
 Three faults are planted as patches in `tests/faults/`, and CI runs each on a copy.
 `buffer_gate_bias` (the followers' gate bias tied to vss) is caught by `buffer_swing`.
@@ -186,8 +186,9 @@ make layout-png  # doc/core_layout.png
 
 `make test` is the test command that CI runs (`.ci/run`): `make check`, `make model`,
 `make extract`, then
-`signoff run` on every configuration in `signoff/`, then the pending list. It took 2 min 56 s on
-a clean clone with 8 cores. The merged extraction simulates about as fast as the schematic did;
+`signoff run` on every configuration in `signoff/`, then the pending list. It took 9 min 2 s on
+a clean clone with 8 cores: signoff timed the rows at 231 s and the three planted faults at
+253 s. The merged extraction simulates about as fast as the schematic did;
 Magic's netlist as written would have made every transient about 20 times slower. One bench at one corner: `signoff sim signoff/ermlc.toml BENCH --corner tt` (benches: osc,
 tune, startup, loopgain, pn, push, model).
 

@@ -162,9 +162,10 @@ schematic.
   bank (code 4) and the inductor across the port and the bank's and inductor's currents taken
   out through ammeters, and the model's capacitance knots are calibrated in the same set-up.
   ftune_err_pct 0.19, 0.13, 0.38 and 0.48 % at tt, ss_hot, ss_cold and ff_cold.
-- Fix, third attempt: the varactors' series resistance (2.2 to 2.4 ohm a side, from the C-V
-  bench's conductance) and a finer C-V fit (20 steps, residual under 8 fF): 0.22, 0.14, 0.28 and
-  0.30 %.
+- Fix, third attempt: the varactors' series resistance (2.3 ohm a side at every corner, from the
+  C-V bench's conductance) and a finer C-V fit (20 steps, residual under 8 fF): 0.24, 0.15, 0.30
+  and 0.30 % in `signoff run signoff/ermlc.toml` (CI, extracted core). Matching the model's loss
+  to the drive as well, tried after that, made it 0.51 to 0.91 %, and was left out.
 
 ## DC leak into vtune from the model at the default tolerance
 - Seen: a hand run of the model at tt, code 6, 0.85 V: vtune settled at 0.931 V against 0.85 V,

@@ -12,7 +12,7 @@ bias, bank and buffer from their schematics with junction areas and estimated wi
 | DR2 tuning slope changes sign | fixed on the third recorded attempt (doc/failures.md): the varactors' source and drain sit on vss, so no channel forms at any vtune | `tune` checks the sign of the AC slope over 13 points and 8 codes at every corner; rows `coverage` (64.2 MHz worst, ff_cold) and `coverage_mismatch` (61.6 MHz worst, ff_cold) |
 | DR3 frequency judged at three tuning voltages | fixed: `osc` prints `fosc_ghz` once, at code 4 and 0.85 V | row `function_tt`: 2.4427 GHz at tt |
 | DR4 no differential seed in start-up | fixed: a seeded noise current at the tank's thermal level in both runs; the post checks its density within a factor 2 | `tests/test_startup.py`: a case without the kick and a case that never oscillates fail the post |
-| DR5 model lacks the tank's common mode | met at every corner: Vcm and the core's capacitance follow the swing's envelope, the varactor charge is taken on vtune against each tank node, and the core is driven at 2.44 GHz at five amplitudes with the tank's harmonic impedance across it; ftune_err_pct 0.30 % worst (ff_cold) against 0.5 | row `model_agreement` (bench `model`); planted fault `bank_bit_order` |
+| DR5 model lacks the tank's common mode | met at every corner: Vcm and the core's capacitance follow the swing's envelope, the varactor charge is taken on vtune against each tank node, and the core is driven at 2.44 GHz at five amplitudes with the tank's harmonic impedance across it; ftune_err_pct 0.30 % worst (ss_cold and ff_cold) against 0.5 | row `model_agreement` (bench `model`); planted fault `bank_bit_order` |
 | DR6 inductor without temperature coefficient | fixed: series loss with tc1 3.5e-3/K; Q 6.10 at 27 C, 5.1 at 85 C | `tests/test_inductor.py`; `loopgain` at ss_hot (2.20 against 2) |
 | DR7 buffer swing without margin, one code | fixed: vout printed at codes 0, 4 and 7 and three tuning voltages, worst taken | row `buffer_swing` at every corner (worst 660 mV at ss_hot, against 300) |
 | DR8 pushing through the tail's VSD | met: at most 16.5 MHz/V (ff_cold) against 30 | row `pushing` at every corner |
