@@ -308,6 +308,13 @@ the spur against ripple frequency (1 to 30 MHz, `doc/spur.csv`) are records made
 frequency deviation, it falls 20 dB a decade with the ripple frequency. At ff_cold, where
 pushing is largest, 10 mV below about 8.5 MHz gives more than -40 dBc.
 
+The deviation that 10 mV at 10 MHz gives on the model is 23, 30, 35 and 170 kHz at tt, ss_hot,
+ss_cold and ff_cold (`doc/spur.csv`), that is 2.3, 3.0, 3.5 and 17.0 MHz/V. The push bench reads
+3.1, 0.4, 8.8 and 16.5 MHz/V on the transistors for a static step from 1.71 to 1.89 V. The
+model takes its pushing from static runs of the core at those two supplies, so it follows the
+transistors best at ff_cold, where the spur is largest, and reads the small pushing of the
+other corners only roughly. Treat its spur at those corners as an order of magnitude.
+
 ## Porting note from the 3.3 V design
 
 The method and the inductor come from the 3.3 V design of "Design of a radio-frequency
