@@ -347,24 +347,30 @@ def write_card(env, card, name="ermlc_vco_fit.spice"):
 
 # frequency against tuning voltage
 
-def frequency_runs(env, deck, name, model):
-    lines, files = [], []
+def point_name(code, vtune):
+    return f"c{code}_v{round(vtune * 100):03d}"
+
+
+def frequency_runs(env, deck, name, model, vtunes=VTUNES):
+    """{point_name: settled frequency} of every code at each tuning voltage."""
+    lines, files = [], {}
     for code in CODES:
-        for vtune in VTUNES:
-            files.append(f"{name}_c{code}_v{round(vtune * 100):03d}.txt")
+        for vtune in vtunes:
+            point = point_name(code, vtune)
+            files[point] = f"{name}_{point}.txt"
             lines += spice.setting_lines(env["vdd"], code, vtune)
             lines += [TRAN.format(stop=MODEL_STOP if model else STOP),
                       "let vtank = v(xvco.tp) - v(xvco.tn)",
-                      f"wrdata {files[-1]} vtank", "destroy all"]
+                      f"wrdata {files[point]} vtank", "destroy all"]
     deck = deck + [START, ".save v(xvco.tp) v(xvco.tn)"]
     osdi = env["osdi"] if model else None
-    spice.run(env, name, deck + control(lines, osdi), files, analyses=len(files))
+    spice.run(env, name, deck + control(lines, osdi), list(files.values()),
+              analyses=len(files))
     found = {}
-    for path in files:
+    for point, path in files.items():
         data = freq.read_wrdata(env["dir"] / path)
         try:
-            found[path[len(name) + 1:]] = freq.settled_frequency(data["time"], data["vtank"],
-                                                                 CYCLES)
+            found[point] = freq.settled_frequency(data["time"], data["vtank"], CYCLES)
         except (KeyError, ValueError) as exc:
             raise BenchError(f"{path}: {exc}") from None
     return found
@@ -412,29 +418,31 @@ def calibrate(env, card, points):
     return card
 
 
-def spur_run(env, card_path):
+def spur_run(env, card_path, ripple_hz=RIPPLE_HZ, periods=SPUR_PERIODS, name="model_spur"):
+    """(deviation in Hz, spur in dBc) of the model at SPUR_POINT with RIPPLE_VOLTS of supply
+    ripple at ripple_hz, read over the last periods of the ripple."""
     code, vtune = SPUR_POINT
-    stop = SPUR_SETTLE + SPUR_PERIODS / RIPPLE_HZ + 2e-9
-    lines = [f"alter @vsup[sin] = [ {env['vdd']:g} {RIPPLE_VOLTS:g} {RIPPLE_HZ:g} ]",
+    stop = SPUR_SETTLE + periods / ripple_hz + 2e-9
+    lines = [f"alter @vsup[sin] = [ {env['vdd']:g} {RIPPLE_VOLTS:g} {ripple_hz:g} ]",
              *spice.setting_lines(env["vdd"], code, vtune),
              TRAN.format(stop=f"{stop * 1e9:.1f}n"), "let vtank = v(xvco.tp) - v(xvco.tn)",
-             "wrdata spur.txt vtank v(vdd)"]
+             f"wrdata {name}.txt vtank v(vdd)"]
     deck = model_deck(env, card_path, "ermlc model under supply ripple") + [
         START, ".save v(xvco.tp) v(xvco.tn) v(vdd)"]
-    spice.run(env, "model_spur", deck + control(lines, env["osdi"]), ["spur.txt"], analyses=1)
-    data = freq.read_wrdata(env["dir"] / "spur.txt")
+    spice.run(env, name, deck + control(lines, env["osdi"]), [f"{name}.txt"], analyses=1)
+    data = freq.read_wrdata(env["dir"] / f"{name}.txt")
     t = data["time"]
     keep = t >= SPUR_SETTLE
-    ripple, _ = fit.harmonic(t[keep], data["v(vdd)"][keep], RIPPLE_HZ, SPUR_PERIODS)
+    ripple, _ = fit.harmonic(t[keep], data["v(vdd)"][keep], ripple_hz, periods)
     if abs(abs(ripple) - RIPPLE_VOLTS) > RIPPLE_TOLERANCE * RIPPLE_VOLTS:
-        raise BenchError(f"spur: {abs(ripple) * 1e3:.2f} mV of ripple on vdd, "
+        raise BenchError(f"{name}: {abs(ripple) * 1e3:.2f} mV of ripple on vdd, "
                          f"{RIPPLE_VOLTS * 1e3:g} mV asked")
-    carrier, deviation = spur.deviation(t, data["vtank"], RIPPLE_HZ, SPUR_PERIODS,
-                                        start=SPUR_SETTLE)
-    level = spur.sideband_dbc(deviation / RIPPLE_HZ)
-    print(f"spur: {abs(ripple) * 1e3:.2f} mV at {RIPPLE_HZ / 1e6:g} MHz on vdd, carrier "
-          f"{carrier / 1e9:.5f} GHz, deviation {deviation / 1e3:.1f} kHz")
-    return level
+    carrier, deviation = spur.deviation(t, data["vtank"], ripple_hz, periods, start=SPUR_SETTLE)
+    level = spur.sideband_dbc(deviation / ripple_hz)
+    print(f"{env['corner']} spur: {abs(ripple) * 1e3:.2f} mV at {ripple_hz / 1e6:g} MHz on vdd, "
+          f"carrier {carrier / 1e9:.5f} GHz, deviation {deviation / 1e3:.1f} kHz, "
+          f"{level:.2f} dBc")
+    return deviation, level
 
 
 def main():
@@ -466,12 +474,12 @@ def main():
     transistors = frequency_runs(env, top_deck, "fet", model=False)
     model = frequency_runs(env, model_deck(env, card_path, "ermlc model"), "va", model=True)
     for point, f_fet in transistors.items():
-        print(f"{point[:-4]}: transistors {f_fet / 1e9:.5f} GHz, "
+        print(f"{point}: transistors {f_fet / 1e9:.5f} GHz, "
               f"model {model[point] / 1e9:.5f} GHz, {(model[point] - f_fet) / f_fet * 100:+.3f} %")
     worst, where = fit.worst_error(transistors, model)
-    print(f"largest error at {where[:-4]}")
+    print(f"largest error at {where}")
 
-    level = spur_run(env, card_path)
+    _, level = spur_run(env, card_path)
     print(f"bench done in {time.monotonic() - clock:.0f} s")
     print(f"ftune_err_pct = {worst:.4f}")
     print(f"spur_dbc = {level:.2f}")

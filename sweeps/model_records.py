@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 import model as bench  # noqa: E402
-from ermlc import fit, freq, spice, spur  # noqa: E402
+from ermlc import spice  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 VTUNES = [round(0.2 + 0.1 * k, 2) for k in range(14)]
@@ -46,50 +46,18 @@ def corner_env(folder, osdi):
 
 def tuning(env, card):
     """Frequency of every code over the tuning grid."""
-    lines, files = [], []
-    for code in bench.CODES:
-        for vtune in VTUNES:
-            files.append(f"record_c{code}_v{round(vtune * 100):03d}.txt")
-            lines += spice.setting_lines(env["vdd"], code, vtune)
-            lines += [bench.TRAN.format(stop=bench.MODEL_STOP),
-                      "let vtank = v(xvco.tp) - v(xvco.tn)", f"wrdata {files[-1]} vtank",
-                      "destroy all"]
-    deck = bench.model_deck(env, card, "ermlc model tuning record") + [
-        bench.START, ".save v(xvco.tp) v(xvco.tn)"]
-    spice.run(env, "record_tuning", deck + bench.control(lines, env["osdi"]), files,
-              analyses=len(files))
-    rows = []
-    for code in bench.CODES:
-        for vtune in VTUNES:
-            data = freq.read_wrdata(env["dir"] / f"record_c{code}_v{round(vtune * 100):03d}.txt")
-            frequency = freq.settled_frequency(data["time"], data["vtank"], bench.CYCLES)
-            rows.append((env["corner"], code, vtune, frequency))
+    deck = bench.model_deck(env, card, "ermlc model tuning record")
+    found = bench.frequency_runs(env, deck, "record", model=True, vtunes=VTUNES)
     print(f"{env['corner']}: tuning record done")
-    return rows
+    return [(env["corner"], code, vtune, found[bench.point_name(code, vtune)])
+            for code in bench.CODES for vtune in VTUNES]
 
 
 def spur_level(env, card, ripple_hz):
-    """Spur from 10 mV of supply ripple at ripple_hz, at the mid-range point."""
+    """Spur from the bench's ripple at ripple_hz, at the bench's mid-range point."""
     periods = 3 if ripple_hz < 5e6 else bench.SPUR_PERIODS
-    stop = bench.SPUR_SETTLE + periods / ripple_hz + 2e-9
-    name = f"record_spur_{ripple_hz / 1e6:g}"
-    code, vtune = bench.SPUR_POINT
-    lines = [f"alter @vsup[sin] = [ {env['vdd']:g} {bench.RIPPLE_VOLTS:g} {ripple_hz:g} ]",
-             *spice.setting_lines(env["vdd"], code, vtune),
-             bench.TRAN.format(stop=f"{stop * 1e9:.1f}n"), "let vtank = v(xvco.tp) - v(xvco.tn)",
-             f"wrdata {name}.txt vtank v(vdd)"]
-    deck = bench.model_deck(env, card, "ermlc model spur record") + [
-        bench.START, ".save v(xvco.tp) v(xvco.tn) v(vdd)"]
-    spice.run(env, name, deck + bench.control(lines, env["osdi"]), [f"{name}.txt"], analyses=1)
-    data = freq.read_wrdata(env["dir"] / f"{name}.txt")
-    keep = data["time"] >= bench.SPUR_SETTLE
-    ripple, _ = fit.harmonic(data["time"][keep], data["v(vdd)"][keep], ripple_hz, periods)
-    if abs(abs(ripple) - bench.RIPPLE_VOLTS) > bench.RIPPLE_TOLERANCE * bench.RIPPLE_VOLTS:
-        raise spice.RunError(f"{name}: {abs(ripple) * 1e3:.2f} mV of ripple on vdd")
-    _, deviation = spur.deviation(data["time"], data["vtank"], ripple_hz, periods,
-                                  start=bench.SPUR_SETTLE)
-    level = spur.sideband_dbc(deviation / ripple_hz)
-    print(f"{env['corner']}: spur at {ripple_hz / 1e6:g} MHz {level:.2f} dBc")
+    deviation, level = bench.spur_run(env, card, ripple_hz, periods,
+                                      f"record_spur_{ripple_hz / 1e6:g}")
     return (env["corner"], ripple_hz, deviation, level)
 
 
@@ -182,6 +150,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.RunError, fit.FitError, ValueError, OSError) as exc:
+    except (spice.RunError, ValueError, OSError) as exc:
         print(f"model records failed: {exc}")
         sys.exit(1)
