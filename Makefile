@@ -16,7 +16,8 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: sim check test signoff pending locus crossed clean
 
-sim: extract
+# the configuration names the merged extraction and the compiled model
+sim: model extract
 	signoff sim signoff/ermlc.toml osc --corner tt
 
 check:
@@ -37,7 +38,7 @@ test: check model extract signoff pending
 locus:
 	$(PYTHON) -m ermlc.locus --out doc/locus.png
 
-CROSSED := ss_caplow_hot,ff_caphigh_cold,ff_hot_low
+CROSSED := ss_caplow_hot,ff_caphigh_cold,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot
 
 crossed:
 	mkdir -p build

@@ -2,8 +2,11 @@
 .include $ROOT/blocks/ermlc.spice
 .include $ROOT/benches/harness.spice
 
-* start near the amplitude
-.ic v(xvco.tp)=1.1 v(xvco.tn)=0.1
+* start near the amplitude and the oscillating common mode
+* The tank settles near 0.5 V common mode at every corner. A start elsewhere steps vtune through
+* the varactor gates, and vtune then recovers through the harness's 1 kohm and 9.8 pF (about
+* 11 ns), which moved the frequency past the settle guard at sf and 1.89 V, -40 C.
+.ic v(xvco.tp)=1.02 v(xvco.tn)=0.02
 
 .save v(xvco.tp) v(xvco.tn) v(outp) v(outn) i(vsup)
 

@@ -5,7 +5,8 @@
 * AC test current for the code choice; zero in the transients
 Iac xvco.tn xvco.tp dc 0 ac 1
 
-.ic v(xvco.tp)=1.1 v(xvco.tn)=0.1
+* start at the amplitude and common mode of the oscillation, as osc does
+.ic v(xvco.tp)=1.02 v(xvco.tn)=0.02
 
 .save v(xvco.tp) v(xvco.tn) v(vsup)
 .control

@@ -78,8 +78,8 @@ def ac_deck(header, netlist):
 
 def tran_deck(header, netlist, vdd, runs):
     lines = [
-        "* start near the amplitude",
-        ".ic v(xvco.tp)=1.1 v(xvco.tn)=0.1",
+        "* start near the amplitude and the oscillating common mode, as osc does",
+        ".ic v(xvco.tp)=1.02 v(xvco.tn)=0.02",
         ".save v(xvco.tp) v(xvco.tn)",
         ".control",
         "set num_threads=1",

@@ -34,22 +34,49 @@ def steady_window(t, v, cycles=CYCLES):
 
 
 def oscillation(path, vdd):
-    """Frequency, tank and output amplitudes, supply power and steady window of one run."""
+    """Figures of one run that can be read, and the reason for each that cannot.
+    Power and device stress need only whole cycles; the frequency must have settled and
+    the amplitudes must be flat, or those figures are refused."""
     data = freq.read_wrdata(path)
     t = data["time"]
     tank = data["vtank"]
-    start, stop = steady_window(t, tank)
-    freq.steady_amplitude(t, tank, CYCLES, flatness=0.01, min_amplitude=0.01)
-    return {
-        "f": freq.settled_frequency(t, tank, CYCLES),
-        "amp": freq.amplitude(t, tank, CYCLES),
-        "vout": freq.amplitude(t, data["vout"], CYCLES),
-        "power": vdd * window_mean(t, data["isup"], start, stop),
-        "window": (start, stop),
-    }
+    figures, refused = {}, {}
+    try:
+        figures["window"] = steady_window(t, tank)
+    except freq.NoOscillation as exc:
+        reason = f"no oscillation: {exc}"
+        return figures, dict.fromkeys(("f", "amp", "vout", "power", "window"), reason)
+    start, stop = figures["window"]
+    figures["power"] = vdd * window_mean(t, data["isup"], start, stop)
+
+    try:
+        figures["f"] = freq.settled_frequency(t, tank, CYCLES)
+    except ValueError as exc:
+        refused["f"] = str(exc)
+
+    # both amplitudes only once the tank's envelope is flat
+    try:
+        freq.steady_amplitude(t, tank, CYCLES, flatness=0.01, min_amplitude=0.01)
+        figures["amp"] = freq.amplitude(t, tank, CYCLES)
+        figures["vout"] = freq.amplitude(t, data["vout"], CYCLES)
+    except ValueError as exc:
+        refused["amp"] = refused["vout"] = str(exc)
+    return figures, refused
 
 
 OSC_RUNS = ["c4_v085", "c4_v020", "c4_v150", "c0_v085", "c7_v085"]
+OSC_FIGURES = (("amp", "amp_mvpk", 1e3, "{:.2f}"), ("vout", "vout_mvpk", 1e3, "{:.2f}"),
+               ("power", "power_mw", 1e3, "{:.3f}"))
+
+
+def print_figure(run, name, value, reason):
+    """NAME = value, or NAME = nan with the reason, so a refused figure fails its row
+    while the run's other figures are still judged."""
+    if reason is None:
+        print(f"{name} = {value}")
+    else:
+        print(f"run {run}: {name} refused: {reason}")
+        print(f"{name} = nan")
 
 
 def osc(folder, vdd):
@@ -61,17 +88,18 @@ def osc(folder, vdd):
 
     # print the main run's frequency under the judged name, the others under their own
     for index, name in enumerate(OSC_RUNS, start=1):
-        figures = oscillation(os.path.join(folder, f"osc_{index}.txt"), vdd)
-        print(f"run {name}: {figures['f'] / 1e9:.5f} GHz")
-        if name == "c4_v085":
-            print(f"fosc_ghz = {figures['f'] / 1e9:.6f}")
-        else:
-            print(f"f_{name}_ghz = {figures['f'] / 1e9:.6f}")
-        print(f"amp_mvpk = {figures['amp'] * 1e3:.2f}")
-        print(f"vout_mvpk = {figures['vout'] * 1e3:.2f}")
-        print(f"power_mw = {figures['power'] * 1e3:.3f}")
+        figures, refused = oscillation(os.path.join(folder, f"osc_{index}.txt"), vdd)
+        if "f" in figures:
+            print(f"run {name}: {figures['f'] / 1e9:.5f} GHz")
+        label = "fosc_ghz" if name == "c4_v085" else f"f_{name}_ghz"
+        for key, figure, scale, form in (("f", label, 1e-9, "{:.6f}"),) + OSC_FIGURES:
+            value = form.format(figures[key] * scale) if key in figures else None
+            print_figure(name, figure, value, refused.get(key))
 
         # largest voltage across a 1.8 V device over the same window
+        if "window" not in figures:
+            print_figure(name, "vmax_v", None, refused["window"])
+            continue
         waves = stress.read_nodes(os.path.join(folder, f"osc_nodes_{index}.txt"))
         worst = stress.worst(devices, waves, *figures["window"])
         print(f"run {name}: vmax {worst.describe()}")

@@ -171,14 +171,16 @@ def test_tail_headroom_file(tmp_path):
         post.tail_headroom_file(tmp_path / "tail_op.txt")
 
 
-def osc_folder(folder, swing=1.2, drop=None):
-    """Five steady runs with node waveforms on the stress case's deck."""
+def osc_folder(folder, swing=1.2, drop=None, tank=None):
+    """Five steady runs with node waveforms on the stress case's deck; tank, if given,
+    replaces the third run's tank waveform."""
     with open(os.path.join(CASES, "stress_deck.sp")) as handle:
         (folder / "run.sp").write_text(handle.read())
     t = np.arange(0, 20e-9, 1 / 2.44e9 / 40)
     phase = np.sin(2 * np.pi * 2.44e9 * t)
     for index in range(1, 6):
-        write_wrdata(folder / f"osc_{index}.txt", {"time": t, "vtank": phase, "vout": 0.8 * phase,
+        vtank = tank(t) if tank and index == 3 else phase
+        write_wrdata(folder / f"osc_{index}.txt", {"time": t, "vtank": vtank, "vout": 0.8 * phase,
                                                    "isup": np.full_like(t, 7e-3)})
         nodes = {"time": t, "vdd": np.full_like(t, 1.8), "na": 0.9 + 0.8 * phase,
                  "nb": 0.7 - swing * phase, "bias": np.full_like(t, 1.0),
@@ -209,3 +211,44 @@ def test_osc_fails_without_the_deck(tmp_path):
     (tmp_path / "run.sp").unlink()
     with pytest.raises(FileNotFoundError):
         post.osc(str(tmp_path), 1.8)
+
+
+def osc_values(out, name):
+    return [float(line.split(" = ")[1]) for line in out.splitlines()
+            if line.startswith(f"{name} = ")]
+
+
+def test_osc_prints_power_of_a_drifting_run(tmp_path, capsys):
+    # 2.44 GHz rising by 0.2 GHz over 20 ns: whole cycles, but not settled
+    def drifting(t):
+        return np.sin(2 * np.pi * (2.44e9 * t + 0.5 * 1e19 * t**2))
+    osc_folder(tmp_path, tank=drifting)
+    post.osc(str(tmp_path), 1.8)
+    out = capsys.readouterr().out
+    assert osc_values(out, "power_mw") == pytest.approx([12.6] * 5)
+    assert np.isnan(osc_values(out, "f_c4_v150_ghz")[0])
+    assert "f_c4_v150_ghz refused: not settled" in out
+    assert osc_values(out, "fosc_ghz") == pytest.approx([2.44], rel=1e-4)
+
+
+def test_osc_refuses_amplitudes_of_a_growing_run(tmp_path, capsys):
+    def growing(t):
+        return (0.5 + 2.5e7 * t) * np.sin(2 * np.pi * 2.44e9 * t)
+    osc_folder(tmp_path, tank=growing)
+    post.osc(str(tmp_path), 1.8)
+    out = capsys.readouterr().out
+    for name in ("amp_mvpk", "vout_mvpk"):
+        values = osc_values(out, name)
+        assert np.isnan(values[2]) and np.all(np.isfinite(np.delete(values, 2)))
+    assert len(osc_values(out, "power_mw")) == 5
+    assert np.all(np.isfinite(osc_values(out, "power_mw")))
+
+
+def test_osc_refuses_every_figure_of_a_dead_run(tmp_path, capsys):
+    osc_folder(tmp_path, tank=lambda t: 1e-3 * np.ones_like(t))
+    post.osc(str(tmp_path), 1.8)
+    out = capsys.readouterr().out
+    for name in ("f_c4_v150_ghz", "amp_mvpk", "vout_mvpk", "power_mw", "vmax_v"):
+        values = osc_values(out, name)
+        assert np.isnan(values[-1] if name == "f_c4_v150_ghz" else values[2])
+    assert len(osc_values(out, "vmax_v")) == 5
