@@ -40,11 +40,14 @@ locus:
 
 CROSSED := ss_caplow_hot,ff_caphigh_cold,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot
 
-crossed:
+CROSSED_BENCHES := osc tune startup loopgain push pn dbuf pre
+
+crossed: model extract
 	mkdir -p build
-	-signoff sim sweeps/crossed.toml osc tune startup loopgain push pn --corner $(CROSSED) \
+	-signoff sim sweeps/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) \
 		--samples 0 -j 8 --out build/crossed > build/crossed.log 2>&1
-	$(PYTHON) sweeps/crossed_table.py build/crossed.log build/crossed/spec/table.md doc/crossed.md
+	$(PYTHON) sweeps/crossed_table.py build/crossed.log build/crossed/spec/table.md doc/crossed.md \
+		$(CROSSED_BENCHES)
 
 clean:
 	rm -rf build

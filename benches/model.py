@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from ermlc import fit, freq, spice, spur  # noqa: E402
+from ermlc import fit, freq, netlist, spice, spur  # noqa: E402
 from ermlc.spice import RunError as BenchError  # noqa: E402
 
 F_DRIVE = 2.44e9
@@ -39,6 +39,12 @@ RIPPLE_HZ = 10e6
 SPUR_SETTLE = 40e-9
 SPUR_PERIODS = 4
 RIPPLE_TOLERANCE = 0.2
+
+# the tail's sensitivities to its VSG, from steps of iref, and the ripple that reaches the
+# VSG at the ripple frequency, from the driven circuit with the ripple on its supply
+TAIL_STEP = 0.05
+GATE_SETTLE = 30e-9
+GATE_PERIODS = 1
 
 CALIBRATION_STEPS = 2
 IREF = 160e-6  # the harness's reference current
@@ -176,24 +182,34 @@ def inductor(env):
             "t_tank": env["temp"]}
 
 
-def drive_active(env, top, supplies, amplitudes, name):
-    """The active circuit driven at each (supply, source amplitude)."""
+def gate_nets(env, top):
+    """Supply and tail-gate nets of the one core in the active circuit."""
+    _, nets, _ = spice.find_core(env, "model_gate", head(env, "ermlc active circuit", top))
+    return nets[netlist.CORE_PORTS.index("vdd")], nets[netlist.CORE_PORTS.index("tailg")]
+
+
+def drive_active(env, top, supplies, amplitudes, name, irefs=None, gate=None):
+    """The active circuit driven at each (supply, source amplitude, reference current). With
+    gate, the supply and tail-gate nets, each point also holds the tail's mean VSG."""
+    irefs = [IREF] * len(supplies) if irefs is None else irefs
+    probes = ["v(outp)", "v(outn)", "i(vsup)", "v(vdd)", "v(iref)"]
+    if gate:
+        probes += [f"v({net})" for net in gate if f"v({net})" not in probes]
     lines, files = [], []
-    for k, (supply, amplitude) in enumerate(zip(supplies, amplitudes)):
+    for k, (supply, amplitude, current) in enumerate(zip(supplies, amplitudes, irefs)):
         amplitude = float(amplitude)
         path = f"{name}_{k}.txt"
         files.append(path)
         lines += [f"alterparam amp={amplitude:g}", "reset", f"alter vsup dc={supply:g}",
-                  TRAN.format(stop=STOP),
-                  f"wrdata {path} {' '.join(DRIVE_PROBES)} v(outp) v(outn) i(vsup) v(vdd) v(iref)",
+                  f"alter iref dc={current:g}", TRAN.format(stop=STOP),
+                  f"wrdata {path} {' '.join(DRIVE_PROBES)} {' '.join(probes)}",
                   "destroy all"]
     deck = head(env, "ermlc active circuit under drive", top) + drive_lines(env) + [
-        ".save v(outp) v(outn) i(vsup) v(vdd) v(iref)"]
+        ".save " + " ".join(probes)]
     spice.run(env, name, deck + control(lines), files, analyses=len(files))
     points = []
     for path, amplitude in zip(files, amplitudes):
-        point, data = read_drive(env["dir"] / path,
-                                 ("v(outp)", "v(outn)", "i(vsup)", "v(vdd)", "v(iref)"))
+        point, data = read_drive(env["dir"] / path, probes)
         t = data["time"]
         out, _ = fit.harmonic(t, data["v(outp)"] - data["v(outn)"], F_DRIVE, CYCLES)
         _, out_dc = fit.harmonic(t, (data["v(outp)"] + data["v(outn)"]) / 2, F_DRIVE, CYCLES)
@@ -201,10 +217,41 @@ def drive_active(env, top, supplies, amplitudes, name):
         _, reference = fit.harmonic(t, data["v(vdd)"] - data["v(iref)"], F_DRIVE, CYCLES)
         point.update(buf_gain=abs(out) / point["amplitude"], buf_dc=out_dc, isup=supply_current,
                      vref=reference, source=amplitude, file=path)
+        if gate:
+            supply_net, gate_net = (data[f"v({net})"] for net in gate)
+            _, point["vsg"] = fit.harmonic(t, supply_net - gate_net, F_DRIVE, CYCLES)
         points.append(point)
         print(f"drive {path}: {point['amplitude']:.3f} V, G {point['g'] * 1e3:.3f} mS, "
-              f"C {point['c'] * 1e12:.4f} pF, Vcm {point['vcm']:.4f} V")
+              f"C {point['c'] * 1e12:.4f} pF, Vcm {point['vcm']:.4f} V"
+              + (f", VSG {point['vsg']:.4f} V" if gate else ""))
     return points
+
+
+def gate_ripple(env, top, amplitude, gate, static):
+    """(gain, corner in Hz) of the high pass from the supply to the tail's VSG: the active
+    circuit under drive with RIPPLE_VOLTS at RIPPLE_HZ on the supply source, the VSG's tone
+    taken against the supply's, less the static slope."""
+    stop = GATE_SETTLE + GATE_PERIODS / RIPPLE_HZ
+    probes = [f"v({net})" for net in gate]
+    lines = [f"alterparam amp={amplitude:g}", "reset",
+             f"alter @vsup[sin] = [ {env['vdd']:g} {RIPPLE_VOLTS:g} {RIPPLE_HZ:g} ]",
+             TRAN.format(stop=f"{stop * 1e9:.1f}n"), f"wrdata model_gate.txt {' '.join(probes)}"]
+    deck = head(env, "ermlc active circuit under drive and supply ripple", top) + \
+        drive_lines(env) + [".save " + " ".join(probes)]
+    spice.run(env, "model_gate", deck + control(lines), ["model_gate.txt"], analyses=1)
+    data = freq.read_wrdata(env["dir"] / "model_gate.txt")
+    t = data["time"]
+    supply = fit.tone(t, data[probes[0]], RIPPLE_HZ, GATE_PERIODS)
+    vsg = fit.tone(t, data[probes[0]] - data[probes[1]], RIPPLE_HZ, GATE_PERIODS)
+    if abs(abs(supply) - RIPPLE_VOLTS) > RIPPLE_TOLERANCE * RIPPLE_VOLTS:
+        raise BenchError(f"model_gate: {abs(supply) * 1e3:.2f} mV of ripple on the supply, "
+                         f"{RIPPLE_VOLTS * 1e3:g} mV asked")
+    response = vsg / supply - static
+    gain, corner = fit.high_pass(response, RIPPLE_HZ)
+    print(f"tail VSG ripple: {abs(response):.4f} V/V at {np.degrees(np.angle(response)):.1f} "
+          f"degrees against the supply at {RIPPLE_HZ / 1e6:g} MHz, static {static:.5f} V/V; "
+          f"high pass {gain:.4f} V/V above {corner / 1e6:.3f} MHz")
+    return gain, corner
 
 
 def varactor_cv(env, top, vcm):
@@ -255,7 +302,7 @@ def bank(env, vcm, amplitude):
 
 # parameter set
 
-def parameters(env, tank, points, cv, bank_table, pushed):
+def parameters(env, tank, points, cv, bank_table, pushed, stepped, gate):
     points = sorted(points, key=lambda p: p["amplitude"])
     amplitudes = np.array([p["amplitude"] for p in points])
     working = fit.working_amplitude(
@@ -293,6 +340,19 @@ def parameters(env, tank, points, cv, bank_table, pushed):
     factors = [isat_factor(p["amplitude"], p["g"], gm, isat, gloss) for p in pushed]
     push_isat = (factors[1] - factors[0]) / span
 
+    # the same per volt of the tail's VSG, from the iref steps
+    low, high = stepped
+    step = high["vsg"] - low["vsg"]
+    if not step > 0:
+        raise BenchError(f"the iref steps moved the tail's VSG by {step * 1e3:.3g} mV")
+    tail_vcm = ((high["vcm"] - offset(high, vcm)) - (low["vcm"] - offset(low, vcm))) / step
+    tail_c = ((core_rest(high) - offset(high, rest)) - (core_rest(low) - offset(low, rest))) / step
+    factors = [isat_factor(p["amplitude"], p["g"], gm, isat, gloss) for p in stepped]
+    tail_isat = (factors[1] - factors[0]) / step
+    gain, corner = gate
+    print(f"per volt of VSG: Vcm {tail_vcm:.4f} V, C {tail_c * 1e15:.2f} fF, "
+          f"Isat {tail_isat:.3f}")
+
     card = {
         **tank,
         **{f"cbank{code}": c for code, (c, _) in enumerate(bank_table)},
@@ -306,6 +366,8 @@ def parameters(env, tank, points, cv, bank_table, pushed):
         "gm": gm, "isat": isat, "gloss": gloss,
         "vcm_ripple": ripple,
         "vdd0": env["vdd"], "push_vcm": push_vcm, "push_c": push_c, "push_isat": push_isat,
+        "gate_ripple": gain, "tau_gate": 1 / (2 * math.pi * corner),
+        "tail_vcm": tail_vcm, "tail_c": tail_c, "tail_isat": tail_isat,
         "buf_gain": at("buf_gain"), "buf_dc": at("buf_dc"), "isup": at("isup"),
         "iref0": IREF, "vref0": at("vref"),
     }
@@ -464,8 +526,16 @@ def main():
     middle = int(np.argmin(np.abs(amplitudes - np.median(amplitudes))))
     cv = varactor_cv(env, top, points[middle]["vcm"])
     bank_table = bank(env, points[middle]["vcm"], points[middle]["amplitude"])
-    pushed = drive_active(env, top, PUSH_SUPPLIES, [SOURCE_AMPLITUDES[middle]] * 2, "push")
-    card = calibrate(env, parameters(env, tank, points, cv, bank_table, pushed), points)
+    gate = gate_nets(env, top)
+    supplies = [*PUSH_SUPPLIES, env["vdd"], env["vdd"]]
+    irefs = [IREF, IREF, IREF * (1 - TAIL_STEP), IREF * (1 + TAIL_STEP)]
+    stepped = drive_active(env, top, supplies, [SOURCE_AMPLITUDES[middle]] * 4, "push",
+                           irefs, gate)
+    pushed, stepped = stepped[:2], stepped[2:]
+    static = (pushed[1]["vsg"] - pushed[0]["vsg"]) / (PUSH_SUPPLIES[1] - PUSH_SUPPLIES[0])
+    path = gate_ripple(env, top, SOURCE_AMPLITUDES[middle], gate, static)
+    card = parameters(env, tank, points, cv, bank_table, pushed, stepped, path)
+    card = calibrate(env, card, points)
     card_path = write_card(env, card)
     print(f"characterised in {time.monotonic() - clock:.0f} s")
 

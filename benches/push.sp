@@ -62,13 +62,13 @@ echo "push: code $best"
 
 * low supply, then high supply, each with its own file
 alter vsup dc=1.71
-tran 2p 26n 0 4p
+tran 2p 40n 14n 4p
 let vtank = v(xvco.tp) - v(xvco.tn)
 let vsupplied = v(vsup)
 wrdata push_1.txt vtank vsupplied
 destroy all
 alter vsup dc=1.89
-tran 2p 26n 0 4p
+tran 2p 40n 14n 4p
 let vtank = v(xvco.tp) - v(xvco.tn)
 let vsupplied = v(vsup)
 wrdata push_2.txt vtank vsupplied

@@ -92,7 +92,7 @@ def tran_deck(header, netlist, vdd, runs):
             f"* code {code}, vtune {vtune} V",
             *(f"alter vb{bit} dc = {vdd * level:g}" for bit, level in enumerate(bits(code))),
             f"alter vt dc = {vtune}",
-            "tran 2p 26n 0 4p",
+            "tran 2p 40n 14n 4p",
             "let vtank = v(xvco.tp) - v(xvco.tn)",
             f"wrdata {name} vtank",
             "destroy all",

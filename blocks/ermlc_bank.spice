@@ -3,11 +3,10 @@
 .subckt ermlc_bank vdd vss tp tn b0 b1 b2
 
 * fixed MIM pair
-* 1.8 pF a side: code 4 at vtune 0.85 V reads 2.422 GHz at tt (osc; band 2.402 to 2.483). 2.0 pF
-* before the varactors' source and drain moved to vss: their S/D junctions now load the tank to
-* vss, and the tail-node capacitor lowers the oscillation about 1 %
-XCfp tp vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XCfn tn vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* 18.9 um square, trimmed from 19 um to take back the divider buffer's load (about 4 fF
+* differential, 1.6 MHz at tt), so code 4 at vtune 0.85 V sits at the band centre, 2.4425 GHz
+XCfp tp vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
+XCfn tn vss sky130_fd_pr__cap_mim_m3_1 w=18.9 l=18.9
 
 * plate bias per bit
 * An off bit's plates rest at mid-rail, so their swing of about +/-0.65 V stays inside 0 to vdd

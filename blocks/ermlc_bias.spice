@@ -3,31 +3,51 @@
 .subckt ermlc_bias vdd vss en iref tailg vbn
 
 * buffer en twice for sharp switch edges
+* The second stage is twice the first, for the 160 um pass switch.
 XMi1n enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMi1p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMi2n enbuf enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMi2p enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMi2n enbuf enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMi2p enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * RC filter from the mirror reference
-* About 2 kohm against 60 pF and the balance capacitor's 5.4 pF, with the Mref diode (about
-* 0.9 kohm) in series: a corner near 0.8 MHz. The mirror's 39:1 gain makes the reference
-* and this resistor the largest part of the tail's noise at 3 MHz, which turns into FM.
-XRf iref vf vss sky130_fd_pr__res_high_po w=1 l=3
+* About 390 kohm against 60 pF, the balance capacitor's 6.3 pF and the tail's gate: a corner
+* near 6 kHz, so the noise of Mref and of this resistor at 3 MHz, which the 39:1 mirror
+* multiplies, reaches the tail more than 40 dB down. No DC current flows in Rf, so its value
+* does not move the bias. Alone it would take about 100 us to settle the filter.
+XRf iref vf vss sky130_fd_pr__res_high_po w=0.35 l=400
 XCf vdd vf sky130_fd_pr__cap_mim_m3_1 w=173 l=173
+
+* bypass the filter resistor to settle fast
+* On while en is low and for 1.0 to 1.8 us after en rises, so power-up and the enable charge
+* settle through Mref's diode within a few hundred ns. It is off in operation and adds no
+* noise then. An lvt device stays on at ss_cold, where vf sits near 0.38 V.
+XMbyp vf byp iref vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* time the bypass from en
+* Rd and Cd (about 780 kohm and 3.3 pF) delay the rising edge, and Mdr clears Cd within
+* about 10 ns of en falling. The slow edge passes one long-channel inverter, whose
+* crossbar current lasts only while dly crosses its threshold.
+XRd enbuf dly vss sky130_fd_pr__res_high_po w=0.35 l=800
+XCd dly vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+XMdr dly enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbn byp dly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbp byp dly vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail gate switches
 * The pass nfet turns on above about 1.2 V of en and the pull-up pfet off below about 0.9 V,
 * so the two thresholds give break-before-make without a delay chain.
-* The pass nfet is wide because its channel noise reaches the tail gate unfiltered.
-XMsw vf enbuf tailg vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=45.8 ps=54.96
+* The pass nfet's channel noise reaches the tail gate unfiltered. At 40 um it made half of
+* the tail's noise at 3 MHz once the filter was quiet, hence 160 um.
+XMsw vf enbuf tailg vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
 XMpu tailg enbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * enable charge balance
 * With en low the tail gate rests at vdd. At enable it gives its gate charge to the filter,
-* which would lift vf and starve the tail for several filter time constants. Cx, held at vss
-* while en is low, joins vf at the same edge and takes the opposite charge. It is sized to
-* balance at ss_cold, where the tail gate swings furthest, and overshoots a little elsewhere.
-XCx vdd qx sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+* which would lift vf and starve the tail. Cx, held at vss while en is low, joins vf at the
+* same edge and takes the opposite charge. No one size balances every corner: 6.3 pF leaves
+* vf 15 mV high at ss_cold and 2 mV at tt 5 ns after the edge, and the bypass clears the rest
+* through Mref's diode (about 70 ns at ss_cold). A larger Cx would overfeed the fast corners.
+XCx vdd qx sky130_fd_pr__cap_mim_m3_1 w=56 l=56
 XMxc qx enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMxs vf enbuf qx vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 

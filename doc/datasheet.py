@@ -36,6 +36,16 @@ LABELS = {
     "area": "Drawn core (bounding box)",
     "model_agreement": "Model frequency against the transistors, every code",
     "spur_stretch": "Model spur from 10 mV of 10 MHz supply ripple",
+    "spur_transistor_stretch": "Spur from 10 mV of 10 MHz supply ripple",
+    "dbuf_swing": "Divider buffer swing, peak to peak, share of vdd",
+    "dbuf_duty": "Divider buffer duty cycle at vdd/2",
+    "dbuf_toggle": "Clock periods per period of the divide-by-2 load",
+    "pre_division": "Tank periods less 16 fdiv periods over the window",
+    "pre_fdiv_swing": "fdiv swing, peak to peak, share of vdd",
+    "pre_fdiv_still": "fdiv crossings with pre_en low",
+    "pre_standby": "Prescaler supply current with pre_en low",
+    "pre_vmax_v": "Largest VGS, VGD or VDS in the running prescaler",
+    "power_calibrating": "Supply power, en and pre_en high",
 }
 
 VIEWS = {"configured": "drawn layout", "extracted": "extracted layout", "model": "model"}

@@ -5,7 +5,8 @@ The plan was reviewed against the specification before any circuit existed, by r
 Each review worked concrete cases through the plan in one area: ordinary operation (O), limits,
 errors and mode changes (L), and the budgets (B). A second reading of the plan and the
 specification added case R2-1. A review of the first landing, which read the landed netlists
-and benches and reran single points by hand, added R3-1 to R3-8. Every finding below changed
+and benches and reran single points by hand, added R3-1 to R3-8. A review of the drawn core and
+the model, held on a clean clone's CI run and on runs at skewed corners, added R4-1 to R4-5. Every finding below changed
 the plan, a block or a bench. The last column names the test or run that covers it;
 ``doc/review.md`` gives its present status.
 
@@ -91,8 +92,9 @@ the plan, a block or a bench. The last column names the test or run that covers 
      - The corner set covers each row's extreme but no crossed combination (ss with cap low, ff
        with cap high, ff at 85 C and 1.71 V).
      - L
-     - One-off runs at the crossed corners, recorded by a make target.
-     - Not run yet (listed in ``signoff/pending``).
+     - One-off runs at the crossed corners, recorded by a make target. Skewed corners (sf and
+       fs, each at both temperature ends) were added after the review of the drawn core.
+     - ``make crossed``, recorded in ``doc/crossed.md``.
    * - R2-1
      - The loop-gain bench divided -Re(Y) of the core by Re(Y) of the rest of the tank. The
        varactors and their well junctions sit in the core, so their loss was taken from the
@@ -160,3 +162,44 @@ the plan, a block or a bench. The last column names the test or run that covers 
      - O
      - Removed. ``startup`` reads the supply current from the bench's source.
      - ``blocks/ermlc.spice`` holds only the blocks.
+   * - R4-1
+     - ``make sim`` failed on a clean clone: the configuration names the compiled model, which
+       only ``make model`` builds, so every osc row read "not measured".
+     - O
+     - ``make sim`` builds the model and the extraction first. The README's two commands were
+       tried on a clean clone with an empty HOME.
+     - ``make sim`` and ``make test`` on a clean clone (README, "Commands").
+   * - R4-2
+     - The osc post stopped on the first figure it could not read. Under the planted fault
+       ``bias_balance_phase`` the frequency drifted, so power (over 40 mW) was never judged and
+       the fault was listed as not caught.
+     - L
+     - The post prints every figure that it can read and refuses each other one alone, as a
+       value that fails its row.
+     - ``tests/test_post.py`` (a drifting, a growing and a dead run); the fault
+       ``bias_balance_phase`` is caught by row ``power``.
+   * - R4-3
+     - At sf, 1.89 V, -40 C every osc run still drifted at its end, so the post refused the
+       frequency.
+     - L
+     - The drift was vtune. The runs started at 0.6 V of tank common mode against about 0.5 V
+       oscillating, and that step pulled vtune through the varactor gates, which then recovered
+       through the harness's 1 kohm and 9.8 pF (about 11 ns). The runs now start at the
+       oscillating common mode.
+     - ``make crossed`` at sf and fs, each at both temperature ends (``doc/crossed.md``).
+   * - R4-4
+     - The model's spur was 8 dB optimistic at tt, because it took its supply sensitivity from
+       static runs only.
+     - B
+     - A first-order path from the supply to the tail's source-gate voltage, fitted from the
+       driven active circuit with a 10 MHz ripple on its supply, and a transistor spur bench
+       beside the model's figure.
+     - Bench ``spur`` with stretch row ``spur_transistor_stretch``; ``model`` prints the model's
+       spur; the datasheet states both.
+   * - R4-5
+     - The tail's noise turned into FM set the phase noise at the cold corners, because the bias
+       filter's corner sat only four times below the 3 MHz offset.
+     - B
+     - A filter corner ten times lower, with a fast-settle path at power-up.
+     - Row ``phase_noise`` (``pn`` prints the tank and tail parts); ``startup`` prints the
+       power-up settling.

@@ -167,6 +167,48 @@ def varactor_describing(vtune, vcm, amplitude, ripple, weights, centres, width):
     return float(2 * np.mean(q_diff * np.sin(theta)) / amplitude)
 
 
+# supply ripple through a first-order path
+
+def high_pass(response, frequency):
+    """(gain, corner in Hz) of gain s tau / (1 + s tau) that passes through one complex
+    response at frequency: its real to imaginary ratio is the frequency over the corner.
+    The response must lie in the first quadrant, or in the third for a negative gain."""
+    response = complex(response)
+    if not (np.isfinite(response.real) and np.isfinite(response.imag)) or frequency <= 0:
+        raise FitError(f"response {response} at {frequency} Hz")
+    if response.real * response.imag <= 0:
+        raise FitError(f"response at {np.degrees(np.angle(response)):.1f} degrees fits no "
+                       "first-order high pass")
+    ratio = response.real / response.imag
+    gain = response.real * (1 + ratio ** 2) / ratio ** 2
+    return float(gain), float(frequency / ratio)
+
+
+def tone(time, x, frequency, periods):
+    """Phasor of the tone at frequency in x over its last whole periods, a constant and a
+    straight-line drift fitted with it. Phase is against cos(2 pi frequency time)."""
+    time = np.asarray(time, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if time.shape != x.shape or time.size < 3:
+        raise FitError("time and signal differ in length or hold under three points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(x))):
+        raise FitError("waveform holds NaN or inf")
+    if np.any(np.diff(time) <= 0):
+        raise FitError("time does not increase")
+    if frequency <= 0 or periods < 1:
+        raise FitError("frequency and periods must be positive")
+    start = time[-1] - periods / frequency
+    if start < time[0]:
+        raise FitError(f"record shorter than {periods} periods")
+    grid = np.linspace(start, time[-1], periods * SAMPLES_PER_CYCLE, endpoint=False)
+    samples = np.interp(grid, time, x)
+    phase = 2 * np.pi * frequency * grid
+    basis = np.column_stack([np.ones_like(grid), np.cos(phase), np.sin(phase),
+                             (grid - start) * frequency / periods - 0.5])
+    (_, cosine, sine, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return complex(cosine, -sine)
+
+
 def working_amplitude(amplitudes, conductances, tank_conductance):
     """Amplitude at which the core's conductance cancels the tank's, by interpolation over the
     measured amplitudes (the conductance must fall in magnitude as the amplitude grows)."""

@@ -9,6 +9,9 @@ from ermlc import freq, netlist, stress
 
 CYCLES = 20
 
+# The IP's top cell: its devices are the ones held to their rating, not the bench's loads
+IP_CELL = "ermlc"
+
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -82,7 +85,7 @@ def print_figure(run, name, value, reason):
 def osc(folder, vdd):
     # read the deck that ngspice ran for its 1.8 V devices
     deck = os.path.join(folder, "run.sp")
-    devices = stress.rated_devices(netlist.read(deck, title=True))
+    devices = stress.rated_devices(netlist.read(deck, title=True), IP_CELL)
     print(f"{deck}: {len(devices)} devices of 1.8 V rating on "
           f"{len(stress.needed_nodes(devices))} nodes")
 

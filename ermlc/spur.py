@@ -11,6 +11,7 @@ from ermlc import freq
 PERIODS = 4                # modulation periods fitted at the end of the record
 MIN_CYCLES = 20            # carrier cycles per modulation period
 MIN_AMPLITUDE = 1e-3       # V, peak
+RIPPLE_TOLERANCE = 0.2     # supply ripple against the asked amplitude
 IRREGULAR = 0.01           # residual period scatter, relative to the carrier
 MAX_BETA = 10.0            # the Bessel series stays accurate to about 1e-12 up to here
 BESSEL_TERMS = 40
@@ -48,9 +49,10 @@ def deviation(time, v, fm, periods=PERIODS, start=None):
     """(carrier_hz, deviation_hz) of an oscillation frequency-modulated at fm (Hz).
 
     The instantaneous frequency is taken from the interpolated zero crossings of v, one
-    value per carrier period on each edge. A constant plus a cosine and a sine at fm are
-    fitted to it by least squares over the last ``periods`` whole modulation periods of the
-    record. The constant is the carrier and the peak of the sinusoid is the deviation.
+    value per carrier period on each edge. A constant, a straight-line drift and a cosine and
+    a sine at fm are fitted to it by least squares over the last ``periods`` whole modulation
+    periods of the record. The constant is the carrier at the middle of the window and the
+    peak of the sinusoid is the deviation.
     Samples before ``start`` (s), the settle time, are never used. Raises ValueError, or
     NoOscillation where v does not oscillate cleanly."""
     if not math.isfinite(fm) or fm <= 0:
@@ -94,11 +96,14 @@ def deviation(time, v, fm, periods=PERIODS, start=None):
         raise ValueError(f"{cycles:.1f} carrier cycles per modulation period, "
                          f"at least {MIN_CYCLES} are needed")
 
-    # fit the constant and the tone at fm
+    # fit the carrier, a drift and the tone at fm
+    # The drift term takes up the bias filter's slow settling (a time constant near 200 ns),
+    # which over a window of one or two modulation periods would otherwise leak into the tone.
     phase = 2 * np.pi * fm * (midpoints - low)
-    basis = np.column_stack([np.ones_like(phase), np.cos(phase), np.sin(phase)])
+    drift = (midpoints - low) / span - 0.5
+    basis = np.column_stack([np.ones_like(phase), np.cos(phase), np.sin(phase), drift])
     coefficients, *_ = np.linalg.lstsq(basis, rates, rcond=None)
-    carrier, cosine, sine = (float(c) for c in coefficients)
+    carrier, cosine, sine, _ = (float(c) for c in coefficients)
     scatter = float(np.sqrt(np.mean((rates - basis @ coefficients) ** 2)))
     if not carrier > 0 or scatter > IRREGULAR * carrier:
         raise NoOscillation(f"irregular zero crossings: {scatter / 1e6:.3g} MHz rms "
@@ -128,6 +133,22 @@ def read(path):
     return data["time"], data[names[1]]
 
 
+def supply_ripple(time, v, fm, periods=PERIODS):
+    """Peak of the tone at fm (V) on a supply record, over its last ``periods`` periods."""
+    time = np.asarray(time, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if time.shape != v.shape or time.size < 3 or not np.all(np.isfinite(v)):
+        raise ValueError("supply record is short, ragged or holds NaN")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("supply record: time must be strictly increasing")
+    low = time[-1] - periods / fm
+    if low < time[0]:
+        raise ValueError(f"supply record shorter than {periods} periods of {fm / 1e6:g} MHz")
+    grid = np.linspace(low, time[-1], periods * 400, endpoint=False)
+    samples = np.interp(grid, time, v)
+    return float(abs(2 * np.mean(samples * np.exp(-2j * np.pi * fm * grid))))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="ermlc.spur", description="FM sideband of a VCO transient with supply ripple")
@@ -136,18 +157,33 @@ def main(argv=None):
     parser.add_argument("--periods", type=int, default=PERIODS,
                         help="modulation periods fitted at the end of the record")
     parser.add_argument("--start", type=float, help="settle time (s)")
+    parser.add_argument("--supply", help="record of the supply node, checked for the ripple")
+    parser.add_argument("--ripple", type=float, help="ripple asked on the supply (V, peak)")
     arguments = parser.parse_args(argv)
+    if (arguments.supply is None) != (arguments.ripple is None):
+        parser.error("--supply and --ripple go together")
     try:
         time, v = read(arguments.file)
         carrier, peak = deviation(time, v, arguments.fm, arguments.periods, arguments.start)
         dbc = sideband_dbc(peak / arguments.fm)
+        if arguments.supply is not None:
+            supply_time, supply = read(arguments.supply)
+            ripple = supply_ripple(supply_time, supply, arguments.fm, arguments.periods)
+            if not arguments.ripple > 0:
+                raise ValueError(f"ripple must be positive, not {arguments.ripple}")
+            if abs(ripple - arguments.ripple) > RIPPLE_TOLERANCE * arguments.ripple:
+                raise ValueError(f"{ripple * 1e3:.3g} mV of ripple on the supply, "
+                                 f"{arguments.ripple * 1e3:g} mV asked")
     except (ValueError, OSError) as error:
         print(f"spur: {error}", file=sys.stderr)
         return 1
     print(f"spur: carrier {carrier / 1e9:.5f} GHz, deviation over the last "
           f"{arguments.periods} periods of {arguments.fm / 1e6:g} MHz")
     print(f"spur_dbc = {dbc:.2f}")
-    print(f"dev_khz = {peak / 1e3:.1f}")
+    print(f"dev_khz = {peak / 1e3:.2f}")
+    if arguments.supply is not None:
+        print(f"ripple_mv = {ripple * 1e3:.3f}")
+        print(f"mhz_per_v = {peak / ripple / 1e6:.3f}")
     return 0
 
 

@@ -14,6 +14,10 @@ MIN_AMPLITUDE = 0.3
 KICK_FACTOR = 2.0
 GATE_SETTLED_V = 2e-3      # tail gate drift allowed over the 5 ns before the enable edge
 GATE_WINDOW = 5e-9
+SUPPLY_READY = 0.9
+POWERUP_BAND = 0.01        # of the smaller of the node's voltage to vss and to vdd
+POWERUP_HOLD = 0.5e-6      # the node must stay inside the band this long before the run ends
+BYPASS_OFF = 0.1           # of vdd, on the bypass gate at the end of run D
 
 # the tank's own loss elements in the .noise output (inductor, varactors, bank)
 TANK_SOURCES = r"\.xvco\.(xind\.|xcore\.xcv|xbank\.)"
@@ -105,9 +109,62 @@ def point(folder, vdd, label):
     return t90
 
 
+def settle_time(t, v, final, band, t_from):
+    """Time from t_from until v stays within band of final."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    after = t >= t_from
+    if np.count_nonzero(after) < 3:
+        raise BenchError(f"the run ends {t[-1] * 1e6:.2f} us, before {t_from * 1e6:.2f} us")
+    t, v = t[after], v[after]
+    outside = np.nonzero(np.abs(v - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == t.size - 1 or t[-1] - t[last + 1] < POWERUP_HOLD:
+        raise BenchError(f"{v[-1]:.4f} V at the end against {final:.4f} V: not settled "
+                         f"{POWERUP_HOLD * 1e6:.1f} us before the run ends")
+    return float(t[last + 1] - t_from)
+
+
+# run C holds en low, so its tail gate sits at vdd and the filter node is timed instead
+POWERUP_RUNS = (("low", "C", "vf", "v(xvco.xbias.vf)"),
+                ("high", "D", "vgate", "v(xvco.tailg)"))
+
+
+def powerup(folder, name, run, column, op_column):
+    """Time from the supply at 90 % to the node within its band of the operating point."""
+    folder = str(folder)
+    data = freq.read_wrdata(os.path.join(folder, f"startup_powerup_{name}.txt"))
+    op = freq.read_wrdata(os.path.join(folder, f"startup_powerup_{name}_op.txt"))
+    vdd, final = float(op["v(vdd)"][0]), float(op[op_column][0])
+    band = POWERUP_BAND * min(final, vdd - final)
+    if not band > 0:
+        raise BenchError(f"run {run}: operating point {final:.4f} V outside the supply {vdd:.4f} V")
+
+    t = data["time"]
+    ready = freq.crossings(t, data["vdd"], SUPPLY_READY * vdd, "rising")
+    if ready.size == 0:
+        raise BenchError(f"run {run}: the supply never reaches {SUPPLY_READY * vdd:.3f} V")
+    if name == "high":
+        end = t >= t[-1] - 100e-9
+        if np.max(data["byp"][end]) > BYPASS_OFF * vdd:
+            raise BenchError(f"run {run}: the filter bypass is still on at the end of the run")
+        swing = float(np.ptp(data["vtank"][end])) / 2
+        print(f"power-up run {run}: tank {swing * 1e3:.0f} mV peak over the last 100 ns")
+        if swing < MIN_AMPLITUDE:
+            raise BenchError(f"run {run}: the tank does not oscillate at the end of the run")
+    settle = settle_time(t, data[column], final, band, float(ready[0]))
+    print(f"power-up run {run}, en {name}: supply at 90 % at {ready[0] * 1e6:.3f} us, "
+          f"{column} within {band * 1e3:.2f} mV of {final:.4f} V after {settle * 1e6:.3f} us")
+    print(f"powerup_us = {settle * 1e6:.3f}")
+    return settle
+
+
 def startup(folder, vdd):
     for label in POINTS:
         point(folder, vdd, label)
+    for name, run, column, op_column in POWERUP_RUNS:
+        powerup(folder, name, run, column, op_column)
 
 
 def main(argv=None):

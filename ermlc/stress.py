@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ermlc import freq
-from ermlc.netlist import KIT_PREFIX, flatten
+from ermlc.netlist import KIT_PREFIX, flatten, instance_nets, instances
 
 RATED_MODELS = {KIT_PREFIX + name for name in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")}
 PAIRS = (("g", "s"), ("g", "d"), ("d", "s"))
@@ -26,9 +26,18 @@ class Stress:
                 f"({self.model.removeprefix(KIT_PREFIX)}) at {self.time * 1e9:.3f} ns")
 
 
-def rated_devices(netlist):
-    """Every nfet_01v8, nfet_01v8_lvt and pfet_01v8 of the circuit, flattened."""
-    devices = [device for device in flatten(netlist) if device.model in RATED_MODELS]
+def rated_devices(circuit, cell=None):
+    """Every nfet_01v8, nfet_01v8_lvt and pfet_01v8 of the circuit, flattened; with cell,
+    only those inside its one instance, so a bench's own loads are left out."""
+    if cell is None:
+        found = flatten(circuit)
+    else:
+        paths = instances(circuit, cell)
+        if len(paths) != 1:
+            raise ValueError(f"{len(paths)} instances of {cell}, one expected")
+        _, nets = instance_nets(circuit, paths[0])
+        found = flatten(circuit, cell, paths[0], nets)
+    devices = [device for device in found if device.model in RATED_MODELS]
     if not devices:
         raise ValueError("no 1.8 V MOS device in the netlist")
     return devices

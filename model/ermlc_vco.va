@@ -14,7 +14,7 @@
 module ermlc_vco(vdd, vss, en, b0, b1, b2, vtune, iref, outp, outn, tp, tn);
 inout vdd, vss, en, b0, b1, b2, vtune, iref, outp, outn, tp, tn;
 electrical vdd, vss, en, b0, b1, b2, vtune, iref, outp, outn, tp, tn;
-electrical il, env, wp, wn;
+electrical il, env, wp, wn, vg;
 
 // tank inductor, series loss with its temperature coefficient
 parameter real l_tank = 1.34e-9 from (0:inf);
@@ -98,6 +98,14 @@ parameter real push_vcm = 0.0;
 parameter real push_c = 0.0;
 parameter real push_isat = 0.0;
 
+// supply ripple on the tail's source-gate voltage, per volt of supply: a first-order high
+// pass, gate_ripple s tau_gate / (1 + s tau_gate), and its effect per volt of that voltage
+parameter real gate_ripple = 0.0;
+parameter real tau_gate = 200e-9 from (0:inf);
+parameter real tail_vcm = 0.0;
+parameter real tail_c = 0.0;
+parameter real tail_isat = 0.0;
+
 // output buffer, supply and reference
 parameter real buf_gain = 0.8;
 parameter real buf_dc = 0.9;
@@ -112,25 +120,34 @@ parameter real r_scale = 100.0 from (0:inf);
 parameter real g_env = 1e-3 from (0:inf);
 
 real supply, vd, m, ven, w0, w1, w2, cbank, gbank, scale, isat_on, r_hot;
-real vcm_target, cm, c_core, v_p, v_n, q_p, q_n;
+real vcm_target, cm, c_core, v_p, v_n, q_p, q_n, vsg;
 
-// straight lines between the knots, flat beyond the ends
+// cubic through the knots, flat beyond the ends
+// Each segment is a Hermite cubic with the slope at a knot taken across its two neighbours.
+// Straight lines gave the core's capacitance the wrong slope against the envelope between
+// knots, and that slope sets how far the frequency moves when the supply moves the amplitude.
 analog function real knots;
     input x, x0, x1, x2, x3, x4, y0, y1, y2, y3, y4;
     real x, x0, x1, x2, x3, x4, y0, y1, y2, y3, y4;
+    real s0, s1, s2, s3, s4, xa, xb, ya, yb, sa, sb, h, t;
     begin
-        if (x <= x0)
-            knots = y0;
-        else if (x <= x1)
-            knots = y0 + (y1 - y0) * (x - x0) / (x1 - x0);
-        else if (x <= x2)
-            knots = y1 + (y2 - y1) * (x - x1) / (x2 - x1);
-        else if (x <= x3)
-            knots = y2 + (y3 - y2) * (x - x2) / (x3 - x2);
-        else if (x <= x4)
-            knots = y3 + (y4 - y3) * (x - x3) / (x4 - x3);
-        else
-            knots = y4;
+        s0 = (y1 - y0) / (x1 - x0);
+        s1 = (y2 - y0) / (x2 - x0);
+        s2 = (y3 - y1) / (x3 - x1);
+        s3 = (y4 - y2) / (x4 - x2);
+        s4 = (y4 - y3) / (x4 - x3);
+        xa = x3; xb = x4; ya = y3; yb = y4; sa = s3; sb = s4;
+        if (x <= x1) begin
+            xa = x0; xb = x1; ya = y0; yb = y1; sa = s0; sb = s1;
+        end else if (x <= x2) begin
+            xa = x1; xb = x2; ya = y1; yb = y2; sa = s1; sb = s2;
+        end else if (x <= x3) begin
+            xa = x2; xb = x3; ya = y2; yb = y3; sa = s2; sb = s3;
+        end
+        h = xb - xa;
+        t = min(max((x - xa) / h, 0.0), 1.0);
+        knots = (2 * t * t * t - 3 * t * t + 1) * ya + (t * t * t - 2 * t * t + t) * h * sa
+              + (3 * t * t - 2 * t * t * t) * yb + (t * t * t - t * t) * h * sb;
     end
 endfunction
 
@@ -176,13 +193,19 @@ analog begin
     I(vdd, iref) <+ V(vdd, iref) * iref0 / vref0;
     scale = max(V(vdd, iref) / vref0, 0.0);
 
+    // supply ripple that reaches the tail's VSG above the bias filter's corner
+    I(vg) <+ g_env * (ddt(tau_gate * (V(vg) - gate_ripple * supply)) + V(vg));
+    vsg = V(vg);
+
     // core charge, following the envelope and pushed by the supply
     c_core = knots(m, env_m0, env_m1, env_m2, env_m3, env_m4,
-                   core_c0, core_c1, core_c2, core_c3, core_c4) + push_c * (supply - vdd0);
+                   core_c0, core_c1, core_c2, core_c3, core_c4) + push_c * (supply - vdd0)
+           + tail_c * vsg;
     I(tp, tn) <+ ddt(c_core * vd);
 
     // negative conductance limited by the tail current
-    isat_on = max(isat * (1.0 + push_isat * (supply - vdd0)) * scale * ven, 1e-12);
+    isat_on = max(isat * (1.0 + push_isat * (supply - vdd0) + tail_isat * vsg) * scale * ven,
+                  1e-12);
     I(tp, tn) <+ -isat_on * tanh(gm * vd / isat_on) + gloss * vd;
     I(vdd, vss) <+ isup * scale * ven;
 
@@ -191,7 +214,7 @@ analog begin
 
     // common mode, with its twice-f0 ripple
     vcm_target = knots(m, env_m0, env_m1, env_m2, env_m3, env_m4, vcm0, vcm1, vcm2, vcm3, vcm4)
-               + vcm_ripple * (vd * vd - m) + push_vcm * (supply - vdd0);
+               + vcm_ripple * (vd * vd - m) + push_vcm * (supply - vdd0) + tail_vcm * vsg;
     cm = 0.5 * (V(tp, vss) + V(tn, vss));
     I(tp, vss) <+ gcm * (cm - vcm_target);
     I(tn, vss) <+ gcm * (cm - vcm_target);

@@ -199,3 +199,55 @@ def test_worst_error_picks_the_largest_in_both_orders():
 def test_worst_error_rejects_missing_or_bad_points(model):
     with pytest.raises(fit.FitError):
         fit.worst_error({"a": 2.4e9, "b": 2.5e9}, model)
+
+
+# supply ripple through a first-order high pass
+
+@pytest.mark.parametrize("gain, corner", [(0.007, 3.5e6), (0.014, 0.7e6), (-0.02, 2e6)])
+def test_high_pass_recovers_gain_and_corner(gain, corner):
+    x = 10e6 / corner
+    response = gain * 1j * x / (1 + 1j * x)
+    found = fit.high_pass(response, 10e6)
+    print(f"gain {gain}, corner {corner / 1e6:g} MHz -> {found[0]:.5g}, {found[1] / 1e6:.4g} MHz")
+    assert found[0] == pytest.approx(gain, rel=1e-9)
+    assert found[1] == pytest.approx(corner, rel=1e-9)
+
+
+def test_high_pass_tells_the_corner_from_the_phase():
+    # the same magnitude with a larger phase lead means a corner nearer the ripple
+    near = fit.high_pass(0.01 * np.exp(1j * np.radians(40)), 10e6)[1]
+    far = fit.high_pass(0.01 * np.exp(1j * np.radians(10)), 10e6)[1]
+    assert near == pytest.approx(10e6 * math.tan(math.radians(40)), rel=1e-9)
+    assert far == pytest.approx(10e6 * math.tan(math.radians(10)), rel=1e-9)
+    assert near > 4 * far
+
+
+@pytest.mark.parametrize("response", [0.01, 0.01j, -0.01 + 0.002j, 0.01 - 0.002j, complex("nan")])
+def test_high_pass_rejects_a_response_outside_its_quadrants(response):
+    with pytest.raises(fit.FitError):
+        fit.high_pass(response, 10e6)
+
+
+@pytest.mark.parametrize("scale", [1.0, 2.0])
+def test_tone_reads_a_ripple_on_a_drift(scale):
+    rng = np.random.default_rng(7)
+    t = np.sort(rng.uniform(0, 130e-9, 40000))
+    x = 1.2 + 2e6 * t + scale * 0.003 * np.cos(2 * np.pi * 10e6 * t + 0.35)
+    phasor = fit.tone(t, x, 10e6, 1)
+    assert abs(phasor) == pytest.approx(scale * 0.003, rel=1e-3)
+    assert np.angle(phasor) == pytest.approx(0.35, abs=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["short", "nan", "reversed"])
+def test_tone_rejects_bad_records(damage):
+    t = np.linspace(0, 130e-9, 5000)
+    x = np.cos(2 * np.pi * 10e6 * t)
+    if damage == "short":
+        t, x = t[:1000], x[:1000]
+    elif damage == "nan":
+        x[100] = np.nan
+    else:
+        t = t.copy()
+        t[10], t[11] = t[11], t[10]
+    with pytest.raises(fit.FitError):
+        fit.tone(t, x, 10e6, 1)

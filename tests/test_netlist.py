@@ -52,10 +52,10 @@ def test_schematic_lists_devices_with_terminals():
 def test_probe_paths_in_the_top():
     top = netlist.read(os.path.join(ROOT, "blocks", "ermlc.spice"))
     top.subckts.update(netlist.read(CORE).subckts)
-    for cell in ("ermlc_bias", "ermlc_bank", "ermlc_buf"):
+    for cell in ("ermlc_bias", "ermlc_bank", "ermlc_buf", "ermlc_dbuf", "ermlc_pre"):
         top.subckts.update(netlist.read(os.path.join(ROOT, "blocks", f"{cell}.spice")).subckts)
     top.top.elements.append(netlist._element("harness", "Xvco vdd 0 en b0 b1 b2 vtune iref outp "
-                                                        "outn ermlc"))
+                                                        "outn ckp ckn pre_en fdiv ermlc"))
     path = netlist.instances(top, "ermlc_core")
     assert path == [("xvco", "xcore")]
     roles = netlist.core_roles(top, path[0])

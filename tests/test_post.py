@@ -171,6 +171,12 @@ def test_tail_headroom_file(tmp_path):
         post.tail_headroom_file(tmp_path / "tail_op.txt")
 
 
+@pytest.fixture(autouse=True)
+def stress_case_cell(monkeypatch):
+    """The stress case's deck holds the circuit in subcircuit pair, not ermlc."""
+    monkeypatch.setattr(post, "IP_CELL", "pair")
+
+
 def osc_folder(folder, swing=1.2, drop=None, tank=None):
     """Five steady runs with node waveforms on the stress case's deck; tank, if given,
     replaces the third run's tank waveform."""

@@ -233,3 +233,87 @@ def test_main_needs_fm(tmp_path):
     with pytest.raises(SystemExit) as exit_status:
         spur.main([str(CASES / "spur_short.txt")])
     assert exit_status.value.code != 0
+
+
+# carrier drift and the supply record
+def drifting_tone(t, beta, drift_hz, fm=FM):
+    # the carrier moves linearly by drift_hz over the record, as the bias filter settles
+    span = t[-1] - t[0]
+    phase = 2 * np.pi * (F0 * t + drift_hz * t * t / (2 * span))
+    return 0.5 * np.sin(phase + beta * np.sin(2 * np.pi * fm * t))
+
+
+@pytest.mark.parametrize("drift_hz", [500e3, -500e3])
+def test_drift_does_not_leak_into_the_tone(drift_hz):
+    # over one period, a ramp left in the fit would read about a third of its span as tone
+    t = grid(2.6e-7)
+    carrier, deviation = spur.deviation(t, drifting_tone(t, 0.01, drift_hz), FM, 1,
+                                        start=1.5e-7)
+    print(f"drift {drift_hz / 1e3:+.0f} kHz: deviation {deviation / 1e3:.2f} kHz, 100 expected")
+    assert deviation == pytest.approx(100e3, rel=0.05)
+    middle = t[-1] - 0.5 / FM
+    assert carrier == pytest.approx(F0 + drift_hz * middle / t[-1], abs=2e3)
+
+
+@pytest.mark.parametrize("first, second", [(0.01, 0.02), (0.02, 0.01)])
+def test_supply_ripple_reads_its_peak(first, second):
+    t = grid(2.6e-7)
+    readings = [spur.supply_ripple(t, 1.8 + peak * np.sin(2 * np.pi * FM * t + 0.7), FM, 1)
+                for peak in (first, second)]
+    assert readings[0] == pytest.approx(first, rel=1e-3)
+    assert readings[1] == pytest.approx(second, rel=1e-3)
+
+
+def test_supply_ripple_rejects_a_short_record():
+    t = grid(0.5e-7)
+    with pytest.raises(ValueError, match="shorter"):
+        spur.supply_ripple(t, 1.8 + 0.01 * np.sin(2 * np.pi * FM * t), FM, 1)
+
+
+def write_ripple_run(folder, ripple=0.01, beta=0.005):
+    t = grid(2.6e-7)
+    tank, supply = folder / "spur_tank.txt", folder / "spur_supply.txt"
+    write_wrdata(tank, t, fm_tone(t, beta), ("time", "vtank"))
+    write_wrdata(supply, t, 1.8 + ripple * np.cos(2 * np.pi * FM * t), ("time", "vsupplied"))
+    return tank, supply
+
+
+def test_main_with_supply_prints_the_sensitivity(tmp_path, capsys):
+    tank, supply = write_ripple_run(tmp_path)
+    arguments = [str(tank), "--fm", "10e6", "--periods", "1", "--start", "150e-9",
+                 "--supply", str(supply), "--ripple", "0.01"]
+    assert spur.main(arguments) == 0
+    out = capsys.readouterr().out
+    print(out)
+    figures = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert set(figures) == {"spur_dbc", "dev_khz", "ripple_mv", "mhz_per_v"}
+    assert float(figures["dev_khz"]) == pytest.approx(50.0, rel=0.02)
+    assert float(figures["ripple_mv"]) == pytest.approx(10.0, rel=1e-3)
+    assert float(figures["mhz_per_v"]) == pytest.approx(5.0, rel=0.02)
+
+
+@pytest.mark.parametrize("asked", ["0.02", "0.005", "0", "-0.01"])
+def test_main_fails_on_the_wrong_ripple(tmp_path, capsys, asked):
+    tank, supply = write_ripple_run(tmp_path)
+    arguments = [str(tank), "--fm", "10e6", "--periods", "1", "--supply", str(supply),
+                 "--ripple", asked]
+    assert spur.main(arguments) != 0
+    assert capsys.readouterr().err.startswith("spur: ")
+
+
+@pytest.mark.parametrize("name", ["spur_no_such_file.txt", "spur_nan.txt", "spur_three_columns.txt",
+                                  "spur_short.txt"])
+def test_main_fails_on_a_bad_supply_record(tmp_path, capsys, name):
+    tank, _ = write_ripple_run(tmp_path)
+    arguments = [str(tank), "--fm", "10e6", "--periods", "1", "--supply", str(CASES / name),
+                 "--ripple", "0.01"]
+    assert spur.main(arguments) != 0
+    print(name, "->", capsys.readouterr().err.strip())
+
+
+def test_main_needs_supply_and_ripple_together(tmp_path):
+    tank, supply = write_ripple_run(tmp_path)
+    for extra in (["--supply", str(supply)], ["--ripple", "0.01"]):
+        with pytest.raises(SystemExit) as exit_status:
+            spur.main([str(tank), "--fm", "10e6", *extra])
+        assert exit_status.value.code != 0

@@ -1,6 +1,7 @@
 """Start-up post (ermlc.startup) on synthetic bench folders from tests/cases/make_startup_cases.py."""
 
 import importlib.util
+import math
 import os
 
 import numpy as np
@@ -43,12 +44,34 @@ def test_ok_case_gives_the_closed_form(tmp_path, capsys):
     assert got["isup_100ns_ma"] == pytest.approx(7.2, rel=1e-3)
 
 
+def test_powerup_gives_the_closed_form(tmp_path, capsys):
+    cases.write_case(str(tmp_path), "ok")
+    startup.startup(tmp_path, cases.VDD)
+    got = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()
+           if line.startswith("powerup_us = ")]
+    expect = [cases.powerup_expected(name) * 1e6 for name in ("low", "high")]
+    print(f"power-up {got} us, closed form {expect} us")
+    # run C (100 ns) first, then run D (200 ns): 0.491 and 0.882 us, sampled every ns
+    assert got == pytest.approx(expect, abs=2e-3)
+
+
+def test_settle_time_from_above_and_below():
+    t = np.arange(1, 2001) * 1e-9
+    for sign in (1, -1):
+        v = 0.6 + sign * 0.1 * np.exp(-t / 100e-9)
+        settle = startup.settle_time(t, v, 0.6, 0.001, 0.0)
+        assert settle == pytest.approx(100e-9 * math.log(100), abs=2e-9)
+
+
 # nokick: design review DR4, with no seed a symmetric netlist does not start; the bench must fail
 @pytest.mark.parametrize("kind, error, match", [
     ("nokick", startup.BenchError, "kick"),
     ("dead", ValueError, None),
     ("weakkick", startup.BenchError, "thermal noise"),
     ("unsettled", startup.BenchError, "not settled"),
+    ("drifting", startup.BenchError, "not settled"),
+    ("bypassed", startup.BenchError, "bypass"),
+    ("quiet", startup.BenchError, "does not oscillate"),
 ])
 def test_bad_case_fails(tmp_path, kind, error, match):
     cases.write_case(str(tmp_path), kind)
@@ -67,7 +90,8 @@ def test_kick_density_of_a_held_gaussian():
 
 
 @pytest.mark.parametrize("name", ["startup_c4_v085_a.txt", "startup_c7_v150_b.txt",
-                                  "startup_c7_v150_noise.txt"])
+                                  "startup_c7_v150_noise.txt", "startup_powerup_high.txt",
+                                  "startup_powerup_low_op.txt"])
 def test_missing_file_fails(tmp_path, name):
     cases.write_case(str(tmp_path), "ok")
     os.remove(tmp_path / name)
@@ -75,13 +99,23 @@ def test_missing_file_fails(tmp_path, name):
         startup.startup(tmp_path, cases.VDD)
 
 
-def test_garbled_file_fails(tmp_path):
+@pytest.mark.parametrize("name", ["startup_c7_v150_b.txt", "startup_powerup_low.txt"])
+def test_garbled_file_fails(tmp_path, name):
     cases.write_case(str(tmp_path), "ok")
-    path = tmp_path / "startup_c7_v150_b.txt"
+    path = tmp_path / name
     lines = path.read_text().splitlines()
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
+        startup.startup(tmp_path, cases.VDD)
+
+
+def test_supply_short_of_its_level_fails(tmp_path):
+    cases.write_case(str(tmp_path), "ok")
+    path = tmp_path / "startup_powerup_low_op.txt"
+    path.write_text(path.read_text().replace("1.80000000e+00 1.80000000e+00",
+                                             "1.80000000e+00 2.10000000e+00", 1))
+    with pytest.raises(startup.BenchError, match="never reaches"):
         startup.startup(tmp_path, cases.VDD)
 
 

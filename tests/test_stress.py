@@ -124,3 +124,27 @@ def test_garbled_waveform_fails(tmp_path, damage):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
         stress.read_nodes(path)
+
+
+def test_cell_leaves_out_devices_outside_its_instance(tmp_path):
+    with open(DECK) as handle:
+        text = handle.read()
+    bench = text.replace("Xp vdd 0 na nb bias pair",
+                         "Xp vdd 0 na nb bias pair\nXMload nb na 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15")
+    everything = [d.name for d in devices(bench, tmp_path)]
+    assert "xmload" in everything
+    inside = stress.rated_devices(netlist.read(str(tmp_path / "deck.sp"), title=True), "pair")
+    assert [d.name for d in inside] == ["xp.xmn", "xp.xmp", "xp.xms", "xp.xmd"]
+    assert inside[0].nets[:2] == ("na", "nb")
+
+
+def test_cell_must_have_one_instance(tmp_path):
+    with open(DECK) as handle:
+        text = handle.read()
+    twice = text.replace("Xp vdd 0 na nb bias pair", "Xp vdd 0 na nb bias pair\nXq vdd 0 nc nd bias pair")
+    path = tmp_path / "deck.sp"
+    path.write_text(twice)
+    with pytest.raises(ValueError, match="2 instances of pair"):
+        stress.rated_devices(netlist.read(str(path), title=True), "pair")
+    with pytest.raises(ValueError, match="0 instances of ermlc"):
+        stress.rated_devices(netlist.read(DECK, title=True), "ermlc")

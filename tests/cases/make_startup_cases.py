@@ -6,6 +6,8 @@ Files and columns are those benches/startup.sp writes:
   startup_POINT_noise.txt  frequency inoise_spectrum onoise_spectrum and two inductor loss columns
   startup_POINT_a.txt      time vtank ikick isup
   startup_POINT_b.txt      time vtank en ikick isup vgate
+  startup_powerup_RUN.txt  time vdd vf vgate byp (RUN low), with vtank (RUN high)
+  startup_powerup_RUN_op.txt  vsup v(vdd) v(xvco.xbias.vf) v(xvco.tailg), one row
 with the same data at both points (c4_v085 and c7_v150).
 Kinds:
   ok        the tank noise 1.66e-22 A^2/Hz (4kT/100 ohm), the kick at that density, run A a
@@ -14,6 +16,12 @@ Kinds:
   dead      the kick is there but the tank never grows (no loop gain)
   unsettled the tail gate still moves 20 mV in the 5 ns before the enable edge
   weakkick  the kick at a tenth of the tank's thermal noise
+  drifting  the tail gate of power-up run D still 20 mV off its operating point at the end
+  bypassed  the filter bypass of power-up run D still on at the end
+  quiet     the tank of power-up run D does not oscillate
+In the power-up runs the supply ramps to 1.8 V over 1 us and the timed node decays from
+0.3 V above its operating point of 0.6 V from the end of the ramp, with a time constant of
+100 ns in run C (en low) and 200 ns in run D (en high).
 """
 
 import math
@@ -33,6 +41,10 @@ TAU = 1e-9                    # e-fold time of the envelope
 FLOOR = 36e-6                 # starting amplitude
 ISUP = 7.2e-3
 VDD = 1.8
+RAMP = 1e-6
+GATE_FINAL = 0.6
+GATE_STEP = 0.3
+POWERUP_TAU = {"low": 100e-9, "high": 200e-9}
 
 
 def t90_expected():
@@ -63,12 +75,46 @@ def write_noise(path):
                 [f, onoise * gain, onoise, part, part])
 
 
+def powerup_expected(name):
+    """Closed form: supply at 90 % at 0.9 us, then the decay to 1 % of 0.6 V (6 mV)."""
+    band = 0.01 * min(GATE_FINAL, VDD - GATE_FINAL)
+    return (1 - 0.9) * RAMP + POWERUP_TAU[name] * math.log(GATE_STEP / band)
+
+
 POINTS = ("c4_v085", "c7_v150")
 
 
 def write_case(folder, kind):
     for label in POINTS:
         write_point(folder, kind, label)
+    for name in POWERUP_TAU:
+        write_powerup(folder, kind, name)
+
+
+def write_powerup(folder, kind, name):
+    os.makedirs(folder, exist_ok=True)
+    t = np.arange(1, 3001) * 1e-9
+    vdd = VDD * np.clip(t / RAMP, 0, 1)
+    node = GATE_FINAL + GATE_STEP * np.exp(-np.clip(t - RAMP, 0, None) / POWERUP_TAU[name])
+    if kind == "drifting" and name == "high":
+        node = node + 0.02
+    node = np.minimum(node, vdd)
+    byp = np.where(t < 2e-6, vdd, 0.0)
+    if kind == "bypassed" and name == "high":
+        byp = vdd
+    names, columns = ["time", "vdd", "vf", "vgate", "byp"], [t, vdd, node, node, byp]
+    if name == "low":
+        columns[3] = vdd
+    else:
+        # the tank sampled every ns: a sine at 1/3.3 of a GHz reaches its peaks closely enough
+        amp = 0.0 if kind == "quiet" else AMP
+        names.append("vtank")
+        columns.append(amp * np.sin(2 * np.pi * t / 3.3e-9) * np.clip(t / RAMP, 0, 1))
+    write_table(os.path.join(folder, f"startup_powerup_{name}.txt"), names, columns)
+    gate_op = VDD if name == "low" else GATE_FINAL
+    write_table(os.path.join(folder, f"startup_powerup_{name}_op.txt"),
+                ["vsup", "v(vdd)", "v(xvco.xbias.vf)", "v(xvco.tailg)"],
+                [[VDD], [VDD], [GATE_FINAL], [gate_op]])
 
 
 def write_point(folder, kind, label):

@@ -175,3 +175,167 @@ schematic.
   solver artefact. At reltol 1e-5 the leak fell to 0.3 uA.
 - Fix: every model deck sets reltol 1e-5. The transistor decks keep the default, because their
   frequency moved 0.004 % between the two settings.
+
+## Divider buffer short of the rails at ss_hot with two inverter stages
+- Seen: a standalone deck of the divider buffer, prescaler and the testbench loads, driven by a
+  2.78 GHz differential sine of 0.4 V a side through 60 ohm at ss_hot: ckp swung 0.04 to
+  1.24 V with a 37 % duty cycle. The self-biased first inverter's output reached only 0.33 to
+  1.37 V.
+- Cause: one self-biased inverter has too little gain at 2.78 GHz on slow devices at 85 C to
+  square a 0.4 V sine, and the second inverter was left driving about 45 fF from a slow input.
+- Fix: a second inverter between the self-biased stage and the output driver, with the weak
+  cross-coupled pair on its outputs. The duty cycle then read 46 to 47 %, because the headed
+  first stage sets a lower trip point than the stages behind it; a pfet to nfet ratio of 1.6 in
+  the second stage centres it. `signoff sim signoff/ermlc.toml dbuf` (schematic, every corner):
+  swing 101.7 % of vdd or more, duty 46.8 to 51.5 %, exact division by the load.
+
+## TSPC or CML for the prescaler's first stage
+- Seen: the same standalone deck at ss_hot, 1.71 V, 85 C, with the first stage as a true
+  single-phase clock flip-flop clocked by ckp at 2.78 GHz.
+- Result: the stage divides exactly by 2 (35 output periods for 70 clock periods), its output
+  swings 0.02 to 1.77 V, and fdiv reads 173.75 MHz. TSPC can toggle there, so the first stage
+  stays TSPC and no CML stage is used.
+
+## TSPC nodes beyond the 1.95 V rating (open)
+- Seen: `signoff sim signoff/ermlc.toml osc --corner tt` with the clock path in the top: vmax_v
+  2.100 V, drain to source of xdivp.xma, the data pfet of the testbench's divide-by-2 load. In the
+  standalone deck the prescaler's own stages reach 2.05 V at tt and 2.16 V at ff_cold (xpre.xm2b,
+  gate to drain), the load's 2.19 V.
+- Cause: every TSPC stage leaves nodes floating for part of the clock period. The node between
+  the two stacked pfets sits at vdd when the data input rises, and the rising gate kicks it
+  0.2 to 0.3 V above vdd through the gate overlap. A node held low is kicked below vss the same
+  way when a gate falls. The next device then sees vdd plus the kick.
+- Attempt 1: the clocked devices moved to the rails, away from the x, y and q nodes. The peak
+  moved from the data pfet to the clock pfet and fell by 0.05 V.
+- Attempt 2: 8.5 fF of nfet capacitance on each stacked node. The first stage fell under the
+  others, and the worst device was then a later stage's clock pfet at 2.04 V at tt.
+- Still open: the kicks need about four times the node capacitance, or keepers, or a first stage
+  whose nodes never float. Row vmax_v is missed at tt until then.
+
+## Prescaler standby current from device currents disagrees with an ammeter (open)
+- Seen: a standalone deck of the prescaler alone, its supply through a 0 V source, ckp and ckn
+  running at 2.78 GHz, averaged over 48 whole clock periods. With pre_en low the ammeter read
+  0.056 uA at ss_hot and the sum of the drain currents of its pfets on vdd 3.46 uA. With pre_en
+  high the two read 107.8 and 130.4 uA at tt. The pre bench prints 3.93 uA at tt by the same sum.
+- Cause: in a transient, ngspice writes a BSIM4 device's `id` but leaves `is`, `ig` and `ib`
+  empty, and `id` is not the drain's terminal current. The clock pfet of the first stage, whose
+  drain node holds still at vdd, shows 2.7 uA of mean drain current. `.probe` reaches only the
+  terminals of top-level instances, where the prescaler shares vdd with every other block.
+- Still open: the row pre_standby reads the device sum, so it is not trusted. A method that
+  agrees with the ammeter is still needed.
+
+## Model spur 8 dB optimistic at tt (first cut, within 3 dB on the second attempt)
+- Seen: transistors at tt, code 4, 0.85 V, 10 mV of 10 MHz on the supply: 58.5 kHz of
+  deviation, -50.7 dBc, against the model's -58.65. 630 ns runs of the spur deck (before the
+  divider buffer and prescaler joined the top), read over one ripple period after 150 ns, gave
+  -50.5, -63.9, -45.1 and -41.3 dBc at tt, ss_hot, ss_cold and ff_cold against the
+  model's -58.65, -56.44, -55.18 and -41.41. Static runs of the transistors at 1.71 and
+  1.89 V at the same point moved 3.9, 0.05, 7.3 and 18.6 MHz/V.
+- Cause: the bias filter holds the tail gate to vdd only through its capacitor above its
+  corner, so part of the ripple lands on the tail's source-gate voltage (0.68 % at tt, 1.45 %
+  at ss_cold under the drive) that a static run never sees. The model also took the slope of
+  its core capacitance against the envelope from straight lines between knots, and that slope
+  sets how far the frequency moves when the supply moves the amplitude.
+- Attempt 1: a first-order high pass from the supply to the tail's source-gate voltage, fitted
+  from the driven active circuit with the ripple on its supply, and the tail's coefficients
+  from iref steps. Model -55.59, -54.98 and -45.22 dBc at tt, ss_hot and ss_cold
+  (`signoff sim signoff/ermlc.toml model --corner CORNER`).
+- Attempt 2: cubic knots for the core's capacitance and Vcm. `signoff sim signoff/ermlc.toml
+  model -j 2` reads -52.42, -59.60, -46.07 and -38.15 dBc against the transistors' -50.02,
+  -61.47, -44.94 and -41.24 (`spur -j 2`, divider buffer and prescaler on the tank). The model
+  is now 3.1 dB pessimistic at ff_cold, where the two had agreed, and misses the stretch row
+  spur_stretch there. model_agreement holds (0.31 % worst).
+
+## TSPC nodes beyond the 1.95 V rating, static stages (still open at ff_cold)
+- Seen: the TSPC prescaler of the previous entry, 2.12 V at ff_cold in `signoff sim
+  signoff/ermlc.toml osc --corner ff_cold` (xpre.xm1e, drain to source, pre_en low).
+- Cause: besides the kicks on floating nodes, every fast CMOS edge kicks its own output past
+  the rail through the switching devices' gate to drain capacitance. A chain of small inverters
+  at ff_cold, 1.89 V, read 100 to 200 mV of overshoot at a fan-out of 1, about 55 mV at 4 and
+  about 20 mV at 8, against the 60 mV that 1.95 V leaves at 1.89 V. The divider buffer's own
+  output reaches 1.954 V on ckp at ff_cold, so any device gated by ckp sees that too.
+- Attempt 3: four static master-slave stages of transmission gates, with NAND gates on pre_en
+  in each master. Standalone clock path (buffer, prescaler and the bench loads, driven by a
+  2.78 GHz sine): division exact at ss_hot, 2.040 V at ff_cold running and 1.974 V held,
+  because the light internal nodes still overshoot and ckp still reaches the held first stage.
+- Attempt 4: ckp and ckn gated by a NAND and a NOR on pre_en ahead of the first stage. The
+  gate outputs overshot by 116 mV at ff_cold, and at ss_hot the first stage divided by 24.
+  Dropped.
+- Attempt 5: nfet and pfet MOS capacitors on the internal nodes. Heavy ones on the first stage
+  (1 by 0.3 um on every node) made it divide by 24 at ss_hot, and 1 by 0.3 um on two nodes more
+  than the kept sizes did the same at ss_cold. Kept: 0.5 by 0.3 um on the first stage's nodes,
+  larger ones on the later stages. `signoff sim signoff/ermlc.toml pre` (schematic, extracted
+  core): pre_vmax_v 1.893 V at tt, 1.820 V at ss_hot, 1.853 V at ss_cold, 1.987 V at ff_cold
+  (xpre.xm1dn, the first stage's feedback inverter, running); held, osc reads 1.868 V at tt and
+  1.975 V at ff_cold (the MOS capacitor on the first master node, kicked by ckp through the
+  transmission gates).
+- Still open at ff_cold: the first stage's nodes and ckp itself need less overshoot, which
+  needs slower or smaller edges in the divider buffer's output as well as in the first stage.
+
+## Prescaler standby current from an ammeter
+- Seen: the previous entry's device current sum, 2.8 to 3.9 uA with pre_en low.
+- Fix: bench `pre` (benches/pre.py) runs a copy of the top in which only the prescaler's vdd
+  pin goes through a 0 V source, and averages that source's current over whole clock periods.
+  `signoff sim signoff/ermlc.toml pre` reads 0.003 uA held and 251 to 308 uA running at tt,
+  and -0.0015 to 0.0095 uA held at the other corners.
+
+## Static prescaler with pre_en high at the operating point
+- Seen: a standalone run of the static prescaler at tt with pre_en high: gmin and source
+  stepping failed and ngspice fell back to a transient operating point.
+- Cause: with ckp near mid-rail at DC every transmission gate is half on, and the toggle loop
+  has no stable operating point.
+- Fix: bench `pre` raises pre_en 1 ns into each calibrating run, so the operating point is the
+  held state and the prescaler starts from it.
+
+## Tail noise at 3 MHz above the tank's at the cold corners (aim missed at ff_cold)
+- Seen: `signoff sim signoff/ermlc.toml pn --corner ff_cold`: tail part -124.9 against the tank
+  part -133.7 dBc/Hz. Mref, the filter resistor and the pass switch made 42, 48 and 4 % of the
+  tail current's noise at 3 MHz, and the filter's corner (about 0.8 MHz) sat only four times
+  below the offset. The aim was a tail part 10 dB under the tank part at every corner.
+- Attempt 1: the filter resistor from 1 by 3 um to 0.35 by 200 um of res_high_po (about
+  195 kohm, Cf kept), with an lvt nfet across it that is on while en is low and for about 1 to
+  2 us after en rises, timed by a res_high_po and MIM delay into an inverter. `pn --corner tt`
+  (a copy of the work tree before the divider buffer joined the top): tail part -141.9 against
+  -131.6 dBc/Hz. The 40 um pass switch then made 53 % of the tail's noise and the tail device
+  itself 40 %.
+- Attempt 2: the pass switch as nfet_01v8_lvt of the same size: -142.5 dBc/Hz at tt. Its noise
+  fell by only a fifth, so the kit's standard nfet was kept.
+- Attempt 3: the pass switch at 160 um, the second enable inverter doubled to drive it, and the
+  resistor at 0.35 by 400 um (about 390 kohm, a corner near 6 kHz). The wider switch moves more
+  charge at enable: with the balance capacitor at 5.4 pF, t90 at ss_cold, code 7 rose from 12.0
+  to 17.5 ns (`startup --corner ss_cold`), with vf 14 mV high 5 ns after the edge. Cx at 6.3 pF
+  brought it to 12.1 ns. With the divider buffer and prescaler on the tank, `pn` at each corner
+  reads tank and tail parts of -131.5 and -144.5 dBc/Hz at tt, -129.9 and -149.3 at ss_hot,
+  -136.5 and -146.7 at ss_cold, and -133.6 and -136.7 at ff_cold.
+- Cause of the miss at ff_cold: the tail device's own channel noise, 6.9e-22 A^2/Hz of the
+  9.4e-22 that is left, reads -138.0 dBc/Hz alone with Kit at -2.0e10 Hz/A, against the
+  -143.7 dBc/Hz that the aim asks for. No bias filter removes it. A quieter tail (less gm for
+  the same current, at a longer L or a larger overdrive) or a smaller Kit is in the core.
+
+## Clock path above 1.95 V at ff_cold (still open)
+- Seen: `signoff sim signoff/ermlc.toml osc --corner ff_cold`, 1.972 to 1.975 V, gate to source
+  of xpre.xm1xmn (pre_en low); `pre --corner ff_cold`, 1.976 to 1.987 V running. The
+  waveforms of the held state: m1, s1, sf1 and mb1 sit at vdd and rise 55 to 86 mV each time
+  ckp rises, while ckn is still 10 to 20 ps from falling. ckp and ckn rise 65 mV above vdd and
+  fall 34 mV below vss just before they switch. sp and sn do the same by 44 and 23 mV at the
+  same moment, so the weak cross-coupled pair reads 1.957 V from gate to drain.
+- Cause: Miller coupling through the gate of each switching device ahead of its node's own
+  edge. ckp and ckn take about 40 ps from 10 to 90 %, and stage 1's transmission gates couple
+  their whole gate-to-channel capacitance into nodes that only another transmission gate
+  holds. sp and sn are kicked by op and on, and ckp and ckn by sp and sn, faster than the next
+  inverter answers.
+- Attempt 1: stage 1's feedback gates sized like its feedthrough gates, so that the charge
+  of the gate turning off meets the charge of the one turning on. The held kick stayed at
+  1.975 V, and at ss_hot, code 0, vtune 0.2 V, stage 1 divided by 20.
+- Attempt 2: second inverters of the divider buffer at half width, to slow sp and sn. sp and
+  sn fell to 7 and 15 mV, and ckp to 47 mV, but m1 rose to 1.997 V. The second inverters at
+  three quarters left 37 mV on sp and 57 mV on ckp. With the output inverters at two thirds
+  as well, the clock was too slow for the prescaler: it divided by 20 at ss_hot.
+- Attempt 3: a res_high_po in each clock line ahead of stage 1's gates. 6 kohm left m1 54 mV
+  above vdd, but stage 1 divided by 24 at ss_cold. With 3 kohm (`signoff sim signoff/ermlc.toml
+  osc`, `pre`, all corners) osc read 1.955 to 1.960 V at ff_cold, now set by the divider
+  buffer's own ckn and sp, and pre read 1.998 V, 11 mV worse than before. The gate nodes behind
+  the resistor were kicked to -0.11 V by sf1 when the prescaler ran, and count_error reached
+  1 at ss_cold. Dropped.
+- Still open: every step of the clock path has to slow its own edges while the prescaler
+  keeps dividing by 16 at ss_cold, where the present stage 1 has no speed to spare.

@@ -12,3 +12,6 @@ Every file here is written by this project for its tests. Nothing is taken from 
 | extracted-style `ermlc_core` netlists | generated at test time by `tests/cases/make_netlist_cases.py` in the layout extractor's manner (one device per finger, drain and source swapped on alternate fingers, dummies, parasitic capacitors), with devices added or left out per test, so none is committed | `tests/test_netlist.py` |
 | `stress_deck.sp` | a small fixed deck, committed as it is: a rated pair, a level shifter, a dummy and a device of another rating under one subcircuit instance; the tests write its node waveforms (synthetic sines, not simulations) | `tests/test_stress.py`, `tests/test_post.py` |
 | `spur_*.txt` | small fixed files in the layout of a `wrdata` transient, committed as they are: garbled ones (empty, no header, text in a number, nan, three columns, a repeated name) and a record one carrier period long; the good FM and AM waveforms are synthetic and written at test time into a temporary folder | `tests/test_spur.py` |
+| `clock_empty.txt`, `clock_garbled.txt` | small fixed files in the layout of a `wrdata` transient, committed as they are: an empty file and one with text in a number; the good clock waveforms (known swing, duty and division) are synthetic and written at test time into a temporary folder | `tests/test_clock.py` |
+| `pre_top_one.spice`, `pre_top_none.spice`, `pre_top_two.spice`, `pre_top_vss_first.spice` | small fixed top-level netlists, committed as they are: one prescaler instance, none, two, and one with vss as its first pin | `tests/test_clock.py` (the metered copy of the top) |
+| `pre_deck.sp` | a small fixed deck, committed as it is: one inverter stands in for the prescaler behind its ammeter | `tests/test_clock.py` |
