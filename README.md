@@ -4,17 +4,21 @@ ermlc is the voltage-controlled oscillator of a Bluetooth Low Energy radio on SK
 a complementary cross-coupled LC VCO covering 2.402 to 2.483 GHz after bank selection, with a
 1.71 to 1.89 V supply over -40 to 85 C. You get a differential tank on an external lumped
 1.34 nH inductor (Q 6.1), fine tuning on `vtune` (0.2 to 1.5 V), a 3-bit coarse bank on
-`b2 b1 b0`, an enable `en`, and a buffered differential output for 50 fF per side. The bias
-comes from a reference current that you sink from `iref` (160 uA). A Verilog-A model of the
-whole oscillator, fitted at each corner from block benches, comes with it.
+`b2 b1 b0`, an enable `en`, and a buffered differential output for 50 fF per side. A second
+buffer gives rail-to-rail clocks `ckp ckn` to your synthesizer's divider, and a divide-by-16
+prescaler, on only while `pre_en` is high, gives `fdiv` at CMOS levels for the band selection
+to count. The bias comes from a reference current that you sink from `iref` (160 uA). A
+Verilog-A model of the oscillator, fitted at each corner from block benches, comes with it.
 
 The datasheet, `doc/datasheet.md`, is the document to read first when you integrate ermlc: pins,
 operating conditions, electrical characteristics over the corners, the phase-noise estimate and
 its contributors, start-up, pushing, the behavioural model, and a porting note from the 3.3 V
 design that the method comes from.
 
-Every block is hand-written SPICE at transistor level on the kit's devices. The core (quad,
-tail and varactors) is drawn in Magic from the kit's device generators, and every figure
+Every block is SPICE at transistor level on the kit's devices. The netlists of the divider buffer
+and the prescaler were first typed out by a short script while they were designed and then
+edited by hand; the script is not part of the project. The core (quad, tail and varactors) is
+drawn in Magic from the kit's device generators, and every figure
 below simulates its extraction. The sizes come from the Cv-Wn locus of "Design of a
 radio-frequency oscillator integrated in CMOS technology" (sections 2 and 3), applied to
 SKY130 data by `ermlc/locus.py` (`make locus`, `doc/locus.png`).
@@ -33,42 +37,69 @@ SKY130 data by `ermlc/locus.py` (`make locus`, `doc/locus.png`).
   vbn ─────────────────┘   Cv1  Cv2  pfet_01v8 varactors      │       │
         │     (gate = vtune, well = tank, S/D = vss)  ermlc_ind  ermlc_bank
   vss ──┴──────────────────────────────────  1.34 nH, Q 6.1  b0 b1 b2 (MIM + nfet switches)
+
+  tp, tn ──┬── ermlc_buf ──────────────────────────── outp, outn (50 fF a side)
+           └── ermlc_dbuf (en) ──┬─────────────────── ckp, ckn (to the synthesizer's divider)
+                                 └── ermlc_pre (pre_en, divide by 16) ── fdiv
 ```
 
 ## Results
 
 Every figure is from `signoff run signoff/ermlc.toml` (the CI run) at the corner named. The view
 is the same for all: the core extracted from its layout (capacitance only, fingers merged), the
-bias, bank and buffer as schematics with junction areas and estimated wire loads. signoff's own
-table marks these rows "on the schematic", because three blocks are not drawn. The two model
-rows run the Verilog-A model, fitted at that corner, against the same transistors. tt is 1.8 V
-and 27 C, ss_hot 1.71 V and 85 C, ss_cold 1.71 V and -40 C, ff_cold 1.89 V and -40 C.
+bias, bank, buffer, divider buffer and prescaler as schematics with junction areas and estimated
+wire loads. signoff's own table marks these rows "on the schematic", because five blocks are not
+drawn. The two model rows run the Verilog-A model, fitted at that corner, against the same
+transistors. tt is 1.8 V and 27 C, ss_hot 1.71 V and 85 C, ss_cold 1.71 V and -40 C, ff_cold
+1.89 V and -40 C.
 
 | row | figure | tt | ss_hot | ss_cold | ff_cold | limit | status |
 |---|---|---|---|---|---|---|---|
-| function_tt | frequency at code 4, vtune 0.85 V (GHz) | 2.4427 | | | | 2.402 to 2.483 at tt | met |
-| function | tank amplitude, worst of 5 points (mV peak differential) | 974 | 829 | 1136 | 1121 | at least 300 | met |
-| coverage | spare range of the best code beyond 2.402 and 2.483 GHz (MHz) | 81.1 | 81.6 | 73.4 | 64.2 | at least 20 | met |
-| coverage_mismatch | the same, 6 mismatch samples (MHz) | | 80.5 to 82.6 | | 61.6 to 67.0 | at least 20 | met |
-| startup_time | en at 50 % to 90 % of the steady amplitude, worst of 2 points (ns) | 8.5 | 10.2 | 12.0 | 6.8 | at most 100 | met |
-| loop_gain | Gm/(Re(Y) + Gm) at resonance, worst of 9 points | 2.79 | 2.20 | 2.38 | 3.37 | at least 2 | met |
-| loop_gain_loaded_tank | the same at ss_hot | | 2.20 | | | at least 2 | met |
-| phase_noise | at 3 MHz from 2.44 GHz (dBc/Hz, estimate) | -129.7 | -129.6 | -135.3 | -124.4 | at most -120 | met |
-| phase_noise_stretch | the same | -129.7 | -129.6 | -135.3 | -124.4 | at most -124 | met (stretch) |
-| pushing | over 1.71 to 1.89 V, mid tuning (MHz/V) | 3.1 | 0.4 | 8.8 | 16.5 | at most 30 | met |
-| buffer_swing | output, worst of 5 points (mV peak differential) | 786 | 660 | 909 | 906 | at least 300 | met |
-| power | from the supply, enabled (mW) | 13.23 | | | | at most 20 at tt | met |
-| vmax_v | largest \|VGS\|, \|VGD\| or \|VDS\| of a 1.8 V device, worst of 5 points (V) | 1.834 | 1.750 | 1.754 | 1.917 | at most 1.95 | met |
+| function_tt | frequency at code 4, vtune 0.85 V (GHz) | 2.4428 | | | | 2.402 to 2.483 at tt | met |
+| function | tank amplitude, worst of 5 points (mV peak differential) | 970 | 825 | 1133 | 1117 | at least 300 | met |
+| coverage | spare range of the best code beyond 2.402 and 2.483 GHz (MHz) | 82.2 | 82.8 | 72.5 | 65.8 | at least 20 | met |
+| coverage_mismatch | the same, 6 mismatch samples (MHz) | | 81.7 to 83.9 | | 63.2 to 68.7 | at least 20 | met |
+| startup_time | en at 50 % to 90 % of the steady amplitude, worst of 2 points (ns) | 8.3 | 9.5 | 11.5 | 6.6 | at most 100 | met |
+| powerup_settle | supply at 90 % to the bias settled within 1 %, worst of 2 runs (us) | 0.46 | 0.56 | 0.65 | 0.39 | at most 2 | met |
+| loop_gain | Gm/(Re(Y) + Gm) at resonance, worst of 9 points | 2.78 | 2.19 | 2.37 | 3.35 | at least 2 | met |
+| loop_gain_loaded_tank | the same at ss_hot | | 2.19 | | | at least 2 | met |
+| phase_noise | at 3 MHz from 2.44 GHz (dBc/Hz, estimate) | -131.3 | -129.8 | -136.1 | -131.9 | at most -120 | met |
+| phase_noise_stretch | the same | -131.3 | -129.8 | -136.1 | -131.9 | at most -124 | met (stretch) |
+| pushing | over 1.71 to 1.89 V, mid tuning (MHz/V) | 3.5 | 0.1 | 9.1 | 12.8 | at most 30 | met |
+| buffer_swing | output, worst of 5 points (mV peak differential) | 785 | 661 | 912 | 903 | at least 300 | met |
+| power | from the supply, enabled, pre_en low (mW) | 14.23 | | | | at most 20 at tt | met |
+| power_calibrating | the same with pre_en high (mW) | 14.77 | | | | 20 at tt | printed (stretch) |
+| vmax_v | largest \|VGS\|, \|VGD\| or \|VDS\| of a 1.8 V device of the IP, worst of 5 points (V) | 1.868 | 1.767 | 1.770 | 1.975 | at most 1.95 | missed at ff_cold, pending |
+| dbuf_swing | ckp and ckn peak to peak, worst of 4 points (% of vdd) | 105.3 | 103.0 | 104.1 | 105.1 | at least 90 | met |
+| dbuf_duty | ckp and ckn duty cycle at vdd/2, range over 4 points (%) | 50.0 to 50.8 | 49.9 to 50.4 | 47.7 to 48.9 | 50.2 to 51.3 | 45 to 55 | met |
+| dbuf_toggle | clock periods per period of the divide-by-2 load | 2 | 2 | 2 | 2 | 1.99 to 2.01 | met |
+| pre_division | tank periods less 16 fdiv periods over the window | 0 | 0 | 0 | 0 | -1 to 1 | met |
+| pre_fdiv_swing | fdiv peak to peak (% of vdd) | 102.4 | 102.2 | 103.0 | 102.5 | at least 90 | met |
+| pre_fdiv_still | fdiv crossings with pre_en low | 0 | 0 | 0 | 0 | 0 | met |
+| pre_standby | prescaler supply current with pre_en low (uA) | 0.003 | 0.010 | -0.002 | 0.009 | at most 1 | met |
+| pre_vmax_v | largest device voltage in the running prescaler, worst of 5 runs (V) | 1.893 | 1.820 | 1.853 | 1.987 | at most 1.95 | missed at ff_cold, pending |
 | area | drawn core (um2) | 28062 | | | | stretch | measured |
-| model_agreement | model against transistors, every code at vtune 0.2, 0.85 and 1.5 V (%) | 0.24 | 0.15 | 0.30 | 0.30 | at most 0.5 | met (model) |
-| spur_stretch | model spur from 10 mV of 10 MHz supply ripple, code 4, 0.85 V (dBc) | -58.7 | -56.4 | -55.2 | -41.4 | at most -40 | met (stretch, model) |
+| model_agreement | model against transistors, every code at vtune 0.2, 0.85 and 1.5 V (%) | 0.23 | 0.20 | 0.30 | 0.29 | at most 0.5 | met (model) |
+| spur_stretch | model spur from 10 mV of 10 MHz supply ripple, code 4, 0.85 V (dBc) | -52.4 | -59.2 | -46.6 | -38.6 | at most -40 | missed at ff_cold (stretch, model) |
+| spur_transistor_stretch | the same on the transistors (dBc) | -49.5 | -61.3 | -44.5 | -40.7 | at most -40 | met (stretch) |
 
-The osc points are code 4 at vtune 0.2, 0.85 and 1.5 V and codes 0 and 7 at 0.85 V. Loop gain
-is taken at codes 0, 4 and 7, each at vtune 0.2, 0.85 and 1.5 V, and is least at code 7,
-1.5 V. Start-up runs at code 4, 0.85 V and at code 7, 1.5 V, each from the operating point with
-`en` low and the bias filter settled. The tune bench picks each corner's code by AC resonance
-and checks that the small-signal tuning slope is negative at all 13 points of every code.
-`vmax_v` is set by the bank's bit-2 series switch at ff_cold.
+The osc points are code 4 at vtune 0.2, 0.85 and 1.5 V and codes 0 and 7 at 0.85 V; the dbuf and
+pre points are codes 0 and 7 at vtune 0.2 and 1.5 V (2.29 to 2.61 GHz here), and pre adds a run
+with `pre_en` low. Loop gain is taken at codes 0, 4 and 7, each at vtune 0.2, 0.85 and 1.5 V, and
+is least at code 7, 1.5 V. Start-up runs at code 4, 0.85 V and at code 7, 1.5 V, each from the
+operating point with `en` low and the bias filter settled. The tune bench picks each corner's
+code by AC resonance and checks that the small-signal tuning slope is negative at all 13 points
+of every code. The pre bench reads the prescaler's current from a 0 V source that it places in
+series with the prescaler's supply pin in a copy of the top in its run folder (the product top
+has no ammeter); the same meter reads 226 to 318 uA while the prescaler runs.
+
+Row `vmax_v` is missed at ff_cold only, and so is the project's own row `pre_vmax_v`. The clock
+edges of ckp and ckn take about 40 ps, and at 1.89 V they kick the prescaler's held first stage
+55 to 86 mV above vdd through its transmission gates, while ckp itself overshoots to 1.954 V.
+Before the clock path joined the top the row read 1.917 V at ff_cold, set by the bank's bit-2
+series switch. The attempts so far are in `doc/failures.md`. Each either kept the kick or broke
+the division by 16 at ss_hot or ss_cold, so both rows stay in `signoff/pending` with these
+figures.
 
 `loopgain` also prints the tail's headroom at bias (VSD - Vdsat): 80 mV at tt, -8 mV at ss_hot,
 -160 mV at ss_cold and 167 mV at ff_cold. At ss_cold and 1.71 V the two pairs' thresholds take
@@ -77,21 +108,25 @@ the swing pulls the tank's common mode down.
 
 The `model` bench fits the model at each corner from block benches on the same view (the
 inductor by AC, the active circuit under a differential sine at 2.44 GHz at five amplitudes with
-the tank's harmonic impedance across it, the varactor's C-V, the bank alone per code, and the
-supply at 1.71 and 1.89 V), writes the parameter set into its run folder, and then runs the
-model and the transistors at every code at vtune 0.2, 0.85 and 1.5 V. The largest error is at
-code 0, 0.85 V at tt, ss_hot and ss_cold, and at code 5, 1.5 V at ff_cold.
+the tank's harmonic impedance across it, the varactor's C-V, the bank alone per code, the supply
+at 1.71 and 1.89 V, and a 10 MHz ripple on the supply for the path from the supply to the tail's
+source-gate voltage), writes the parameter set into its run folder, and then runs the model and
+the transistors at every code at vtune 0.2, 0.85 and 1.5 V. The model's spur reads 3 dB
+pessimistic at ff_cold and within 2.5 dB of the transistors elsewhere.
 
 Three faults are planted as patches in `tests/faults/`, and CI runs each on a copy.
 `buffer_gate_bias` (the followers' gate bias tied to vss) is caught by `buffer_swing`.
 `bank_bit_order` (the bank bits wired in reverse order in the top) is caught by
-`model_agreement`, because the model takes its bank from `ermlc_bank` alone. The layout fault in
-`signoff/core.toml` (the nfet pair's cross-coupling swapped) is caught by LVS. A fourth,
-`bias_balance_phase`, is not caught and is listed in `signoff/pending`.
+`model_agreement`, because the model takes its bank from `ermlc_bank` alone.
+`bias_balance_phase` (the balance capacitor's precharge switch on the wrong enable phase) is
+caught by `power`: the tail runs far above its mirrored current. The osc post prints every figure
+it can read and refuses each one it cannot on its own, so the power is judged although the
+frequency is still drifting. The layout fault in `signoff/core.toml` (the nfet pair's
+cross-coupling swapped) is caught by LVS.
 
 Crossed corners (ss with low passives at 85 C, ff with high passives at -40 C, ff at 85 C and
-1.71 V) are one-off runs outside CI, by `make crossed`, recorded in `doc/crossed.md`. Every row
-holds there. Row function_tt, which is judged only at tt, is printed there too.
+1.71 V, and sf and fs at both temperature ends) are one-off runs outside CI, by `make crossed`,
+recorded in `doc/crossed.md`.
 
 Rows that are not met, parts not built yet and planted faults that are not caught are listed in
 `signoff/pending`, which CI prints. Design failures met so far, with cause and fix, are in
@@ -102,11 +137,13 @@ Rows that are not met, parts not built yet and planted faults that are not caugh
 
 | cell | file | ports | what it holds |
 |---|---|---|---|
-| `ermlc` | `blocks/ermlc.spice` | `vdd vss en b0 b1 b2 vtune iref outp outn` | the top: blocks, inductor model, estimated wire loads outside the core |
+| `ermlc` | `blocks/ermlc.spice` | `vdd vss en b0 b1 b2 vtune iref outp outn ckp ckn pre_en fdiv` | the top: blocks, inductor model, estimated wire loads outside the core |
 | `ermlc_core` | `blocks/ermlc_core.spice`, `layout/core.tcl` | `vdd vss tp tn vtune iref tailg` | quad, tail with its mirror reference and tail-node capacitor, 16 varactor units a side |
-| `ermlc_bias` | `blocks/ermlc_bias.spice` | `vdd vss en iref tailg vbn` | RC filter of the tail gate, break-before-make enable with its charge balance, buffer bias |
+| `ermlc_bias` | `blocks/ermlc_bias.spice` | `vdd vss en iref tailg vbn` | RC filter of the tail gate (about 390 kohm and 60 pF) with a timed bypass, break-before-make enable with its charge balance, buffer bias |
 | `ermlc_bank` | `blocks/ermlc_bank.spice` | `vdd vss tp tn b0 b1 b2` | fixed MIM pair and three binary MIM pairs with series and grounding nfet switches, plates biased at mid-rail when off |
 | `ermlc_buf` | `blocks/ermlc_buf.spice` | `vdd vss tp tn vbn outp outn` | AC-coupled nfet source followers with 10:1 sinks |
+| `ermlc_dbuf` | `blocks/ermlc_dbuf.spice` | `vdd vss tp tn en ckp ckn` | divider-facing buffer: AC-coupled self-biased inverters, a second inverter with weak cross-coupled inverters for 180 degrees, output inverters; headed off by `en` with its outputs at vss |
+| `ermlc_pre` | `blocks/ermlc_pre.spice` | `vdd vss ckp ckn pre_en fdiv` | divide-by-16 prescaler: four static transmission-gate master-slave divide-by-2 stages, held still by NAND gates while `pre_en` is low, and an output buffer |
 | `ermlc_ind` | `blocks/ermlc_ind.spice` | `tp tn` | the lumped inductor: 1.34 nH, series loss with tc1 3.5e-3/K |
 
 The IP has no feedback amplifier and no self-biased block: the bias is mirrored from the
@@ -115,8 +152,17 @@ oscillator's own start-up is judged by rows `loop_gain` and `startup_time`.
 
 With `en` low the tail gate sits at vdd. When `en` rises the gate joins the filtered bias,
 and a balance capacitor in `ermlc_bias`, held at vss while disabled, takes the gate's charge
-so that the filter node hardly moves. Start-up (t90) then stays under 13 ns at every corner,
-although the filter's own time constant is near 200 ns.
+so that the filter node hardly moves. Start-up (t90) then stays under 12 ns at every corner.
+The bias filter's corner is near 6 kHz (a time constant near 26 us), so an nfet bypasses its
+resistor while `en` is low and for about 1 to 1.8 us after `en` rises. The filter then settles
+through the mirror reference's diode: at power-up within 0.65 us of the supply reaching 90 %
+(row `powerup_settle`), and after enable within about 70 ns at ss_cold. The bypass is off in
+operation, so it adds no noise.
+
+The divider-facing buffer is on while `en` is high and draws about 0.55 mA at tt (the rise of
+the osc bench's supply power when it joined the top). Its coupling capacitors put about 4 fF
+differential on the tank (a 1.6 MHz shift of code 4 at tt), which the fixed MIM pair takes back. The
+prescaler draws 0.23 to 0.32 mA while `pre_en` is high and under 0.01 uA while it is low.
 
 ## Layout
 
@@ -159,10 +205,14 @@ is an estimate after Hajimiri and Lee's impulse sensitivity function theory
 
 | corner | code, vtune | tank part | tail part | sum (dBc/Hz) |
 |---|---|---|---|---|
-| tt | 4, 0.860 V | -131.6 | -134.4 | -129.7 |
-| ss_hot | 4, 0.766 V | -129.9 | -140.8 | -129.6 |
-| ss_cold | 3, 0.904 V | -136.5 | -141.7 | -135.3 |
-| ff_cold | 5, 0.826 V | -133.7 | -124.9 | -124.4 |
+| tt | 4, 0.862 V | -131.5 | -144.5 | -131.3 |
+| ss_hot | 4, 0.768 V | -129.9 | -149.3 | -129.8 |
+| ss_cold | 3, 0.908 V | -136.5 | -146.7 | -136.1 |
+| ff_cold | 5, 0.828 V | -133.6 | -136.7 | -131.9 |
+
+The tail part lies at least 10 dB under the tank part at tt, ss_hot and ss_cold, and 3.1 dB under
+it at ff_cold. There the tail device's own channel noise makes 73 % of the tail's current noise
+at 3 MHz, and no bias filter removes it.
 
 At ss_cold the .noise densities are taken at the bias point, where the tail is in triode and
 carries less current than while oscillating, so the ss_cold tail part reads low. The estimate
@@ -185,12 +235,14 @@ make layout-png  # doc/core_layout.png
 ```
 
 `make test` is the test command that CI runs (`.ci/run`): `make check`, `make model`,
-`make extract`, then
-`signoff run` on every configuration in `signoff/`, then the pending list. It took 9 min 2 s on
-a clean clone with 8 cores: signoff timed the rows at 231 s and the three planted faults at
-253 s. The merged extraction simulates about as fast as the schematic did;
-Magic's netlist as written would have made every transient about 20 times slower. One bench at one corner: `signoff sim signoff/ermlc.toml BENCH --corner tt` (benches: osc,
-tune, startup, loopgain, pn, push, model).
+`make extract`, then `signoff run` on every configuration in `signoff/`, then the pending list.
+`.ci/run` prints its wall time at the end. The merged extraction simulates about as fast as the schematic did; Magic's netlist as written
+would have made every transient about 20 times slower. One bench at one corner:
+`signoff sim signoff/ermlc.toml BENCH --corner tt` (benches: osc, tune, startup, loopgain, pn,
+push, spur, model, dbuf, pre).
+
+`make sim` builds the compiled model and the merged extraction that the configuration names,
+then runs the osc bench at tt. On a clean clone it needs the same tools as `make test`.
 
 You need ngspice, Magic, netgen, KLayout and OpenVAF, the sky130A kit under `$PDK_ROOT`, Python 3 with
 the packages in `requirements.txt`, and `signoff`, the sign-off command installed on this

@@ -6,11 +6,14 @@ pfet_01v8 pair (4 x 225 um a side) drive a differential tank made of a lumped 1.
 16 pfet_01v8 varactor units a side and a 3-bit MIM bank. A single pfet_01v8 tail at the supply
 (L 0.5 um) mirrors 39 times the 160 uA that you sink from `iref`, about 6.2 mA. AC-coupled nfet
 source followers buffer the tank into 50 fF a side. After you select a bank code, `vtune` covers
-2.402 to 2.483 GHz with at least 20 MHz to spare at each end, at every corner.
+2.402 to 2.483 GHz with at least 20 MHz to spare at each end, at every corner. A second,
+divider-facing buffer gives rail-to-rail clocks `ckp` and `ckn` for your synthesizer's divider,
+and a divide-by-16 prescaler gives `fdiv`, at most 174 MHz at CMOS levels, while `pre_en` is
+high.
 
 The quad, the tail with its mirror reference and the varactors form the drawn core
-(`ermlc_core`, Magic with the PDK's device generators). The bias, bank and buffer blocks are
-transistor-level schematics. The inductor is not drawn, and the top netlist carries it as a
+(`ermlc_core`, Magic with the PDK's device generators). The bias, bank, buffer, divider buffer
+and prescaler blocks are transistor-level schematics. The inductor is not drawn, and the top netlist carries it as a
 lumped model between the tank nodes `tp` and `tn`.
 
 ## Pins
@@ -24,6 +27,9 @@ lumped model between the tank nodes `tp` and `tn`.
 | `vtune` | input, analog | 0.2 to 1.5 V | Fine tuning. The frequency falls as `vtune` rises |
 | `iref` | input, current sink | 160 uA | Gate and drain of the mirror reference, a pfet diode to `vdd` |
 | `outp`, `outn` | output, analog | at least 300 mV peak differential (row `buffer_swing`) | Source followers, AC-coupled from the tank, 50 fF load a side |
+| `ckp`, `ckn` | output, 1.8 V clock | rail to rail, 45 to 55 % duty cycle | The oscillation for your divider, 180 degrees apart. At `vss` while `en` is low |
+| `pre_en` | input | 1.8 V logic | High runs the prescaler. Hold it low in normal operation |
+| `fdiv` | output, 1.8 V clock | f0/16, rail to rail | Prescaled clock for the band selection. Held at `vss` while `pre_en` is low |
 
 The `iref` pin sits 1.17 to 1.33 V below `vdd`, from 0.38 V at ss_cold to 0.59 V at ff_cold
 (mean over the last 5 ns of the osc bench's code 4, 0.85 V run, `signoff run
@@ -39,11 +45,12 @@ signoff/ermlc.toml`, extracted core). Your current sink must hold 160 uA down to
 | Tuning voltage | 0.2 to 1.5 V | The testbenches drive `vtune` through 1 kohm and 9.8 pF, as the last pole of a loop filter |
 | Output load | 50 fF a side | A cap_mim_m3_1 of 4.85 by 4.85 um in the testbenches |
 | Tank inductor | 1.34 nH differential, Q 6.1 at 2.4 GHz and 27 C | Lumped, between `tp` and `tn`, outside the drawn core. Series loss 3.31 ohm with tc1 3.5e-3/K, so Q is 5.1 at 85 C |
-| `en`, `b0` to `b2` | 0 V or `vdd` | The testbenches drive them through 1 kohm with 1 ns edges |
+| `en`, `b0` to `b2`, `pre_en` | 0 V or `vdd` | The testbenches drive them through 1 kohm with 1 ns edges |
+| Clock loads | `ckp`, `ckn`: a divide-by-2 stage's clock input and 20 fF each; `fdiv`: the clock pin of sky130_fd_sc_hd__dfxtp_1 and 20 fF | The testbenches' loads, on a supply of their own |
 
 The figures below are taken at four corners. Mismatch runs six samples at ss_hot and ff_cold.
 One-off runs at crossed corners (ss with low passives at 85 C, ff with high passives at -40 C,
-ff at 85 C and 1.71 V) are recorded in `doc/crossed.md`.
+ff at 85 C and 1.71 V, sf and fs at both temperature ends) are recorded in `doc/crossed.md`.
 
 | Corner | Process | `vdd` (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -56,27 +63,28 @@ ff at 85 C and 1.71 V) are recorded in `doc/crossed.md`.
 
 Sink 160 uA from `iref`, set the bank code, then raise `en`. The oscillation reaches 90 % of its
 steady amplitude within the time of row `startup_time`, and you can then close your
-synthesizer's loop on `vtune`. ermlc has no automatic band selection, so you choose the code. The table gives the
+synthesizer's loop on `vtune`, clocking its divider from `ckp` and `ckn`. Keep `pre_en` low. The
+band-selection logic that will count `fdiv` is not part of this release, so you choose the code. The table gives the
 code that the tune bench picks at each corner and the frequency at both ends of `vtune` for that
 code (transients of the tune bench, `signoff run signoff/ermlc.toml`, extracted core).
 
 | Corner | Code | At `vtune` 0.2 V (GHz) | At `vtune` 1.5 V (GHz) | Spare beyond the band (MHz) |
 |---|---|---|---|---|
-| tt | 5 | 2.56406 | 2.31219 | 81.06 |
-| ss_hot | 4 | 2.56456 | 2.29535 | 81.56 |
-| ss_cold | 4 | 2.56632 | 2.32860 | 73.40 |
-| ff_cold | 6 | 2.54723 | 2.32023 | 64.23 |
+| tt | 5 | 2.56523 | 2.31256 | 82.23 |
+| ss_hot | 4 | 2.56577 | 2.29575 | 82.77 |
+| ss_cold | 4 | 2.56789 | 2.32951 | 72.49 |
+| ff_cold | 6 | 2.54877 | 2.32103 | 65.77 |
 
 The tuning gain is far from constant. On the tune bench's small-signal resonances of the picked
-codes, the slope runs from 55 to 66 MHz/V at the top of the range to a peak of 586 to 727 MHz/V,
-which lies between 0.74 and 1.07 V at every corner (727 MHz/V at ss_cold). Each bank step moves the
+codes, the slope runs from 55 to 74 MHz/V at the top of the range to a peak of 586 to 728 MHz/V,
+which lies between 0.80 and 1.01 V at every corner (728 MHz/V at ss_cold). Each bank step moves the
 frequency by 32 to 42 MHz on average (osc bench, codes 0 and 7 at 0.85 V, ff_cold and ss_hot).
 The tuning curves per code, from the behavioural model, are under "Behavioural model" below.
 
-With `en` low the tail gate sits at `vdd` and the buffer sinks are off. The supply then draws
-0.22 to 0.29 mA, most of it the 160 uA reference that you sink and the rest mainly the bank's
-plate dividers
-(startup bench, run B before `en` rises, every corner and both bench points).
+With `en` low the tail gate sits at `vdd`, the buffer sinks are off and the divider buffer's
+first stage is cut from the supply. The supply then draws 0.22 to 0.29 mA, most of it the
+160 uA reference that you sink and the rest mainly the bank's plate dividers (startup bench,
+run B before `en` rises, every corner and both bench points).
 
 ## Electrical characteristics
 
@@ -115,16 +123,20 @@ The supply power with `en` high is judged at tt only. The osc bench reports it a
 and at each of its five points (code 4 at `vtune` 0.2, 0.85 and 1.5 V, codes 0 and 7 at
 0.85 V), from `signoff run signoff/ermlc.toml` on the extracted core.
 
-| Corner | Power (mW) | Steady supply current, code 4, 0.85 V (mA) |
-|---|---|---|
-| tt | 13.102 to 13.227 | 7.353 |
-| ss_hot | 12.416 to 12.488 | 7.354 |
-| ss_cold | 12.032 to 12.162 | 7.196 |
-| ff_cold | 13.723 to 13.882 | 7.311 |
+| Corner | Power, `pre_en` low (mW) | Power, `pre_en` high (mW) | Steady supply current, code 4, 0.85 V (mA) |
+|---|---|---|---|
+| tt | 14.155 to 14.225 | 14.621 to 14.767 | 7.943 |
+| ss_hot | 13.344 to 13.448 | 13.715 to 13.934 | 7.890 |
+| ss_cold | 12.998 to 13.039 | 13.388 to 13.478 | 7.793 |
+| ff_cold | 14.855 to 14.925 | 15.384 to 15.494 | 7.947 |
 
-The supply current column is run A of the startup bench at the same corner. The tail takes
-about 6.2 mA of it, the two buffer sinks are mirrored 10:1 from a 50 uA leg, and the reference
-current flows from `vdd` through the mirror reference.
+The power with `pre_en` high is taken while calibrating, by the pre bench at its four points
+(codes 0 and 7 at `vtune` 0.2 and 1.5 V), and is printed as the stretch row
+`power_calibrating`. The supply current column is run A of the startup bench at the same
+corner. The tail takes about 6.2 mA of it, the two buffer sinks are mirrored 10:1 from a 50 uA
+leg, the divider buffer takes about 0.55 mA, and the reference current flows from `vdd` through
+the mirror reference. The testbenches feed their own clock loads from a separate supply, so
+these figures leave out the divider and the flip-flop that `ckp`, `ckn` and `fdiv` drive.
 
 ## Area and layout
 
@@ -133,8 +145,8 @@ current flows from `vdd` through the mirror reference.
 The drawn core measures 129.1 by 217.4 um, 28,062 um2 (row `area`, the bounding box of
 `build/layout/ermlc_core.gds`). Each quad pair is placed in common centroid, the tail and its
 mirror reference are interdigitated with dummies at the row ends, and the two varactor arrays
-are mirrored about the differential axis. The bias, bank and buffer blocks are not drawn yet,
-so their area is not reported, and the inductor is outside the core.
+are mirrored about the differential axis. The bias, bank, buffer, divider buffer and prescaler
+blocks are not drawn yet, so their area is not reported, and the inductor is outside the core.
 
 ## Phase noise
 
@@ -158,21 +170,24 @@ inductor columns split the tank part by each group's share of the tank's noise d
 
 | Corner | Code, `vtune` | f0 (GHz) | Tank part | Quad | Inductor | Tail FM | Total (dBc/Hz) |
 |---|---|---|---|---|---|---|---|
-| tt | 4, 0.8601 V | 2.44272 | -131.55 | -132.1 (87.4 %) | -140.9 (11.6 %) | -134.36 | -129.72 |
-| ss_hot | 4, 0.7657 V | 2.44014 | -129.91 | -130.7 (84.3 %) | -138.3 (14.6 %) | -140.83 | -129.57 |
-| ss_cold | 3, 0.9039 V | 2.44026 | -136.47 | -137.3 (82.4 %) | -144.6 (15.4 %) | -141.66 | -135.32 |
-| ff_cold | 5, 0.8261 V | 2.43666 | -133.66 | -134.1 (90.5 %) | -144.3 (8.6 %) | -124.91 | -124.36 |
+| tt | 4, 0.8616 V | 2.44286 | -131.53 | -132.1 (87.4 %) | -140.9 (11.6 %) | -144.52 | -131.31 |
+| ss_hot | 4, 0.7680 V | 2.44017 | -129.89 | -130.6 (84.3 %) | -138.2 (14.6 %) | -149.26 | -129.84 |
+| ss_cold | 3, 0.9080 V | 2.44021 | -136.45 | -137.3 (82.3 %) | -144.6 (15.4 %) | -146.69 | -136.06 |
+| ff_cold | 5, 0.8276 V | 2.43696 | -133.63 | -134.1 (90.5 %) | -144.3 (8.6 %) | -136.73 | -131.90 |
 
 ![Phase-noise contributors at 3 MHz](pn_contributors.png)
 
 The plot is made by `python3 doc/plots.py` from the command logs of the pn bench in the same
 run, at all four corners.
 
-The quad dominates the tank part at every corner. The tail part sets the total at ff_cold,
-where the tail moves the frequency fastest (Kit -20.2 GHz/A against -8.1 GHz/A at tt). There the
-mirror reference makes 42 % of the tail's current noise and the bias filter resistor 48 %. As a
-cross-check, Leeson's formula with the inductor's Q and the noise factor of the same .noise run
-gives -131.33 dBc/Hz at tt against -131.55 for the tank part.
+The quad dominates the tank part at every corner. The bias filter's corner sits near 6 kHz, so
+the mirror reference and the filter resistor no longer set the tail part. At ff_cold, where the
+tail moves the frequency fastest (Kit -20.1 GHz/A against -7.9 GHz/A at tt), the tail part is
+-136.7 dBc/Hz, 3.1 dB under the tank part; there the tail device's own channel noise makes 73 %
+of the tail's current noise at 3 MHz, the pass switch 16 % and the filter resistor 8 %. At the
+other corners the tail part lies 10 to 19 dB under the tank part. As a cross-check, Leeson's
+formula with the inductor's Q and the noise factor of the same .noise run gives -131.30 dBc/Hz
+at tt against -131.53 for the tank part.
 
 Note these limits of the estimate:
 
@@ -197,10 +212,10 @@ by the tank envelope (`signoff run signoff/ermlc.toml`, extracted core).
 
 | Corner | t90, code 4, 0.85 V (ns) | t90, code 7, 1.5 V (ns) | Steady amplitude, code 7 (mV peak) |
 |---|---|---|---|
-| tt | 7.61 | 8.48 | 934.6 |
-| ss_hot | 8.80 | 10.23 | 769.1 |
-| ss_cold | 10.43 | 12.04 | 1103.8 |
-| ff_cold | 6.40 | 6.83 | 1098.2 |
+| tt | 7.17 | 8.29 | 933.3 |
+| ss_hot | 8.64 | 9.51 | 767.2 |
+| ss_cold | 10.75 | 11.48 | 1104.2 |
+| ff_cold | 6.04 | 6.62 | 1097.1 |
 
 ![Start-up envelope after enable](startup.png)
 
@@ -210,8 +225,29 @@ amplitude settles.
 
 With `en` low the tail gate rests at `vdd`. When `en` rises the gate joins the filtered bias,
 and a balance capacitor in `ermlc_bias`, held at `vss` while disabled, takes the gate's charge.
-So the filter node hardly moves, and start-up is set by the growth of the oscillation, although
-the bias filter's own time constant is near 200 ns.
+So the filter node hardly moves, and start-up is set by the growth of the oscillation. No one
+balance capacitor fits every corner: 5 ns after the edge the filter node sits 15 mV high at
+ss_cold and 2 mV at tt.
+
+The bias filter (about 390 kohm and 60 pF) has a corner near 6 kHz, a time constant near 26 us.
+An nfet across its resistor is on while `en` is low and for 1.0 to 1.8 us after `en` rises, timed
+inside the block by a 780 kohm and 3.3 pF delay. During that time the filter settles through the
+mirror reference's diode: the 15 mV left at ss_cold clears in about 70 ns. The startup bench
+also powers the circuit up, with the supply and the reference current ramping from zero over
+1 us, once with `en` held low (run C) and once with `en` rising with the supply (run D). Row
+`powerup_settle` takes the time from the supply reaching 90 % to the filter node (run C) or the
+tail gate (run D) staying within 1 % of its operating point.
+
+| Corner | Power-up, `en` low (us) | Power-up, `en` with the supply (us) |
+|---|---|---|
+| tt | 0.346 | 0.457 |
+| ss_hot | 0.437 | 0.561 |
+| ss_cold | 0.525 | 0.648 |
+| ff_cold | 0.281 | 0.387 |
+
+Raise `en` after the supply has settled. If you tie `en` high, ramp the supply within about 1 us:
+a slower ramp would let the bypass open before the filter has settled, and that case was not
+simulated.
 
 ## Supply pushing
 
@@ -221,13 +257,48 @@ The push bench picks the code whose small-signal resonance at `vtune` 0.85 V lie
 
 | Corner | Code | At 1.71 V (GHz) | At 1.89 V (GHz) | Pushing (MHz/V) |
 |---|---|---|---|---|
-| tt | 5 | 2.407021 | 2.406460 | 3.121 |
-| ss_hot | 3 | 2.369814 | 2.369892 | 0.435 |
-| ss_cold | 5 | 2.450648 | 2.449067 | 8.787 |
-| ff_cold | 5 | 2.432243 | 2.429272 | 16.506 |
+| tt | 5 | 2.407143 | 2.406521 | 3.451 |
+| ss_hot | 5 | 2.370195 | 2.370169 | 0.147 |
+| ss_cold | 3 | 2.451462 | 2.449832 | 9.054 |
+| ff_cold | 5 | 2.432075 | 2.429774 | 12.785 |
 
 The uncascoded tail lets the supply move the tail current, and the current moves the tank's
 common mode and amplitude. Pushing is largest at ff_cold.
+
+## Clock outputs
+
+`ckp` and `ckn` come from the divider-facing buffer `ermlc_dbuf`. Each side couples the tank
+through a MIM of about 75 fF into an inverter that biases itself at its trip point through a 37 kohm
+feedback resistor. A second inverter follows, with weak cross-coupled inverters between the two
+sides that hold them 180 degrees apart, and an output inverter drives the pin. The buffer takes
+about 0.55 mA at tt and about 4 fF of differential capacitance from the tank. With `en` low its
+first stage is cut from `vdd` and both outputs sit at `vss`, so it draws no current.
+
+`fdiv` comes from the prescaler `ermlc_pre`: four static master-slave divide-by-2 stages of
+transmission gates, the first clocked by `ckp` and `ckn` with equal gate loads on both. With
+`pre_en` low, NAND gates hold every stage still, so `fdiv` stays at `vss` and no f0/16 tone
+reaches the supply while `ckp` keeps running. The prescaler is meant to run only while the band
+is being selected.
+
+The dbuf bench runs codes 0 and 7 at `vtune` 0.2 and 1.5 V with the loads of the operating
+conditions (2.29 to 2.61 GHz at these corners), and the pre bench the same four points with
+`pre_en` high and one more with it low (`signoff run signoff/ermlc.toml`, extracted core).
+
+| Corner | `ckp`, `ckn` swing (% of `vdd`) | Duty cycle (%) | Load divides by | Tank periods less 16 `fdiv` periods | `fdiv` swing (% of `vdd`) | Prescaler current, running (uA) | Prescaler current, `pre_en` low (uA) |
+|---|---|---|---|---|---|---|---|
+| tt | 105.3 to 105.5 | 50.0 to 50.8 | 2 | 0 | 102.4 | 251 to 308 | 0.003 |
+| ss_hot | 103.0 to 104.9 | 49.9 to 50.4 | 2 | 0 | 102.2 | 235 to 289 | 0.010 |
+| ss_cold | 104.1 to 106.3 | 47.7 to 48.9 | 2 | 0 | 103.0 | 226 to 272 | -0.002 |
+| ff_cold | 105.1 to 105.5 | 50.2 to 51.3 | 2 | 0 | 102.5 | 264 to 318 | 0.009 |
+
+A swing above 100 % counts the edges' overshoot past the rails. The prescaler's current is read
+from a 0 V source that the pre bench puts in series with the prescaler's supply pin in a copy of
+the top, averaged over whole clock periods of a transient; a reading of a few nA either side of
+zero is leakage at the meter's resolution.
+
+At ff_cold the clock path's edges push 1.8 V devices past their 1.95 V rating: 1.975 V on the
+held prescaler (row `vmax_v`) and 1.987 V on the running one (row `pre_vmax_v`). Both rows are
+open. At the other corners the worst device reads at most 1.893 V.
 
 ## Behavioural model
 
@@ -285,8 +356,8 @@ supply. Row `spur_transistor_stretch` runs the same point on the transistors (be
 is read from the deviation of the instantaneous frequency (zero crossings, a constant, a drift
 and a sine at the ripple frequency fitted together), as 20 log10(J1(beta)/J0(beta)) with beta
 the deviation over the ripple frequency (`ermlc/spur.py`). The transistor run lasts 250 ns and
-is read over the one ripple period after 150 ns. The drift term takes up the bias filter's
-settling, whose time constant is near 200 ns.
+is read over the one ripple period after 150 ns. The drift term takes up any slow settling
+left at the start of the run.
 
 <!-- model: begin -->
 <!-- Generated by doc/datasheet.py from build/signoff/ermlc/spec/values.csv; rerun the script instead of editing. -->
@@ -323,40 +394,38 @@ pushing is largest, 10 mV below about 8.5 MHz gives more than -40 dBc.
 ### Supply ripple spur
 
 The table gives the spur from 10 mV of 10 MHz ripple at code 4, `vtune` 0.85 V, on the
-transistors (`signoff sim signoff/ermlc.toml spur -j 2`, extracted core with the other blocks,
-the divider buffer and prescaler included, as schematics) and on the model
-(`signoff sim signoff/ermlc.toml model -j 2`, the model fitted at each corner against the same
-view). These runs are newer than the generated table above, which `make datasheet` refreshes
-after the next sign-off run.
+transistors (bench `spur`, extracted core with the other blocks as schematics) and on the model
+(bench `model`, the model fitted at each corner against the same view), both from
+`signoff run signoff/ermlc.toml`.
 
 | Corner | Transistors (dBc) | Transistors (kHz of deviation) | Model (dBc) | Model (kHz of deviation) |
 |---|---|---|---|---|
-| tt | -50.02 | 63.1 | -52.42 | 47.9 |
-| ss_hot | -61.47 | 16.9 | -59.60 | 21.0 |
-| ss_cold | -44.94 | 113.3 | -46.07 | 99.5 |
-| ff_cold | -41.24 | 173.5 | -38.15 | 247.4 |
+| tt | -49.49 | 67.1 | -52.43 | 47.8 |
+| ss_hot | -61.25 | 17.3 | -59.16 | 22.0 |
+| ss_cold | -44.52 | 118.9 | -46.59 | 93.7 |
+| ff_cold | -40.70 | 184.5 | -38.60 | 234.9 |
 
 On the transistors the supply moves the frequency more at 10 MHz than it does statically,
 because the bias filter holds the tail gate to `vdd` only through its capacitor. Above the
-filter's corner 0.6 to 1.5 % of the ripple is left on the tail's source-gate voltage, and a
-static pushing run never sees it. The model takes this path from the driven active circuit
-(the high pass's gain is 0.0072, 0.0061, 0.0145 and 0.0089 V/V above 3.6, 4.2, 0.7 and 2.9 MHz
-at tt, ss_hot, ss_cold and ff_cold). With it the model's spur lies within 2.4 dB of the
-transistors' at tt, ss_hot and ss_cold, optimistic at tt and ss_cold and pessimistic at
-ss_hot. At ff_cold the model reads 3.1 dB above the transistors, so the model misses row
-`spur_stretch` there while the transistors meet `spur_transistor_stretch` by 1.2 dB. Judge
-the spur by the transistor row, and treat the model's as accurate to about 3 dB.
+filter's corner about 0.6 to 1.4 % of the ripple is left on the tail's source-gate voltage, and a
+static pushing run never sees it. The model takes this path from the driven active circuit (a
+high pass of 0.0069, 0.0061, 0.0135 and 0.0077 V/V above 3.0, 2.8, 1.1 and 2.7 MHz at tt,
+ss_hot, ss_cold and ff_cold). With it the model's spur lies within 3 dB of the transistors' at
+every corner: optimistic at tt and ss_cold, pessimistic at ss_hot and ff_cold. At ff_cold the
+model misses the stretch row `spur_stretch` (-38.60 dBc) while the transistors meet
+`spur_transistor_stretch` (-40.70 dBc). Judge the spur by the transistor row, and treat the
+model's as accurate to about 3 dB.
 
-The transistor figure was checked at tt and ss_hot by hand runs of the same deck. Twice the
-ripple (20 mV) reads 6.0 dB more at tt (-44.01 dBc) and 6.8 dB more at ss_hot (-54.66 dBc). A
-450 ns run read over its last one, two or three ripple periods stays within 0.1 dB of -50.07 dBc
-at tt and of -60.75 dBc at ss_hot. At ss_hot the deviation is small (17 to 18 kHz), and a run
-with a different time grid moves it by about 1.5 kHz, so the figure there is repeatable to
-about 0.8 dB. The 250 ns run took 75 s per corner with the machine shared (30 s at tt alone,
-before the divider buffer and prescaler joined the top).
+The transistor figure was checked by hand runs of the same deck at tt and ss_hot, before the bias
+filter's corner moved to 6 kHz. Twice the ripple (20 mV) read 6.0 dB more at tt and 6.8 dB more
+at ss_hot. A 450 ns run read over its last one, two or three ripple periods stayed within 0.1 dB
+of the 250 ns run at both corners. At ss_hot the deviation is small (about 17 kHz), and a run
+with a different time grid moved it by about 1.5 kHz, so the figure there is repeatable to about
+0.8 dB. These checks were not repeated with the present bias block.
 
-The records `doc/spur.csv` and `spur.png` were made with the model before the tail-gate term
-and the cubic knots, and `make records` has not been rerun since.
+The records `doc/tuning.csv`, `tuning.png`, `doc/spur.csv` and `spur.png` were made with the
+model before the divider buffer and prescaler joined the tank, the tail-gate term and the cubic
+knots, and `make records` has not been rerun since.
 
 ## Porting note from the 3.3 V design
 
@@ -434,8 +503,8 @@ Every figure on this page comes from the latest full `signoff run signoff/ermlc.
 outputs are in `build/signoff/ermlc/` (`report.json`, `spec/values.csv`, and each bench's run
 folders under `spec/BENCH/CORNER/`), unless another run is named. The core is simulated from
 its extracted layout (capacitance only, fingers merged per schematic unit by `make extract`),
-the bias, bank and buffer from their schematics with junction areas and estimated wire loads.
-The figures quoted from the design review and doc/failures.md are earlier runs on the views
+the bias, bank, buffer, divider buffer and prescaler from their schematics with junction areas
+and estimated wire loads. The figures quoted from the design review and doc/failures.md are earlier runs on the views
 named there.
 
 To refresh the generated parts after a new run, run these from the project's root with the

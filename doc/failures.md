@@ -339,3 +339,23 @@ schematic.
   1 at ss_cold. Dropped.
 - Still open: every step of the clock path has to slow its own edges while the prescaler
   keeps dividing by 16 at ss_cold, where the present stage 1 has no speed to spare.
+
+## Frequency still moving at the end of the osc runs at sf, 1.89 V, -40 C
+- Seen: `signoff sim sweeps/crossed.toml osc --corner sf_cold` (extracted core, before the clock
+  path): code 7, 0.85 V read 2.36752 then 2.36698 GHz over the last two 20-cycle windows of the
+  26 ns run, so the post refused the frequency.
+- Cause: vtune. The runs started from `.ic` with the tank at 0.6 V of common mode, against
+  about 0.53 V while oscillating. That step pulled vtune down through the varactor gates, and
+  vtune recovered through the harness's 1 kohm and 9.8 pF with a time constant near 11 ns
+  (0.8423 V at 2 ns, 0.8484 V at 24 ns). The bank plates and the buffer gates were kicked too,
+  but they barely move the frequency. A kick of the tank from its operating point by a current
+  pulse was worse (vtune 40 mV low), because the tank's common mode then falls from its bias
+  value.
+- Fix 1: start at the oscillating common mode (`.ic` 1.02 and 0.02 V). The same runs then
+  settled within 0.02 MHz by 10 ns at sf_cold.
+- Seen again: with the divider buffer and prescaler in the top, `osc --corner ss_hot` refused
+  three frequencies (2.40967 then 2.41043 GHz at code 4, 0.85 V), with vtune again recovering
+  from 0.8604 V. At ss_hot the start's 1 V of amplitude lies above the steady 0.83 V, and the
+  amplitude's settling moves the common mode.
+- Fix 2: the osc, push and tune transients last 40 ns and keep the last 26 ns. `osc`, `push`
+  and `tune` at ss_hot then read settled frequencies (2.4110 GHz at code 4, 0.85 V).

@@ -4,27 +4,33 @@ The review table itself (failing case, severity, fix) is `doc/design_review.rst`
 each case's present status and the test or run that shows it. Figures are from
 `signoff run signoff/ermlc.toml` (CI, all four corners) unless another run is named. The core is
 simulated from its extracted layout (capacitance only, fingers merged per schematic unit), the
-bias, bank and buffer from their schematics with junction areas and estimated wire loads.
+bias, bank, buffer, divider buffer and prescaler from their schematics with junction areas and
+estimated wire loads.
 
 | Case | Status | Test or run that shows it |
 |---|---|---|
-| DR1 enable charge on the bias filter | met at every corner: t90 6.4 to 12.0 ns against 100, worst at ss_cold; the balance capacitor takes the tail gate's charge (R3-4) | `startup` at every corner, at code 4, 0.85 V and code 7, 1.5 V; it prints the supply current 50 and 100 ns after en |
-| DR2 tuning slope changes sign | fixed on the third recorded attempt (doc/failures.md): the varactors' source and drain sit on vss, so no channel forms at any vtune | `tune` checks the sign of the AC slope over 13 points and 8 codes at every corner; rows `coverage` (64.2 MHz worst, ff_cold) and `coverage_mismatch` (61.6 MHz worst, ff_cold) |
-| DR3 frequency judged at three tuning voltages | fixed: `osc` prints `fosc_ghz` once, at code 4 and 0.85 V | row `function_tt`: 2.4427 GHz at tt |
+| DR1 enable charge on the bias filter | met at every corner: t90 6.0 to 11.5 ns against 100, worst at ss_cold; the balance capacitor takes the tail gate's charge (R3-4) | `startup` at every corner, at code 4, 0.85 V and code 7, 1.5 V; it prints the supply current 50 and 100 ns after en |
+| DR2 tuning slope changes sign | fixed on the third recorded attempt (doc/failures.md): the varactors' source and drain sit on vss, so no channel forms at any vtune | `tune` checks the sign of the AC slope over 13 points and 8 codes at every corner; rows `coverage` (65.8 MHz worst, ff_cold) and `coverage_mismatch` (63.2 MHz worst, ff_cold) |
+| DR3 frequency judged at three tuning voltages | fixed: `osc` prints `fosc_ghz` once, at code 4 and 0.85 V | row `function_tt`: 2.4428 GHz at tt |
 | DR4 no differential seed in start-up | fixed: a seeded noise current at the tank's thermal level in both runs; the post checks its density within a factor 2 | `tests/test_startup.py`: a case without the kick and a case that never oscillates fail the post |
-| DR5 model lacks the tank's common mode | met at every corner: Vcm and the core's capacitance follow the swing's envelope, the varactor charge is taken on vtune against each tank node, and the core is driven at 2.44 GHz at five amplitudes with the tank's harmonic impedance across it; ftune_err_pct 0.30 % worst (ss_cold and ff_cold) against 0.5 | row `model_agreement` (bench `model`); planted fault `bank_bit_order` |
-| DR6 inductor without temperature coefficient | fixed: series loss with tc1 3.5e-3/K; Q 6.10 at 27 C, 5.1 at 85 C | `tests/test_inductor.py`; `loopgain` at ss_hot (2.20 against 2) |
-| DR7 buffer swing without margin, one code | fixed: vout printed at codes 0, 4 and 7 and three tuning voltages, worst taken | row `buffer_swing` at every corner (worst 660 mV at ss_hot, against 300) |
-| DR8 pushing through the tail's VSD | met: at most 16.5 MHz/V (ff_cold) against 30 | row `pushing` at every corner |
+| DR5 model lacks the tank's common mode | met at every corner: Vcm and the core's capacitance follow the swing's envelope, the varactor charge is taken on vtune against each tank node, and the core is driven at 2.44 GHz at five amplitudes with the tank's harmonic impedance across it; ftune_err_pct 0.30 % worst (ss_cold) against 0.5 | row `model_agreement` (bench `model`); planted fault `bank_bit_order` |
+| DR6 inductor without temperature coefficient | fixed: series loss with tc1 3.5e-3/K; Q 6.10 at 27 C, 5.1 at 85 C | `tests/test_inductor.py`; `loopgain` at ss_hot (2.19 against 2) |
+| DR7 buffer swing without margin, one code | fixed: vout printed at codes 0, 4 and 7 and three tuning voltages, worst taken | row `buffer_swing` at every corner (worst 661 mV at ss_hot, against 300) |
+| DR8 pushing through the tail's VSD | met: at most 12.8 MHz/V (ff_cold) against 30 | row `pushing` at every corner |
 | DR9 CPU time of the benches | frequency runs start from a differential .ic; `tune` runs transients for two codes only; the extracted core is simulated with its fingers merged, about 20 times faster than Magic's netlist | CI wall time, printed at the end of `.ci/run` |
 | DR10 pushing read as 0 when a run failed | fixed: each supply run prints its own frequency; a missing, dead or identical pair fails | `tests/test_post.py` (`push_dead`, `push_missing`, `push_same` cases) |
 | DR11 crossed corners not simulated | run: every row holds at ss with low passives at 85 C, ff with high passives at -40 C and ff at 85 C and 1.71 V (coverage 56.9 MHz worst); function_tt, a typical-corner row, is printed there for information | `make crossed`, `doc/crossed.md` |
-| R2-1 loop gain counted varactor loss on the wrong side | fixed: Gm/(Re(Y) + Gm) with Gm from the device operating points | `tests/test_post.py`; own row `loop_gain_loaded_tank` at ss_hot (2.20 against 2) |
-| R3-1 off bank switches over their rating | fixed: off plates at mid-rail, grounding switches on the on plates; vmax_v 1.917 V worst (ff_cold) against 1.95 | row `vmax_v` at every corner; a hand copy of the osc deck at ff_cold, code 0, read the off plates at 0.25 to 1.58 V |
-| R3-2 well junction and vtune impedance | fixed: the extraction carries the varactor wells (about 143 fF a side to vss); every bench drives vtune through 1 kohm and 9.8 pF (`benches/harness.spice`); the fixed MIM went from 30 to 19 um a side | row `function_tt` on the extracted core (2.4427 GHz) |
+| R2-1 loop gain counted varactor loss on the wrong side | fixed: Gm/(Re(Y) + Gm) with Gm from the device operating points | `tests/test_post.py`; own row `loop_gain_loaded_tank` at ss_hot (2.19 against 2) |
+| R3-1 off bank switches over their rating | fixed for the bank: off plates at mid-rail, grounding switches on the on plates (1.917 V worst at ff_cold before the clock path joined the top); row `vmax_v` is now missed at ff_cold (1.975 V) by the prescaler, see R4 below and `signoff/pending` | row `vmax_v` at every corner; a hand copy of the osc deck at ff_cold, code 0, read the off plates at 0.25 to 1.58 V |
+| R3-2 well junction and vtune impedance | fixed: the extraction carries the varactor wells (about 143 fF a side to vss); every bench drives vtune through 1 kohm and 9.8 pF (`benches/harness.spice`); the fixed MIM went from 30 to 19 um a side | row `function_tt` on the extracted core (2.4428 GHz) |
 | R3-3 tail in triode at ss_cold | recorded: VSD 62 mV against Vdsat 222 mV at bias; comments corrected; the phase-noise figure at ss_cold is stated as taken at the bias point | `loopgain` prints `tail_headroom_mv` at every corner (-160 mV at ss_cold, -8 mV at ss_hot) |
-| R3-4 worst points and start-up speed | fixed: loop gain at 9 points (2.20 worst, ss_hot, code 7, 1.5 V), start-up at code 7, 1.5 V too, and the balance capacitor against the enable charge (t90 12.0 ns worst, against the plan's 70 ns aim) | rows `loop_gain`, `loop_gain_loaded_tank`, `startup_time` |
-| R3-5 tail noise in the phase-noise estimate | fixed: the tail part is added; the bias filter's corner went to about 0.8 MHz and the pass switch to 40 um, so ff_cold reads -124.4 dBc/Hz against -120 | row `phase_noise`; `tests/test_phasenoise.py` (the tail term against its closed form) |
+| R3-4 worst points and start-up speed | fixed: loop gain at 9 points (2.19 worst, ss_hot, code 7, 1.5 V), start-up at code 7, 1.5 V too, and the balance capacitor against the enable charge (t90 11.5 ns worst, against the plan's 70 ns aim) | rows `loop_gain`, `loop_gain_loaded_tank`, `startup_time` |
+| R3-5 tail noise in the phase-noise estimate | fixed: the tail part is added; with the later bias filter (R4-5) the worst corner is ss_hot at -129.8 dBc/Hz against -120 | row `phase_noise`; `tests/test_phasenoise.py` (the tail term against its closed form) |
 | R3-6 the locus places the landed design | fixed: loss and capacitance recalibrated from the loopgain and osc benches; the final point lies 0.007 pF from the frequency curve | `tests/test_locus.py`; `make locus` |
 | R3-7 ideal junction capacitors in the buffer | fixed: the followers sit in the substrate, body on vss | row `buffer_swing` |
 | R3-8 ammeter in the top level | fixed: removed; `startup` reads the bench supply's current | `blocks/ermlc.spice` |
+| R4-1 `make sim` on a clean clone | fixed: `make sim` builds the model and the merged extraction before the osc run | `make sim` and `make test` in a clean clone with an empty HOME (README, "Commands") |
+| R4-2 osc post hid power behind the frequency guard | fixed: every figure that can be read is printed, each refused figure prints as a value that fails its row; the planted fault `bias_balance_phase` is now caught by row `power` (45.7 mW at tt under the fault) | `tests/test_post.py` (drifting, growing and dead runs); the fault's run in CI |
+| R4-3 osc drift at sf, 1.89 V, -40 C | fixed at its cause: the drifting node was vtune, pulled through the varactor gates by the step of the tank's common mode from the start (0.6 V) to the oscillation (about 0.5 V) and recovering through the harness's 1 kohm and 9.8 pF; runs start at the oscillating common mode, last 40 ns and keep the last 26 ns | `make crossed` at sf and fs at both temperature ends (`doc/crossed.md`) |
+| R4-4 model spur 8 dB optimistic | improved: the model takes a high pass from the supply to the tail's source-gate voltage, fitted at 10 MHz; model and transistors agree within 3 dB at every corner (model -38.6 against transistors -40.7 dBc at ff_cold, so the model's stretch row is missed there) | bench `spur`, stretch rows `spur_transistor_stretch` and `spur_stretch`; datasheet spur table |
+| R4-5 tail noise sets the phase noise at the cold corners | met at tt, ss_hot and ss_cold, missed at ff_cold: the bias filter's corner went from about 0.8 MHz to about 6 kHz with a timed bypass; the tail part lies 13.0, 19.4, 10.2 and 3.1 dB under the tank part at tt, ss_hot, ss_cold and ff_cold, where the tail device's own channel noise is 73 % of what is left | row `phase_noise` (`pn` prints both parts); row `powerup_settle` (0.65 us worst) |
