@@ -11,24 +11,29 @@ class FitError(ValueError):
     """A waveform or a data set that a fit can't use."""
 
 
-def harmonic(time, x, frequency, cycles, order=1):
-    """Phasor of harmonic ORDER of x over the last CYCLES whole periods, and the mean over them.
-    The waveform is resampled on a uniform grid, because ngspice's time step is not uniform."""
+def resampled(time, x, frequency, periods, least=2):
+    """Uniform grid over the last PERIODS whole periods of x, the samples on it and its start.
+    ngspice's time step is not uniform, so every phasor fit works on this grid."""
     time = np.asarray(time, dtype=float)
     x = np.asarray(x, dtype=float)
-    if time.shape != x.shape or time.size < 2:
-        raise FitError("time and signal differ in length or hold under two points")
+    if time.shape != x.shape or time.size < least:
+        raise FitError(f"time and signal differ in length or hold under {least} points")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(x))):
         raise FitError("waveform holds NaN or inf")
     if np.any(np.diff(time) <= 0):
         raise FitError("time does not increase")
-    if frequency <= 0 or cycles < 1:
-        raise FitError("frequency and cycles must be positive")
-    start = time[-1] - cycles / frequency
+    if frequency <= 0 or periods < 1:
+        raise FitError("frequency and periods must be positive")
+    start = time[-1] - periods / frequency
     if start < time[0]:
-        raise FitError(f"record shorter than {cycles} cycles")
-    grid = np.linspace(start, time[-1], cycles * SAMPLES_PER_CYCLE, endpoint=False)
-    samples = np.interp(grid, time, x)
+        raise FitError(f"record shorter than {periods} periods")
+    grid = np.linspace(start, time[-1], periods * SAMPLES_PER_CYCLE, endpoint=False)
+    return grid, np.interp(grid, time, x), start
+
+
+def harmonic(time, x, frequency, cycles, order=1):
+    """Phasor of harmonic ORDER of x over the last CYCLES whole periods, and the mean over them."""
+    grid, samples, _ = resampled(time, x, frequency, cycles)
     phasor = 2 * np.mean(samples * np.exp(-2j * np.pi * order * frequency * grid))
     return phasor, float(np.mean(samples))
 
@@ -187,21 +192,7 @@ def high_pass(response, frequency):
 def tone(time, x, frequency, periods):
     """Phasor of the tone at frequency in x over its last whole periods, a constant and a
     straight-line drift fitted with it. Phase is against cos(2 pi frequency time)."""
-    time = np.asarray(time, dtype=float)
-    x = np.asarray(x, dtype=float)
-    if time.shape != x.shape or time.size < 3:
-        raise FitError("time and signal differ in length or hold under three points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(x))):
-        raise FitError("waveform holds NaN or inf")
-    if np.any(np.diff(time) <= 0):
-        raise FitError("time does not increase")
-    if frequency <= 0 or periods < 1:
-        raise FitError("frequency and periods must be positive")
-    start = time[-1] - periods / frequency
-    if start < time[0]:
-        raise FitError(f"record shorter than {periods} periods")
-    grid = np.linspace(start, time[-1], periods * SAMPLES_PER_CYCLE, endpoint=False)
-    samples = np.interp(grid, time, x)
+    grid, samples, start = resampled(time, x, frequency, periods, least=3)
     phase = 2 * np.pi * frequency * grid
     basis = np.column_stack([np.ones_like(grid), np.cos(phase), np.sin(phase),
                              (grid - start) * frequency / periods - 0.5])
