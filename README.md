@@ -126,7 +126,12 @@ cross-coupling swapped) is caught by LVS.
 
 Crossed corners (ss with low passives at 85 C, ff with high passives at -40 C, ff at 85 C and
 1.71 V, and sf and fs at both temperature ends) are one-off runs outside CI, by `make crossed`,
-recorded in `doc/crossed.md`.
+recorded in `doc/crossed.md`. There every judged row holds except `vmax_v` and `pre_vmax_v`,
+missed at the 1.89 V corners (up to 1.971 and 1.992 V) for the same reason as at ff_cold. At sf,
+1.89 V, -40 C every osc frequency now settles (2.4588 GHz at code 4, 0.85 V; coverage 71.0 MHz).
+The startup bench did not finish there: that record ran while a CI run shared the machine, and
+each of its runs passed the 30 minutes then allowed, so start-up and power-up are not measured
+at the crossed corners.
 
 Rows that are not met, parts not built yet and planted faults that are not caught are listed in
 `signoff/pending`, which CI prints. Design failures met so far, with cause and fix, are in

@@ -19,7 +19,7 @@ estimated wire loads.
 | DR8 pushing through the tail's VSD | met: at most 12.8 MHz/V (ff_cold) against 30 | row `pushing` at every corner |
 | DR9 CPU time of the benches | frequency runs start from a differential .ic; `tune` runs transients for two codes only; the extracted core is simulated with its fingers merged, about 20 times faster than Magic's netlist | CI wall time, printed at the end of `.ci/run` |
 | DR10 pushing read as 0 when a run failed | fixed: each supply run prints its own frequency; a missing, dead or identical pair fails | `tests/test_post.py` (`push_dead`, `push_missing`, `push_same` cases) |
-| DR11 crossed corners not simulated | run: every row holds at ss with low passives at 85 C, ff with high passives at -40 C and ff at 85 C and 1.71 V (coverage 56.9 MHz worst); function_tt, a typical-corner row, is printed there for information | `make crossed`, `doc/crossed.md` |
+| DR11 crossed corners not simulated | run, with sf and fs at both temperature ends added: every judged row holds except `vmax_v` and `pre_vmax_v` at the 1.89 V corners (1.971 and 1.992 V worst, the clock path's overshoot, pending); coverage 56.8 MHz worst (ff_caphigh_cold); startup was not measured there, because its runs passed the 30 minutes then allowed while CI shared the machine; function_tt, a typical-corner row, is printed there for information | `make crossed`, `doc/crossed.md` |
 | R2-1 loop gain counted varactor loss on the wrong side | fixed: Gm/(Re(Y) + Gm) with Gm from the device operating points | `tests/test_post.py`; own row `loop_gain_loaded_tank` at ss_hot (2.19 against 2) |
 | R3-1 off bank switches over their rating | fixed for the bank: off plates at mid-rail, grounding switches on the on plates (1.917 V worst at ff_cold before the clock path joined the top); row `vmax_v` is now missed at ff_cold (1.975 V) by the prescaler, see R4 below and `signoff/pending` | row `vmax_v` at every corner; a hand copy of the osc deck at ff_cold, code 0, read the off plates at 0.25 to 1.58 V |
 | R3-2 well junction and vtune impedance | fixed: the extraction carries the varactor wells (about 143 fF a side to vss); every bench drives vtune through 1 kohm and 9.8 pF (`benches/harness.spice`); the fixed MIM went from 30 to 19 um a side | row `function_tt` on the extracted core (2.4428 GHz) |
@@ -31,6 +31,6 @@ estimated wire loads.
 | R3-8 ammeter in the top level | fixed: removed; `startup` reads the bench supply's current | `blocks/ermlc.spice` |
 | R4-1 `make sim` on a clean clone | fixed: `make sim` builds the model and the merged extraction before the osc run | `make sim` and `make test` in a clean clone with an empty HOME (README, "Commands") |
 | R4-2 osc post hid power behind the frequency guard | fixed: every figure that can be read is printed, each refused figure prints as a value that fails its row; the planted fault `bias_balance_phase` is now caught by row `power` (45.7 mW at tt under the fault) | `tests/test_post.py` (drifting, growing and dead runs); the fault's run in CI |
-| R4-3 osc drift at sf, 1.89 V, -40 C | fixed at its cause: the drifting node was vtune, pulled through the varactor gates by the step of the tank's common mode from the start (0.6 V) to the oscillation (about 0.5 V) and recovering through the harness's 1 kohm and 9.8 pF; runs start at the oscillating common mode, last 40 ns and keep the last 26 ns | `make crossed` at sf and fs at both temperature ends (`doc/crossed.md`) |
+| R4-3 osc drift at sf, 1.89 V, -40 C | fixed at its cause: the drifting node was vtune, pulled through the varactor gates by the step of the tank's common mode from the start (0.6 V) to the oscillation (about 0.5 V) and recovering through the harness's 1 kohm and 9.8 pF; runs start at the oscillating common mode, last 40 ns and keep the last 26 ns; every osc frequency settles at sf, 1.89 V, -40 C (2.4588 GHz at code 4, 0.85 V) | `make crossed` at sf and fs at both temperature ends (`doc/crossed.md`) |
 | R4-4 model spur 8 dB optimistic | improved: the model takes a high pass from the supply to the tail's source-gate voltage, fitted at 10 MHz; model and transistors agree within 3 dB at every corner (model -38.6 against transistors -40.7 dBc at ff_cold, so the model's stretch row is missed there) | bench `spur`, stretch rows `spur_transistor_stretch` and `spur_stretch`; datasheet spur table |
 | R4-5 tail noise sets the phase noise at the cold corners | met at tt, ss_hot and ss_cold, missed at ff_cold: the bias filter's corner went from about 0.8 MHz to about 6 kHz with a timed bypass; the tail part lies 13.0, 19.4, 10.2 and 3.1 dB under the tank part at tt, ss_hot, ss_cold and ff_cold, where the tail device's own channel noise is 73 % of what is left | row `phase_noise` (`pn` prints both parts); row `powerup_settle` (0.65 us worst) |
