@@ -6,7 +6,8 @@ Each review worked concrete cases through the plan in one area: ordinary operati
 errors and mode changes (L), and the budgets (B). A second reading of the plan and the
 specification added case R2-1. A review of the first landing, which read the landed netlists
 and benches and reran single points by hand, added R3-1 to R3-8. A review of the drawn core and
-the model, held on a clean clone's CI run and on runs at skewed corners, added R4-1 to R4-5. Every finding below changed
+the model, held on a clean clone's CI run and on runs at skewed corners, added R4-1 to R4-5. A review of the plan for the band selection, with the model's tuning tables
+at the four corners, added DR12 to DR15. Every finding below changed
 the plan, a block or a bench. The last column names the test or run that covers it;
 ``doc/review.md`` gives its present status.
 
@@ -203,3 +204,43 @@ the plan, a block or a bench. The last column names the test or run that covers 
      - A filter corner ten times lower, with a fast-settle path at power-up.
      - Row ``phase_noise`` (``pn`` prints the tank and tail parts); ``startup`` prints the
        power-up settling.
+   * - DR12
+     - A check of 40 MHz of tuning range alone cannot tell a wrong code from a right one, and a
+       target of the plain channel frequency can leave less than 40 MHz. At tt, channel 39, a
+       target slipped to 2402 + k MHz picks code 4 instead of 3 and still leaves over 120 MHz
+       at each end. At ss_cold with the bank step 30 % wider, channel 8 keeps 39.1 MHz.
+     - L, B
+     - The logic bench predicts each trial's count and decision with the logic's own
+       arithmetic and requires that exact code, accepting the neighbouring decision only for a
+       trial within one count of its target. The target is 27 quarter counts (54 MHz) under
+       the channel.
+     - Row ``afc_bench`` (bench ``afc``) over 12 tuning tables and 40 channels, and the planted
+       fault ``afc_trial_bit``.
+   * - DR13
+     - A calibration hung when ``fdiv`` stopped. The window's closing never came back, so
+       ``busy``, ``hold`` and ``pre_en`` stayed high until reset. ``auto`` falling during a
+       calibration left the remaining trials counting the frequency of ``code_in``.
+     - L
+     - A timeout in the reference domain, a check that the window's opening came back, and
+       ``auto`` falling each end the calibration with ``error`` set and the previous code kept.
+     - Row ``afc_bench``: ``fdiv`` stopping in the first and the last window, a start with
+       ``fdiv`` still, ``auto`` falling.
+   * - DR14
+     - The closed loop's expected code could disagree with a correct design. At tt, channel 28,
+       the 0.8 V table gives code 4, but at the held 0.85 V code 4 reads 2443 to 2451 MHz, so
+       a correct loop picks code 3.
+     - O
+     - The expected code comes from the fitted model's own frequencies at 0.85 V with the
+       logic's arithmetic. The two channels of each corner keep their targets at least 16 MHz
+       from every code's frequency, and each trial's count is printed against its prediction.
+     - Rows ``afc_code_error`` and ``afc_cal_time`` (bench ``model``) at every corner.
+   * - DR15
+     - In one clock group STA pairs a reference edge with an ``fdiv`` edge 0.25 ns later,
+       because 31.25 and 5.75 ns share a 0.25 ns grid, so the crossings fail setup by
+       construction.
+     - B
+     - The two clocks are asynchronous groups that still allow paths, and each crossing is
+       bounded by one period of the receiving clock. The hold check is dropped on the
+       crossings, whose receivers are two-flop synchronizers or a count that is still when read.
+     - Rows ``afc_setup_slack``, ``afc_hold_slack`` and ``afc_violations`` (bench
+       ``afc_flow``), which fails unless each crossing is timed against its bound.

@@ -15,3 +15,6 @@ Every file here is written by this project for its tests. Nothing is taken from 
 | `clock_empty.txt`, `clock_garbled.txt` | small fixed files in the layout of a `wrdata` transient, committed as they are: an empty file and one with text in a number; the good clock waveforms (known swing, duty and division) are synthetic and written at test time into a temporary folder | `tests/test_clock.py` |
 | `pre_top_one.spice`, `pre_top_none.spice`, `pre_top_two.spice`, `pre_top_vss_first.spice` | small fixed top-level netlists, committed as they are: one prescaler instance, none, two, and one with vss as its first pin | `tests/test_clock.py` (the metered copy of the top) |
 | `pre_deck.sp` | a small fixed deck, committed as it is: one inverter stands in for the prescaler behind its ammeter | `tests/test_clock.py` |
+| `afc_tuning_*.csv` | small fixed tuning tables in the layout of `doc/tuning.csv`, committed as they are: a good one with round frequencies, one with a 0.85 V row removed, one with text in a number and an empty one | `tests/test_afc.py` |
+| `afc_output_*.txt` | small fixed logs in the layout of the logic bench's output, committed as they are: a good one, one without its `failures` line and one with text in a figure | `tests/test_afc.py` |
+| `afc_flow_*` | small fixed excerpts, committed as they are, in the layout of the flow's route log (whole and cut short), the detailed router's DRC report, and the output of `flow/afc/route_timing.tcl` (met, violated, unbounded and garbled timing) | `tests/test_afc_flow.py` |
