@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from ermlc import fit, freq, netlist, spice, spur  # noqa: E402
+from ermlc import afc, fit, freq, netlist, spice, spur  # noqa: E402
 from ermlc.spice import RunError as BenchError  # noqa: E402
 
 F_DRIVE = 2.44e9
@@ -48,6 +48,12 @@ GATE_PERIODS = 1
 
 CALIBRATION_STEPS = 2
 IREF = 160e-6  # the harness's reference current
+
+# closed loop of the band selection, vtune held mid-range
+LOOP_VTUNE = 0.85
+# A trial's count can miss its prediction by the window's phase (under one count) and by the
+# loop's coarser time step, so only a larger miss voids the expected code.
+COUNT_TOLERANCE = 1.5
 
 TRAN = "tran 2p {stop} 0 4p"
 START = ".ic v(xvco.tp)=1.1 v(xvco.tn)=0.1"
@@ -507,6 +513,46 @@ def spur_run(env, card_path, ripple_hz=RIPPLE_HZ, periods=SPUR_PERIODS, name="mo
     return deviation, level
 
 
+def closed_loop(env, card_path, model):
+    """(code error, longest start-to-done time in s) of the logic around the model for two
+    channels, each trial's count printed against the count that the model's frequency gives."""
+    parameters = afc.logic_parameters()
+    frequencies = {code: model[point_name(code, LOOP_VTUNE)] for code in CODES}
+    channels = afc.choose_channels(frequencies, parameters)
+    image = afc.compile_logic(env["dir"])
+    outcomes, times = [], []
+    for channel in channels:
+        trials, expected = afc.expected_trials(frequencies, channel, parameters)
+        print(f"channel {channel} ({afc.channel_hz(channel) / 1e6:.0f} MHz): compare at "
+              f"{afc.target_hz(channel, parameters) / 1e6:.0f} MHz, "
+              f"{afc.distance_hz(frequencies, channel, parameters) / 1e6:.1f} MHz from the "
+              f"nearest code, expected trials {' '.join(str(code) for code, _, _ in trials)}, "
+              f"expected code {expected}", flush=True)
+
+        # run the loop and read its trials
+        clock = time.monotonic()
+        deck = afc.loop_deck(env["header"], card_path, image, channel, env["vdd"], IREF,
+                             LOOP_VTUNE, env["corner"], START)
+        name = afc.vcd_name(channel)
+        spice.run(env, name.removesuffix(".vcd"), deck + afc.loop_control(env["osdi"], channel,
+                                                                         parameters),
+                  [name], analyses=1)
+        loop = afc.read_loop(env["dir"] / name)
+        for number, (code, count) in enumerate(loop["trials"], start=1):
+            predicted = afc.predicted_count(frequencies[code], parameters)
+            print(f"  trial {number}: code {code}, count {count}, predicted {predicted:.2f} "
+                  f"({count - predicted:+.2f})")
+            if abs(count - predicted) > COUNT_TOLERANCE:
+                raise BenchError(f"channel {channel}, trial {number}: count {count} against "
+                                 f"{predicted:.2f} from the model's frequency at code {code}")
+        print(f"  chosen code {loop['code']}, expected {expected}, start to done "
+              f"{loop['cal_s'] * 1e6:.3f} us, simulated in {time.monotonic() - clock:.0f} s",
+              flush=True)
+        outcomes.append((loop["code"], expected))
+        times.append(loop["cal_s"])
+    return afc.code_error(outcomes), max(times)
+
+
 def main():
     if len(sys.argv) != 2:
         raise BenchError("usage: model.py CONFIG")
@@ -548,11 +594,14 @@ def main():
               f"model {model[point] / 1e9:.5f} GHz, {(model[point] - f_fet) / f_fet * 100:+.3f} %")
     worst, where = fit.worst_error(transistors, model)
     print(f"largest error at {where}")
+    code_error, cal_time = closed_loop(env, card_path, model)
 
     _, level = spur_run(env, card_path)
     print(f"bench done in {time.monotonic() - clock:.0f} s")
     print(f"ftune_err_pct = {worst:.4f}")
     print(f"spur_dbc = {level:.2f}")
+    print(f"afc_code_error = {code_error:d}")
+    print(f"afc_cal_us = {cal_time * 1e6:.3f}")
 
 
 if __name__ == "__main__":

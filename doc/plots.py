@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots: start-up envelope and phase-noise contributors"""
+"""Datasheet plots: start-up envelope, phase-noise contributors and band-selection timing"""
 
 import argparse
 import math
@@ -17,7 +17,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from ermlc import freq, startup  # noqa: E402
+from ermlc import afc, freq, startup  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 POINTS = startup.POINTS
@@ -36,6 +36,10 @@ SHARE_TOLERANCE = 0.6
 SCALAR = re.compile(r"^(\w+) = (\S+)$")
 SHARE = re.compile(r"^noise share\s+(\S+)%\s+(.+?)\s*$")
 PN_KEYS = ("code", "vtune_v", "f0_ghz", "l3m_tank_dbc", "l3m_tail_dbc", "l3m_dbc")
+AFC_SIZE_INCHES = (10.0, 5.0)
+AFC_DPI = 80
+AFC_TAIL_US = 0.3
+PLOTS = ("startup", "pn", "afc")
 
 
 class InputError(RuntimeError):
@@ -218,9 +222,67 @@ def plot_pn(spec, out):
     save(figure, out / "pn_contributors.png")
 
 
-def save(figure, path):
+def level_steps(events, name, stop):
+    """(times, 0/1 levels) of one signal for a step plot up to stop."""
+    times, levels = [], []
+    for when, level in events[name]:
+        if level not in "01":
+            raise InputError(f"{name} is {level} at {when * 1e9:.3f} ns")
+        times.append(when)
+        levels.append(int(level))
+    return np.append(times, stop), np.append(levels, levels[-1])
+
+
+def plot_afc(spec, out):
+    folder = spec / "model" / "tt"
+    records = sorted(folder.glob("afc_loop_ch*.vcd"))
+    if not records:
+        raise InputError(f"{folder}: no closed-loop record; run the model bench at tt")
+    loop = afc.read_loop(records[0])
+    events, stop = loop["events"], loop["done"] + AFC_TAIL_US * 1e-6
+    channel = int(records[0].stem.removeprefix("afc_loop_ch"))
+    print(f"band selection: channel {channel}, trials "
+          + ", ".join(f"code {code} count {count}" for code, count in loop["trials"])
+          + f", code {loop['code']}, {loop['cal_s'] * 1e6:.3f} us", flush=True)
+
+    # build the traces
+    code_times, codes = afc.bus_series(events, "code", afc.BITS)
+    count_times, counts = afc.bus_series(events, "count", afc.COUNT_BITS)
+    traces = [("code", np.append(code_times, stop), np.append(codes, codes[-1])),
+              ("count", np.append(count_times, stop), np.append(counts, counts[-1])),
+              ("busy", *level_steps(events, "busy", stop)),
+              ("done", *level_steps(events, "done", stop))]
+
+    figure, axes = plt.subplots(len(traces), 1, sharex=True, figsize=AFC_SIZE_INCHES,
+                                gridspec_kw={"height_ratios": [2, 2, 1, 1]})
+    for axis, (name, times, values) in zip(axes, traces):
+        axis.step(np.asarray(times) * 1e6, values, where="post", color="tab:blue", linewidth=1)
+        axis.set_ylabel(name, rotation=0, ha="right", va="center")
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_yticks(range(2 ** afc.BITS))
+    axes[0].tick_params(axis="y", labelsize=7)
+    for axis in axes[2:]:
+        axis.set_yticks([0, 1])
+        axis.set_ylim(-0.2, 1.3)
+
+    # mark each trial's count where its decision is taken
+    ends = [when for when, value in zip(*afc.bus_series(events, "code", afc.BITS))
+            if loop["start"] < when <= loop["done"]]
+    for end, (code, count) in zip(ends, loop["trials"]):
+        axes[1].annotate(f"{count} at code {code}", (end * 1e6, count), fontsize=8,
+                         xytext=(-4, 4), textcoords="offset points", ha="right")
+    axes[1].set_ylim(0, max(counts) * 1.25)
+    axes[-1].set_xlim(0, stop * 1e6)
+    axes[-1].set_xlabel("time (us)")
+    axes[0].set_title(f"Band selection around the model at tt, channel {channel}: "
+                      f"start at {loop['start'] * 1e6:.2f} us, done after "
+                      f"{loop['cal_s'] * 1e6:.2f} us", fontsize=10)
+    save(figure, out / "afc_timing.png", AFC_DPI)
+
+
+def save(figure, path, dpi=DPI):
     figure.tight_layout()
-    figure.savefig(path, dpi=DPI, metadata={"Software": None})
+    figure.savefig(path, dpi=dpi, metadata={"Software": None})
     plt.close(figure)
     size = path.stat().st_size
     if size > MAX_BYTES:
@@ -233,12 +295,19 @@ def main():
     parser.add_argument("spec", nargs="?", default=str(ROOT / "build" / "signoff" / "ermlc" / "spec"),
                         help="spec folder of a signoff run (default: the last ermlc run)")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNG files")
+    parser.add_argument("--plot", choices=PLOTS, action="append",
+                        help="draw only this plot (repeatable; default: all)")
     arguments = parser.parse_args()
     spec, out = Path(arguments.spec), Path(arguments.out)
     if not spec.is_dir():
         raise InputError(f"{spec}: no such folder; run signoff run signoff/ermlc.toml first")
-    plot_startup(spec, out)
-    plot_pn(spec, out)
+    chosen = arguments.plot or PLOTS
+    if "startup" in chosen:
+        plot_startup(spec, out)
+    if "pn" in chosen:
+        plot_pn(spec, out)
+    if "afc" in chosen:
+        plot_afc(spec, out)
 
 
 if __name__ == "__main__":
