@@ -7,6 +7,7 @@
 # make locus   the Cv-Wn design locus: sizes and doc/locus.png
 # make crossed the rows at crossed corners, outside CI, into doc/crossed.md
 # make model   compile the Verilog-A model (OpenVAF) into build/model
+# make logic   compile and synthesise the band-selection logic (Icarus, Yosys) into build/logic
 # make records the model's tuning curves and spur against ripple frequency, into doc/
 # make datasheet  the datasheet's generated tables and plots from the last signoff run
 
@@ -33,7 +34,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: check model extract signoff pending
+test: check model extract logic signoff pending
 
 locus:
 	$(PYTHON) -m ermlc.locus --out doc/locus.png
@@ -95,3 +96,12 @@ records: model extract
 datasheet:
 	$(PYTHON) doc/datasheet.py build/signoff/ermlc/spec/values.csv
 	$(PYTHON) doc/plots.py build/signoff/ermlc/spec
+
+.PHONY: logic
+
+# Band-selection logic: compiled for Icarus and synthesised by Yosys, so a source that either
+# tool refuses stops the run before the benches
+logic:
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -o build/logic/ermlc_afc.vvp rtl/ermlc_afc.sv
+	yosys -q -l build/logic/synth.log -p "read_slang rtl/ermlc_afc.sv; synth -top ermlc_afc; check -assert; stat"

@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import math
 import os
 import re
 import subprocess
@@ -11,6 +10,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ermlc.numbers import finite  # noqa: E402
+
 RTL = ROOT / "rtl" / "ermlc_afc.sv"
 BENCH = ROOT / "benches" / "afc_tb.sv"
 RESET_BENCH = ROOT / "benches" / "afc_reset_tb.sv"
@@ -32,13 +35,7 @@ class BenchError(Exception):
 
 
 def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{where}: '{text}' is not finite")
-    return value
+    return finite(text, where, BenchError)
 
 
 def read_tuning(path):

@@ -1,6 +1,5 @@
 # Band-selection logic through the stock flow
 
-import math
 import os
 import re
 import shutil
@@ -10,6 +9,10 @@ import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ermlc import numbers  # noqa: E402
+
 FLOW_DIR = ROOT / "flow" / "afc"
 CONFIG = FLOW_DIR / "config.mk"
 SDC = FLOW_DIR / "constraint.sdc"
@@ -36,13 +39,7 @@ class ReportError(ValueError):
 
 
 def finite(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ReportError(f"{what}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise ReportError(f"{what}: '{text}' is not finite")
-    return value
+    return numbers.finite(text, what, ReportError)
 
 
 def section(text, name):

@@ -46,6 +46,13 @@ LABELS = {
     "pre_standby": "Prescaler supply current with pre_en low",
     "pre_vmax_v": "Largest VGS, VGD or VDS in the running prescaler",
     "power_calibrating": "Supply power, en and pre_en high",
+    "afc_code_error": "Band selection around the model, code error, 2 channels",
+    "afc_cal_time": "Band selection around the model, start to done",
+    "afc_bench": "Failed checks of the logic bench on the model's tables",
+    "afc_reset": "Unknown logic outputs after reset",
+    "afc_setup_slack": "Routed logic, worst setup slack, 5 % derate",
+    "afc_hold_slack": "Routed logic, worst hold slack, 5 % derate",
+    "afc_violations": "Routed logic, routing and antenna violations",
 }
 
 VIEWS = {"configured": "drawn layout", "extracted": "extracted layout", "model": "model"}

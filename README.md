@@ -8,7 +8,9 @@ a complementary cross-coupled LC VCO covering 2.402 to 2.483 GHz after bank sele
 buffer gives rail-to-rail clocks `ckp ckn` to your synthesizer's divider, and a divide-by-16
 prescaler, on only while `pre_en` is high, gives `fdiv` at CMOS levels for the band selection
 to count. The bias comes from a reference current that you sink from `iref` (160 uA). A
-Verilog-A model of the oscillator, fitted at each corner from block benches, comes with it.
+Verilog-A model of the oscillator, fitted at each corner from block benches, comes with it, and
+so does `ermlc_afc`, band-selection logic in SystemVerilog for sky130_fd_sc_hd that picks the
+bank code for a channel by counting `fdiv` against a 32 MHz reference.
 
 The datasheet, `doc/datasheet.md`, is the document to read first when you integrate ermlc: pins,
 operating conditions, electrical characteristics over the corners, the phase-noise estimate and
@@ -82,6 +84,13 @@ transistors. tt is 1.8 V and 27 C, ss_hot 1.71 V and 85 C, ss_cold 1.71 V and -4
 | model_agreement | model against transistors, every code at vtune 0.2, 0.85 and 1.5 V (%) | 0.23 | 0.20 | 0.30 | 0.29 | at most 0.5 | met (model) |
 | spur_stretch | model spur from 10 mV of 10 MHz supply ripple, code 4, 0.85 V (dBc) | -52.4 | -59.2 | -46.6 | -38.6 | at most -40 | missed at ff_cold (stretch, model) |
 | spur_transistor_stretch | the same on the transistors (dBc) | -49.5 | -61.3 | -44.5 | -40.7 | at most -40 | met (stretch) |
+| afc_code_error | band selection in closed loop around the fitted model, chosen less expected code, 2 channels | 0 | 0 | 0 | 0 | 0 | met (model) |
+| afc_cal_time | the same, start to done (us) | 7.80 | 7.80 | 7.80 | 7.80 | at most 12 | met (model) |
+| afc_bench | failed checks of the logic bench, once (12 tuning tables, 40 channels, special cases) | 0 | | | | 0 | met (model tables) |
+| afc_reset | unknown output bits after reset, once | 0 | | | | 0 | met |
+| afc_setup_slack | routed logic, worst of the slow and fast Liberty corners, 5 % derate, once (ns) | 1.66 | | | | at least 0 | met |
+| afc_hold_slack | the same, hold (ns) | 0.17 | | | | at least 0 | met |
+| afc_violations | routing DRC and antenna violations of the routed logic, once | 0 | | | | 0 | met |
 
 The osc points are code 4 at vtune 0.2, 0.85 and 1.5 V and codes 0 and 7 at 0.85 V; the dbuf and
 pre points are codes 0 and 7 at vtune 0.2 and 1.5 V (2.29 to 2.61 GHz here), and pre adds a run
@@ -114,7 +123,9 @@ source-gate voltage), writes the parameter set into its run folder, and then run
 the transistors at every code at vtune 0.2, 0.85 and 1.5 V. The model's spur reads 3 dB
 pessimistic at ff_cold and within 2.5 dB of the transistors elsewhere.
 
-Three faults are planted as patches in `tests/faults/`, and CI runs each on a copy.
+Four faults are planted as patches in `tests/faults/`, and CI runs each on a copy.
+`afc_trial_bit` (the trial bit kept and cleared the wrong way round in the first two trials of
+the band selection) is caught by `afc_bench`.
 `buffer_gate_bias` (the followers' gate bias tied to vss) is caught by `buffer_swing`.
 `bank_bit_order` (the bank bits wired in reverse order in the top) is caught by
 `model_agreement`, because the model takes its bank from `ermlc_bank` alone.
@@ -150,6 +161,7 @@ Rows that are not met, parts not built yet and planted faults that are not caugh
 | `ermlc_dbuf` | `blocks/ermlc_dbuf.spice` | `vdd vss tp tn en ckp ckn` | divider-facing buffer: AC-coupled self-biased inverters, a second inverter with weak cross-coupled inverters for 180 degrees, output inverters; headed off by `en` with its outputs at vss |
 | `ermlc_pre` | `blocks/ermlc_pre.spice` | `vdd vss ckp ckn pre_en fdiv` | divide-by-16 prescaler: four static transmission-gate master-slave divide-by-2 stages, held still by NAND gates while `pre_en` is low, and an output buffer |
 | `ermlc_ind` | `blocks/ermlc_ind.spice` | `tp tn` | the lumped inductor: 1.34 nH, series loss with tc1 3.5e-3/K |
+| `ermlc_afc` | `rtl/ermlc_afc.sv` | `clk_ref rst_n auto start channel[5:0] code_in[2:0] fdiv code[2:0] pre_en hold busy done error` | band selection in SystemVerilog: successive approximation over the bank bits against the `fdiv` count, soft IP beside the oscillator |
 
 The IP has no feedback amplifier and no self-biased block: the bias is mirrored from the
 current you sink from `iref`. So no stability row and no bias start-up row apply, and the
@@ -168,6 +180,37 @@ The divider-facing buffer is on while `en` is high and draws about 0.55 mA at tt
 the osc bench's supply power when it joined the top). Its coupling capacitors put about 4 fF
 differential on the tank (a 1.6 MHz shift of code 4 at tt), which the fixed MIM pair takes back. The
 prescaler draws 0.23 to 0.32 mA while `pre_en` is high and under 0.01 uA while it is low.
+
+## Band selection
+
+`ermlc_afc` gives the oscillator a second mode. In manual mode (`auto` low) the bank code follows
+`code_in`, so you set it as on the pins alone. In automatic mode a rising edge of `start` begins
+a calibration. `hold` asks your synthesizer to hold `vtune` at 0.85 V and `pre_en` runs the
+prescaler. Three successive-approximation trials, one per bank bit, then each count `fdiv` over 64
+cycles of the 32 MHz reference (one count is 8 MHz) and keep their bit while four times the
+count is at least 1201 + channel - 27. That is the channel frequency less 54 MHz, which keeps
+each channel where its code's tuning range covers it best. `done` rises after about 7.8 us. A
+calibration ends with `error` set and the previous code kept when `auto` falls or `fdiv` stops.
+The datasheet gives the ports, the sequence and its timing diagram.
+
+The band selection is checked on the model, not on transistors. Bench `afc` runs the logic in
+Icarus against the model's tuning tables (`doc/tuning.csv`, from `make records`) at the four
+corners and with the bank step 30 % wider and narrower. For every channel from 0 to 39 it requires
+the code that the logic's own arithmetic predicts, and checks that each chosen code keeps 40 MHz
+of tuning range at both ends (at least 80.2 MHz above and 73.2 MHz below over the 12 tables). It
+also runs manual mode, a start while busy, `auto` falling, `fdiv` stopping in a window, a start
+with `fdiv` still and a reset test. The model bench closes the loop: the logic runs in ngspice's
+Icarus bridge against the Verilog-A model fitted at that corner, with `vtune` held at 0.85 V and
+`fdiv` taken from the model's tank through four toggle flip-flops, for two channels whose compare
+frequencies lie at least 16 MHz from every code's frequency. Each trial's count is printed
+against the count that the model's frequency predicts (within 0.76 counts at every corner).
+
+Bench `afc_flow` takes the logic through the kit's stock OpenROAD flow on sky130hd
+(`flow/afc/`), then times the routed design with OpenSTA at the slow and fast Liberty corners
+with a 5 % derate. The reference and `fdiv` clocks are asynchronous groups, and each crossing is
+bounded by one period of its receiving clock. The routed block holds 290 standard cells (3029 um2
+of cells in a core of 5921 um2, die 82.4 by 82.4 um). Integrators synthesize the RTL with their
+own digital domain, so these figures are a reference run, not a hard macro.
 
 ## Layout
 
@@ -234,22 +277,24 @@ make layout    # draw the core into build/layout/ermlc_core.gds
 make extract   # extract it and merge its fingers for the benches
 make crossed   # the rows at crossed corners, into doc/crossed.md (outside CI)
 make model     # compile model/ermlc_vco.va with OpenVAF into build/model
+make logic     # compile (Icarus) and synthesise (Yosys) the band-selection logic
 make records   # model tuning curves and spur against ripple frequency, into doc/ (outside CI)
 make datasheet # refresh the datasheet's tables and plots from the last signoff run
 make layout-png  # doc/core_layout.png
 ```
 
 `make test` is the test command that CI runs (`.ci/run`): `make check`, `make model`,
-`make extract`, then `signoff run` on every configuration in `signoff/`, then the pending list.
+`make extract`, `make logic`, then `signoff run` on every configuration in `signoff/`, then the pending list.
 `.ci/run` prints its wall time at the end. The merged extraction simulates about as fast as the schematic did; Magic's netlist as written
 would have made every transient about 20 times slower. One bench at one corner:
 `signoff sim signoff/ermlc.toml BENCH --corner tt` (benches: osc, tune, startup, loopgain, pn,
-push, spur, model, dbuf, pre).
+push, spur, model, dbuf, pre; afc and afc_flow run once, without corners).
 
 `make sim` builds the compiled model and the merged extraction that the configuration names,
 then runs the osc bench at tt. On a clean clone it needs the same tools as `make test`.
 
-You need ngspice, Magic, netgen, KLayout and OpenVAF, the sky130A kit under `$PDK_ROOT`, Python 3 with
+You need ngspice (with its Icarus bridge `ivlng`), Magic, netgen, KLayout, OpenVAF, Icarus
+Verilog, Yosys, OpenROAD with its stock flow under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3 with
 the packages in `requirements.txt`, and `signoff`, the sign-off command installed on this
 machine: it runs the benches at every corner and holds each figure to the locked limits in
 `signoff/ermlc.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
@@ -258,7 +303,8 @@ means that everything that failed is on the pending list.
 ## Files
 
 ```
-benches/   ngspice decks, the shared harness and the command benches (tune, pn, loopgain, model)
+benches/   ngspice decks, the shared harness, the command benches (tune, pn, loopgain, model,
+           afc, afc_flow) and the band selection's testbenches
 blocks/    one subcircuit a file
 doc/       datasheet and its generators, design review, review status, failures, crossed
            corners, model records, plots
@@ -267,6 +313,8 @@ ermlc/     product Python: frequency and amplitude, phase-noise estimate, bench 
 layout/    the core's Magic script and its plot generator
 model/     the Verilog-A model and its subcircuit wrapper
 signoff/   configurations, locked limits, pending list
+flow/      the band selection's configuration, constraints and timing script for the stock flow
+rtl/       the band-selection logic
 sweeps/    the crossed-corner configuration and its table generator, the model records
 tests/     pytest; tests/cases/ holds inputs the project writes, tests/faults/ planted bugs
 ```

@@ -9,7 +9,8 @@ source followers buffer the tank into 50 fF a side. After you select a bank code
 2.402 to 2.483 GHz with at least 20 MHz to spare at each end, at every corner. A second,
 divider-facing buffer gives rail-to-rail clocks `ckp` and `ckn` for your synthesizer's divider,
 and a divide-by-16 prescaler gives `fdiv`, at most 174 MHz at CMOS levels, while `pre_en` is
-high.
+high. The band-selection logic `ermlc_afc`, synthesizable SystemVerilog for sky130_fd_sc_hd,
+counts `fdiv` against a 32 MHz reference and picks the bank code for the channel you ask for.
 
 The quad, the tail with its mirror reference and the varactors form the drawn core
 (`ermlc_core`, Magic with the PDK's device generators). The bias, bank, buffer, divider buffer
@@ -63,8 +64,9 @@ ff at 85 C and 1.71 V, sf and fs at both temperature ends) are recorded in `doc/
 
 Sink 160 uA from `iref`, set the bank code, then raise `en`. The oscillation reaches 90 % of its
 steady amplitude within the time of row `startup_time`, and you can then close your
-synthesizer's loop on `vtune`, clocking its divider from `ckp` and `ckn`. Keep `pre_en` low. The
-band-selection logic that will count `fdiv` is not part of this release, so you choose the code. The table gives the
+synthesizer's loop on `vtune`, clocking its divider from `ckp` and `ckn`. Keep `pre_en` low
+outside a calibration. You can set the code yourself, or let `ermlc_afc` choose it before each
+lock (section "Band selection"). The table gives the
 code that the tune bench picks at each corner and the frequency at both ends of `vtune` for that
 code (transients of the tune bench, `signoff run signoff/ermlc.toml`, extracted core).
 
@@ -305,6 +307,107 @@ At ff_cold the clock path's edges push 1.8 V devices past their 1.95 V rating: 1
 held prescaler (row `vmax_v`) and 1.987 V on the running one (row `pre_vmax_v`). Both rows are
 open. At the other corners the worst device reads at most 1.893 V.
 
+## Band selection
+
+`ermlc_afc` (`rtl/ermlc_afc.sv`) chooses the bank code for you. It is soft IP in synthesizable
+SystemVerilog for sky130_fd_sc_hd, which you synthesize with the rest of your digital domain and
+wire to the oscillator's `b0` to `b2`, `pre_en` and `fdiv`. It has two modes. In manual mode
+(`auto` low) `code` follows `code_in`, so you set the bank as on the pins alone. In automatic mode
+(`auto` high) a calibration, started before each synthesizer lock, counts the oscillator against
+your 32 MHz reference and sets the code for the channel that you ask for.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| `clk_ref` | input | 1 | 32 MHz reference clock. Every port except `fdiv` is synchronous to it |
+| `rst_n` | input | 1 | Asynchronous reset, active low. Release it synchronously to `clk_ref` while `pre_en` is low |
+| `auto` | input | 1 | High selects automatic mode. Falling during a calibration ends it with `error` |
+| `start` | input | 1 | A rising edge in automatic mode starts a calibration. Ignored while `busy` or with `auto` low |
+| `channel` | input | 6 | Channel k, for 2402 + 2k MHz. Sampled at the start |
+| `code_in` | input | 3 | Bank code in manual mode |
+| `fdiv` | input | 1 | The prescaler's output, f0/16 |
+| `code` | output | 3 | Bank code, to `b2 b1 b0` |
+| `pre_en` | output | 1 | Runs the prescaler, high while `busy` |
+| `hold` | output | 1 | Asks your synthesizer to hold `vtune` at mid-range (0.85 V), high while `busy` |
+| `busy` | output | 1 | A calibration is running |
+| `done` | output | 1 | The last calibration ended with a new code. Cleared by the next start |
+| `error` | output | 1 | The last calibration was abandoned and the code kept. Cleared by the next start |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| `SETTLE_CYCLES` | 16 | `clk_ref` cycles after each code change before counting (0.5 us) |
+| `WINDOW_CYCLES` | 64 | Counting window (2 us), so one count is 16 x 32 MHz / 64 = 8 MHz of oscillator frequency |
+| `TIMEOUT_CYCLES` | 8 | `clk_ref` cycles allowed for the window's closing to come back (250 ns) |
+| `OFFSET` | 27 | Quarter counts (2 MHz each) taken off the channel's target |
+
+### Calibration sequence
+
+1. Set `channel`, raise `auto` and give `start` a rising edge. `busy`, `hold` and `pre_en` rise,
+   and `done` and `error` clear.
+2. Three trials follow, one per bank bit from `b2` down. Each trial sets its bit, waits
+   `SETTLE_CYCLES`, then counts rising edges of `fdiv` over `WINDOW_CYCLES`. The bit is kept
+   while four times the count is at least 1201 + channel - `OFFSET`, that is while the
+   oscillator at 0.85 V is at or above the channel frequency less 54 MHz.
+3. After the third trial `busy`, `hold` and `pre_en` fall and `done` rises. The code holds until
+   the next calibration, and you can release `vtune` and lock.
+
+A calibration takes about 250 cycles of `clk_ref`, 7.80 us at most in the logic bench and in
+the closed loop (the limit is 12 us). The counter runs in the `fdiv` domain. The window enters that domain
+through two flops, and the count is read only after the window's closing has come back through
+two `clk_ref` flops, so no count is read while it changes.
+
+A calibration is abandoned, with `busy`, `hold` and `pre_en` low, `error` high and the previous
+code kept, when `auto` falls, when the window's opening never comes back (`fdiv` still, for
+example with `en` low), or when its closing has not come back within `TIMEOUT_CYCLES` (the
+oscillator stopped during the window).
+
+The offset places each channel in the code whose range covers it best. The oscillator's range
+below its 0.85 V frequency is 71 to 140 MHz and above it 138 to 174 MHz (model tuning records),
+so the target sits 54 MHz under the channel. Over the model's tuning tables at the four corners,
+and the same tables with the bank step 30 % wider and narrower, every channel from 0 to 39 then
+keeps at least 80.2 MHz of tuning range above and 73.2 MHz below, and any `OFFSET` from 2 to 45
+keeps the 40 MHz that the logic bench requires (`python3 benches/afc.py`, which reads
+`doc/tuning.csv`).
+
+The diagram shows a calibration for channel 6 in the closed loop around the model at tt. Trial 1
+(code 4) counts 306, so bit 2 is kept. Trial 2 (code 6) counts 297, so bit 1 is kept. Trial 3
+(code 7) counts 293, under the target of 1180 quarter counts, so bit 0 is cleared and the
+result is code 6.
+
+![Band selection timing](afc_timing.png)
+
+### Verification and implementation
+
+The band selection is checked on the model, not on transistors. The logic bench (`afc`, Icarus)
+runs every channel from 0 to 39 on each of the 12 tuning tables and requires the exact code that
+the logic's arithmetic predicts, accepting the neighbouring decision only for a trial within one
+count of its target. It also runs manual mode, a start while busy, `auto` falling, `fdiv`
+stopping in a window and a start with `fdiv` still, and a reset test that fails on any unknown
+output. The closed loop runs the logic through ngspice's Icarus bridge against the Verilog-A
+model fitted at each corner.
+
+The reference run of the kit's stock OpenROAD flow on sky130hd (`afc_flow`, `signoff run
+signoff/ermlc.toml`) gives the block below, timed with OpenSTA on the routed design at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate. The two
+clocks are asynchronous, and the constraints bound each crossing by one period of the receiving
+clock (`flow/afc/constraint.sdc`).
+
+| Figure | Value |
+|---|---|
+| Standard cells | 290 (fill, decap and tap cells not counted) |
+| Cell area | 3029 um2 |
+| Core | 5921 um2, 51 % used |
+| Die | 82.4 by 82.4 um |
+| Worst setup slack | 1.66 ns (slow corner, the `fdiv` counter) |
+| Worst hold slack | 0.17 ns (fast corner, the `window` flop) |
+| Routing and antenna violations | 0 |
+
+In the closed loop every trial's count lies within 0.76 counts of the count that the model's
+frequency predicts, and each corner picks the expected code for both of its channels.
+
+| Corner | Channel | Trial codes | Counts | Code |
+|---|---|---|---|---|
+CLOSED_LOOP_ROWS
+
 ## Behavioural model
 
 `model/ermlc_vco.va` is a Verilog-A model of the oscillator for system simulation, written with
@@ -512,7 +615,9 @@ outputs are in `build/signoff/ermlc/` (`report.json`, `spec/values.csv`, and eac
 folders under `spec/BENCH/CORNER/`), unless another run is named. The core is simulated from
 its extracted layout (capacitance only, fingers merged per schematic unit by `make extract`),
 the bias, bank, buffer, divider buffer and prescaler from their schematics with junction areas
-and estimated wire loads. The figures quoted from the design review and doc/failures.md are earlier runs on the views
+and estimated wire loads. The band selection's figures come from the same run: bench `afc`
+(the logic in Icarus against `doc/tuning.csv`), bench `afc_flow` (the stock OpenROAD flow and
+OpenSTA) and the closed loop inside bench `model`. The figures quoted from the design review and doc/failures.md are earlier runs on the views
 named there.
 
 To refresh the generated parts after a new run, run these from the project's root with the

@@ -359,3 +359,22 @@ schematic.
   amplitude's settling moves the common mode.
 - Fix 2: the osc, push and tune transients last 40 ns and keep the last 26 ns. `osc`, `push`
   and `tune` at ss_hot then read settled frequencies (2.4110 GHz at code 4, 0.85 V).
+
+## Clock crossings of the band selection untimed in asynchronous groups
+- Seen: OpenSTA on the routed `ermlc_afc` (bench `afc_flow`): with `set_clock_groups
+  -asynchronous` and a `set_max_delay` on each crossing, `report_checks` from `window` to `win_1`
+  found no path at all, so the bounds of one receiving period were never checked.
+- Cause: asynchronous groups make every crossing a false path, and a false path takes
+  precedence over `set_max_delay`.
+- Fix: the groups carry `-allow_paths`, each crossing has `set_max_delay -ignore_clock_latency`
+  and `set_false_path -hold`. The bench fails unless each of the three crossings is reported
+  against its bound (5.75 or 31.25 ns).
+
+## Band-selection loop slower than planned
+- Seen: the closed loop in the model bench (`signoff sim signoff/ermlc.toml model --corner tt`):
+  55 to 76 s of simulation a channel against about 45 s planned, 861 s for the whole bench at tt.
+- Cause: d_cosim hands control to Icarus at every accepted time step (about 150,000 a
+  microsecond at 4 ps), and ngspice lowers trtol to 1 once XSPICE devices are present.
+- Fix: trtol back at 7 and time steps of at most 8 ps in the loop only, which moves the frequency
+  by about 0.06 % (a fifth of a count). Each channel still takes about a minute, so the model
+  bench's limit is 45 minutes.

@@ -34,3 +34,7 @@ estimated wire loads.
 | R4-3 osc drift at sf, 1.89 V, -40 C | fixed at its cause: the drifting node was vtune, pulled through the varactor gates by the step of the tank's common mode from the start (0.6 V) to the oscillation (about 0.5 V) and recovering through the harness's 1 kohm and 9.8 pF; runs start at the oscillating common mode, last 40 ns and keep the last 26 ns; every osc frequency settles at sf, 1.89 V, -40 C (2.4588 GHz at code 4, 0.85 V) | `make crossed` at sf and fs at both temperature ends (`doc/crossed.md`) |
 | R4-4 model spur 8 dB optimistic | improved: the model takes a high pass from the supply to the tail's source-gate voltage, fitted at 10 MHz; model and transistors agree within 3 dB at every corner (model -38.6 against transistors -40.7 dBc at ff_cold, so the model's stretch row is missed there) | bench `spur`, stretch rows `spur_transistor_stretch` and `spur_stretch`; datasheet spur table |
 | R4-5 tail noise sets the phase noise at the cold corners | met at tt, ss_hot and ss_cold, missed at ff_cold: the bias filter's corner went from about 0.8 MHz to about 6 kHz with a timed bypass; the tail part lies 13.0, 19.4, 10.2 and 3.1 dB under the tank part at tt, ss_hot, ss_cold and ff_cold, where the tail device's own channel noise is 73 % of what is left | row `phase_noise` (`pn` prints both parts); row `powerup_settle` (0.65 us worst) |
+| DR12 a margin check alone cannot tell a wrong code | met: the logic bench requires the exact code that the logic's arithmetic predicts for each of 40 channels on 12 tuning tables (the neighbouring decision only within one count of the target, 105 such trials), and the target sits 27 quarter counts (54 MHz) under the channel; least tuning range kept 80.2 MHz above and 73.2 MHz below, against 40 (any offset from 2 to 45 quarter counts keeps 40 MHz) | row `afc_bench` (bench `afc`, `python3 benches/afc.py`); planted fault `afc_trial_bit` |
+| DR13 calibration hangs when fdiv stops | fixed: a timeout of 8 reference cycles after the window closes, a check that the window's opening came back, and `auto` falling each end the calibration with `error` set and the previous code kept | row `afc_bench`: fdiv stopping in the first and the last window, a start with fdiv still, auto falling |
+| DR14 closed loop's expected code | met at every corner: the expected code comes from the fitted model's frequencies at 0.85 V with the logic's arithmetic, the two channels keep their compare frequencies at least 16 MHz from every code, and every trial's count lies within 0.76 of its prediction | rows `afc_code_error` (0) and `afc_cal_time` (7.80 us) in bench `model` |
+| DR15 crossings fail setup in one clock group | fixed: asynchronous groups with `-allow_paths`, each crossing bounded by one period of its receiving clock; without `-allow_paths` the crossings were not timed at all (doc/failures.md) | rows `afc_setup_slack` (1.66 ns), `afc_hold_slack` (0.17 ns) and `afc_violations` (0), bench `afc_flow` |
