@@ -46,6 +46,7 @@ LABELS = {
     "pre_standby": "Prescaler supply current with pre_en low",
     "pre_vmax_v": "Largest VGS, VGD or VDS in the running prescaler",
     "power_calibrating": "Supply power, en and pre_en high",
+    "powerup_settle": "Bias settled after the supply reaches 90 %",
     "afc_code_error": "Band selection around the model, code error, 2 channels",
     "afc_cal_time": "Band selection around the model, start to done",
     "afc_bench": "Failed checks of the logic bench on the model's tables",
@@ -56,6 +57,17 @@ LABELS = {
 }
 
 VIEWS = {"configured": "drawn layout", "extracted": "extracted layout", "model": "model"}
+
+# The band selection's rows run the logic, never the transistors
+LOGIC_VIEWS = {
+    "afc_code_error": "logic around the model",
+    "afc_cal_time": "logic around the model",
+    "afc_bench": "logic on the model's tables",
+    "afc_reset": "logic",
+    "afc_setup_slack": "routed logic",
+    "afc_hold_slack": "routed logic",
+    "afc_violations": "routed logic",
+}
 
 
 class InputError(RuntimeError):
@@ -227,6 +239,8 @@ def check_rows(rows, values, corners):
 
 
 def view_of(name, netlist, simulated):
+    if name in LOGIC_VIEWS:
+        return LOGIC_VIEWS[name]
     if name in MODEL_ROWS or netlist == "model":
         return "model"
     if netlist == "schematic":
