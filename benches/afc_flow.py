@@ -79,15 +79,21 @@ def crossing(text, start, end, clock, bound):
     return finite(slack[0], "crossing slack")
 
 
+def last_count(pattern, text, what, absent):
+    """The last whole number that pattern captures in text."""
+    found = re.findall(pattern, text, re.M)
+    if not found:
+        raise ReportError(absent)
+    count = finite(found[-1], what)
+    if count != int(count) or count < 0:
+        raise ReportError(f"{what} '{found[-1]}' is not a count")
+    return int(count)
+
+
 def route_violations(log_text):
     """Last count of the detailed router's DRC violations."""
-    found = re.findall(r"Number of violations = (\S+?)\.?\s*$", log_text, re.M)
-    if not found:
-        raise ReportError("the route log has no violation count")
-    count = finite(found[-1], "violation count")
-    if count != int(count) or count < 0:
-        raise ReportError(f"violation count '{found[-1]}' is not a count")
-    return int(count)
+    return last_count(r"Number of violations = (\S+?)\.?\s*$", log_text, "violation count",
+                      "the route log has no violation count")
 
 
 def drc_report_entries(report_text):
@@ -97,13 +103,8 @@ def drc_report_entries(report_text):
 
 def antenna_violations(log_text):
     """Nets that break the antenna rule in the last antenna check."""
-    found = re.findall(r"ANT-0002\] Found (\S+) net violations", log_text)
-    if not found:
-        raise ReportError("the route log has no antenna check")
-    count = finite(found[-1], "antenna count")
-    if count != int(count) or count < 0:
-        raise ReportError(f"antenna count '{found[-1]}' is not a count")
-    return int(count)
+    return last_count(r"ANT-0002\] Found (\S+) net violations", log_text, "antenna count",
+                      "the route log has no antenna check")
 
 
 def cell_figures(text):

@@ -4,12 +4,15 @@
 import argparse
 import csv
 import json
-import math
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ermlc.numbers import finite  # noqa: E402
+
 VALUES = ROOT / "build" / "signoff" / "ermlc" / "spec" / "values.csv"
 CONFIG = ROOT / "signoff" / "ermlc.toml"
 DOCUMENT = ROOT / "doc" / "datasheet.md"
@@ -114,12 +117,7 @@ def read_values(path):
         row, where, text, unit, netlist = (field.strip() for field in fields)
         if not row or not where or not netlist:
             raise InputError(f"{path}:{number}: empty row, where or netlist field")
-        try:
-            value = float(text)
-        except ValueError:
-            raise InputError(f"{path}:{number}: value {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise InputError(f"{path}:{number}: value {text} is not finite")
+        value = finite(text, f"{path}:{number}: value", InputError)
         values.setdefault(row, []).append((where, text, value, unit, netlist))
     print(f"read {len(lines) - 1} values of {len(values)} rows from {shown(path)}", flush=True)
     return values

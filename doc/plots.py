@@ -18,6 +18,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from ermlc import afc, freq, startup  # noqa: E402
+from ermlc.numbers import finite  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 POINTS = startup.POINTS
@@ -57,13 +58,7 @@ def supplies():
 
 
 def number(path, name, text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise InputError(f"{path}: {name} = {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise InputError(f"{path}: {name} = {text} is not finite")
-    return value
+    return finite(text, f"{path}: {name}", InputError)
 
 
 def scalars(path, names):
