@@ -526,12 +526,13 @@ sources, and its start-up from `en` is not fitted.
 
 ![Spur against ripple frequency, model](spur.png)
 
-The tuning curves (14 points of `vtune`, every code, `doc/tuning.csv` with the tuning gain) and
+The tuning curves (15 points of `vtune`, the 0.1 V grid and 0.85 V, every code, `doc/tuning.csv`
+with the tuning gain) and
 the spur against ripple frequency (1 to 30 MHz, `doc/spur.csv`) are records made on the model by
 `make records`, which runs the model bench at the four corners and then
 `sweeps/model_records.py` on the parameter sets it wrote. Because the spur follows the
 frequency deviation, it falls 20 dB a decade with the ripple frequency. At ff_cold, where
-pushing is largest, 10 mV below about 8.5 MHz gives more than -40 dBc.
+pushing is largest, 10 mV below about 12 MHz gives more than -40 dBc.
 
 ### Supply ripple spur
 
@@ -565,9 +566,10 @@ of the 250 ns run at both corners. At ss_hot the deviation is small (about 17 kH
 with a different time grid moved it by about 1.5 kHz, so the figure there is repeatable to about
 0.8 dB. These checks were not repeated with the present bias block.
 
-The records `doc/tuning.csv`, `tuning.png`, `doc/spur.csv` and `spur.png` were made with the
-model before the divider buffer and prescaler joined the tank, the tail-gate term and the cubic
-knots, and `make records` has not been rerun since.
+The records `doc/tuning.csv`, `tuning.png`, `doc/spur.csv` and `spur.png` were made by `make
+records` with the present model, fitted on the present view (extracted core, divider buffer and
+prescaler on the tank). The band selection's logic bench reads its tuning tables from
+`doc/tuning.csv`, so rerun `make records` whenever the tank changes.
 
 ## Porting note from the 3.3 V design
 
