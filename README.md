@@ -286,7 +286,7 @@ make layout-png  # doc/core_layout.png
 `make test` is the test command that CI runs (`.ci/run`): `make check`, `make model`,
 `make extract`, `make logic`, then `signoff run` on every configuration in `signoff/`, then the pending list.
 `.ci/run` prints its wall time at the end. On a clean clone with an empty HOME and 8 cores it took
-57 min 51 s: 28 min for the models configuration's rows and 28 min for its planted faults, where
+62 min 5 s: 29 min for the models configuration's rows and 31 min for its planted faults, where
 the model bench rerun under `bank_bit_order` (about 15 minutes a corner, the closed loop included)
 is the longest run. The merged extraction simulates about as fast as the schematic did; Magic's netlist as written
 would have made every transient about 20 times slower. One bench at one corner:
