@@ -1,5 +1,6 @@
 """Band-selection loop arithmetic, channel choice and loop output"""
 
+import importlib.util
 import os
 
 import pytest
@@ -7,6 +8,11 @@ import pytest
 from ermlc import afc
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+spec = importlib.util.spec_from_file_location("make_loop_cases",
+                                              os.path.join(CASES, "make_loop_cases.py"))
+records = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(records)
 PARAMETERS = {"SETTLE_CYCLES": 16, "WINDOW_CYCLES": 64, "TIMEOUT_CYCLES": 8, "OFFSET": 27,
               "BASE": 1201}
 
@@ -77,19 +83,19 @@ def test_no_channel_clear_of_a_dense_bank():
         afc.choose_channels(table(top_mhz=2500.0, step_mhz=30.0), PARAMETERS)
 
 
-def test_loop_output_is_read():
-    loop = afc.read_loop(case("afc_loop_ok.vcd"))
+def test_loop_output_is_read(tmp_path):
+    loop = afc.read_loop(records.write_case(tmp_path, "ok"))
     assert loop["trials"] == [(4, 306), (6, 297), (7, 293)]
     assert loop["code"] == 6
     assert loop["cal_s"] == pytest.approx(8062.57e-9 - 140.06e-9)
 
 
-@pytest.mark.parametrize("name", ["afc_loop_empty.vcd", "afc_loop_garbled.vcd",
-                                  "afc_loop_unfinished.vcd", "afc_loop_flag.vcd",
-                                  "afc_loop_absent.vcd"])
-def test_bad_loop_output_is_refused(name):
+@pytest.mark.parametrize("kind", ["empty", "garbled", "unfinished", "flag", "absent"])
+def test_bad_loop_output_is_refused(tmp_path, kind):
+    path = tmp_path / "afc_loop_absent.vcd" if kind == "absent" else \
+        records.write_case(tmp_path, kind)
     with pytest.raises(afc.LoopError):
-        afc.read_loop(case(name))
+        afc.read_loop(path)
 
 
 def test_code_error_keeps_its_sign():

@@ -18,5 +18,5 @@ Every file here is written by this project for its tests. Nothing is taken from 
 | `afc_tuning_*.csv` | small fixed tuning tables in the layout of `doc/tuning.csv`, committed as they are: a good one with round frequencies, one with a 0.85 V row removed, one with text in a number and an empty one | `tests/test_afc.py` |
 | `afc_output_*.txt` | small fixed logs in the layout of the logic bench's output, committed as they are: a good one, one without its `failures` line and one with text in a figure | `tests/test_afc.py` |
 | `afc_flow_*` | small fixed excerpts, committed as they are, in the layout of the flow's route log (whole and cut short), the detailed router's DRC report, and the output of `flow/afc/route_timing.tcl` (met, violated, unbounded and garbled timing) | `tests/test_afc_flow.py` |
-| `afc_loop_*.vcd` | small fixed files in the layout of ngspice's `eprvcd` output of the band-selection loop, committed as they are: a good calibration, an empty file, a garbled value change, a run that never finishes and one that raises the error output | `tests/test_afc_loop.py` |
+| band-selection loop records (`ok`, `flag`, `garbled`, `unfinished`, `empty`) | generated at test time into a temporary folder by `tests/cases/make_loop_cases.py` in the layout of ngspice's `eprvcd` output (a synthetic calibration, not a simulation), so none is committed | `tests/test_afc_loop.py` |
 | `afc_loop_no_offset.sv` | a small fixed Verilog module, committed as it is, with the logic's parameters but no `OFFSET` | `tests/test_afc_loop.py` |
