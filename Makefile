@@ -2,8 +2,8 @@
 # make sim     simulate the whole VCO at the typical corner and print its figures
 # make check   the Python tests (estimators, bench posts, locus, inductor model)
 # make test    check, then signoff run on every configuration, then the pending list (CI)
-# make layout  draw the core: build/layout/ermlc_core.gds
-# make extract extract the drawn core and merge its fingers for the benches
+# make layout  draw every drawn block: build/layout/ermlc_NAME.gds from layout/NAME.tcl
+# make extract extract each drawn block and merge its fingers for the benches
 # make locus   the Cv-Wn design locus: sizes and doc/locus.png
 # make crossed the rows at crossed corners, outside CI, into doc/crossed.md
 # make model   compile the Verilog-A model (OpenVAF) into build/model
@@ -55,21 +55,35 @@ clean:
 
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout extract layout-png
+# Drawn blocks: layout/NAME.tcl writes build/layout/ermlc_NAME.gds, and signoff/NAME.toml is
+# the block's own configuration, whose extraction the models configuration simulates
+DRAWN := core $(patsubst layout/%.tcl,%,$(filter-out layout/core.tcl layout/paint.tcl,$(wildcard layout/*.tcl)))
 
-layout:
-	rm -f build/layout/ermlc_core.gds
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null
-	test -s build/layout/ermlc_core.gds
+# Merge units per block: the core's varactor wells on the tank merge only up to the
+# schematic's six-finger unit (ermlc.merge)
+MERGE_core := tp=6 tn=6
+
+.PHONY: layout extract layout-png $(DRAWN:%=layout-%) $(DRAWN:%=extract-%)
+
+layout: $(DRAWN:%=layout-%)
+
+$(DRAWN:%=layout-%): layout-%:
+	rm -f build/layout/ermlc_$*.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/$*.tcl </dev/null
+	test -s build/layout/ermlc_$*.gds
 
 # Magic writes every finger as a device; the benches simulate them merged per schematic unit
-extract: layout
-	signoff extract signoff/core.toml ermlc_core
-	$(PYTHON) -m ermlc.merge build/extracted/ermlc_core.spice \
-		build/extracted/ermlc_core.merged.spice tp=6 tn=6
+extract: $(DRAWN:%=extract-%)
 
+$(DRAWN:%=extract-%): extract-%: layout-%
+	signoff extract signoff/$*.toml ermlc_$*
+	$(PYTHON) -m ermlc.merge build/extracted/ermlc_$*.spice \
+		build/extracted/ermlc_$*.merged.spice $(MERGE_$*)
+
+# doc/NAME_layout.png of each drawn block
 layout-png: layout
-	klayout -zz -r layout/core_png.py
+	for name in $(DRAWN); do klayout -zz -rd cell=ermlc_$$name -rd png=doc/$${name}_layout.png \
+		-r layout/png.py || exit 1; done
 
 .PHONY: model
 

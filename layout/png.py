@@ -1,11 +1,14 @@
-# ermlc_core layout picture: doc/core_layout.png from build/layout/ermlc_core.gds
+# Layout picture of one drawn block: klayout -zz -rd cell=ermlc_NAME -rd png=doc/NAME_layout.png -r layout/png.py
 import os
 import sys
 
 import pya
 
-GDS = "build/layout/ermlc_core.gds"
-PNG = "doc/core_layout.png"
+try:
+    CELL, PNG = cell, png  # noqa: F821, given by klayout -rd
+except NameError:
+    sys.exit("usage: klayout -zz -rd cell=ermlc_NAME -rd png=doc/NAME_layout.png -r layout/png.py")
+GDS = f"build/layout/{CELL}.gds"
 WIDTH = 640
 
 # drawn layers shown, bottom first: name, layer, datatype, colour

@@ -280,7 +280,7 @@ make model     # compile model/ermlc_vco.va with OpenVAF into build/model
 make logic     # compile (Icarus) and synthesise (Yosys) the band-selection logic
 make records   # model tuning curves and spur against ripple frequency, into doc/ (outside CI)
 make datasheet # refresh the datasheet's tables and plots from the last signoff run
-make layout-png  # doc/core_layout.png
+make layout-png  # doc/NAME_layout.png of every drawn block
 ```
 
 `make test` is the test command that CI runs (`.ci/run`): `make check`, `make model`,
