@@ -8,6 +8,7 @@
 # make crossed the rows at crossed corners, outside CI, into doc/crossed.md
 # make model   compile the Verilog-A model (OpenVAF) into build/model
 # make logic   compile and synthesise the band-selection logic (Icarus, Yosys) into build/logic
+# make pre-speed the prescaler's toggle limit at ss_cold under mismatch, outside CI
 # make records the model's tuning curves and spur against ripple frequency, into doc/
 # make datasheet  the datasheet's generated tables and plots from the last signoff run
 
@@ -41,7 +42,7 @@ locus:
 
 CROSSED := ss_caplow_hot,ff_caphigh_cold,ff_hot_low,sf_cold,sf_hot,fs_cold,fs_hot
 
-CROSSED_BENCHES := osc tune startup loopgain push pn dbuf pre
+CROSSED_BENCHES := osc tune startup powerup loopgain push pn dbuf pre
 
 crossed: model extract
 	mkdir -p build
@@ -93,6 +94,15 @@ model: build/model/ermlc_vco.osdi
 build/model/ermlc_vco.osdi: model/ermlc_vco.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+.PHONY: pre-speed
+
+# The prescaler's toggle limit at ss_cold under mismatch, outside CI: divider buffer and
+# prescaler from an ideal sine stepped from 2.7 to 3.6 GHz
+pre-speed:
+	mkdir -p build
+	signoff sim sweeps/pre_speed.toml pre_speed --corner ss_cold --samples 6 -j 2 \
+		--out build/pre_speed | tee build/pre_speed.log
 
 .PHONY: records
 

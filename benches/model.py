@@ -5,6 +5,7 @@ import math
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,6 +55,10 @@ LOOP_VTUNE = 0.85
 # A trial's count can miss its prediction by the window's phase (under one count) and by the
 # loop's coarser time step, so only a larger miss voids the expected code.
 COUNT_TOLERANCE = 1.5
+
+# ngspice runs at once in one corner's bench, each on one thread: the runs after the fit are
+# independent, and the bench is the longest of the configuration
+JOBS = 4
 
 TRAN = "tran 2p {stop} 0 4p"
 START = ".ic v(xvco.tp)=1.1 v(xvco.tn)=0.1"
@@ -419,10 +424,31 @@ def point_name(code, vtune):
     return f"c{code}_v{round(vtune * 100):03d}"
 
 
-def frequency_runs(env, deck, name, model, vtunes=VTUNES):
-    """{point_name: settled frequency} of every code at each tuning voltage."""
+def concurrently(calls):
+    """Results of (function, args) calls run side by side, in the order given; the first
+    exception raised by any of them is raised here."""
+    with ThreadPoolExecutor(max_workers=max(1, len(calls))) as pool:
+        futures = [pool.submit(function, *args) for function, args in calls]
+        return [future.result() for future in futures]
+
+
+def frequency_runs(env, deck, name, model, vtunes=VTUNES, jobs=JOBS):
+    """{point_name: settled frequency} of every code at each tuning voltage, the codes split
+    over jobs decks run side by side."""
+    groups = [CODES[start::jobs] for start in range(min(jobs, len(CODES)))]
+    found = {}
+    for part in concurrently([(frequency_group, (env, deck, f"{name}{k}", name, model, codes,
+                                                 vtunes))
+                              for k, codes in enumerate(groups)]):
+        found.update(part)
+    return {point_name(code, vtune): found[point_name(code, vtune)]
+            for code in CODES for vtune in vtunes}
+
+
+def frequency_group(env, deck, deck_name, name, model, codes, vtunes):
+    """{point_name: settled frequency} of the given codes, from one deck."""
     lines, files = [], {}
-    for code in CODES:
+    for code in codes:
         for vtune in vtunes:
             point = point_name(code, vtune)
             files[point] = f"{name}_{point}.txt"
@@ -432,7 +458,7 @@ def frequency_runs(env, deck, name, model, vtunes=VTUNES):
                       f"wrdata {files[point]} vtank", "destroy all"]
     deck = deck + [START, ".save v(xvco.tp) v(xvco.tn)"]
     osdi = env["osdi"] if model else None
-    spice.run(env, name, deck + control(lines, osdi), list(files.values()),
+    spice.run(env, deck_name, deck + control(lines, osdi), list(files.values()),
               analyses=len(files))
     found = {}
     for point, path in files.items():
@@ -515,29 +541,22 @@ def spur_run(env, card_path, ripple_hz=RIPPLE_HZ, periods=SPUR_PERIODS, name="mo
 
 def closed_loop(env, card_path, model):
     """(code error, longest start-to-done time in s) of the logic around the model for two
-    channels, each trial's count printed against the count that the model's frequency gives."""
+    channels run side by side, each trial's count printed against the count that the
+    model's frequency gives."""
     parameters = afc.logic_parameters()
     frequencies = {code: model[point_name(code, LOOP_VTUNE)] for code in CODES}
     channels = afc.choose_channels(frequencies, parameters)
     image = afc.compile_logic(env["dir"])
+    loops = concurrently([(loop_run, (env, card_path, image, channel, parameters))
+                          for channel in channels])
     outcomes, times = [], []
-    for channel in channels:
+    for channel, (loop, seconds) in zip(channels, loops):
         trials, expected = afc.expected_trials(frequencies, channel, parameters)
         print(f"channel {channel} ({afc.channel_hz(channel) / 1e6:.0f} MHz): compare at "
               f"{afc.target_hz(channel, parameters) / 1e6:.0f} MHz, "
               f"{afc.distance_hz(frequencies, channel, parameters) / 1e6:.1f} MHz from the "
               f"nearest code, expected trials {' '.join(str(code) for code, _, _ in trials)}, "
-              f"expected code {expected}", flush=True)
-
-        # run the loop and read its trials
-        clock = time.monotonic()
-        deck = afc.loop_deck(env["header"], card_path, image, channel, env["vdd"], IREF,
-                             LOOP_VTUNE, env["corner"], START)
-        name = afc.vcd_name(channel)
-        spice.run(env, name.removesuffix(".vcd"), deck + afc.loop_control(env["osdi"], channel,
-                                                                         parameters),
-                  [name], analyses=1)
-        loop = afc.read_loop(env["dir"] / name)
+              f"expected code {expected}")
         for number, (code, count) in enumerate(loop["trials"], start=1):
             predicted = afc.predicted_count(frequencies[code], parameters)
             print(f"  trial {number}: code {code}, count {count}, predicted {predicted:.2f} "
@@ -546,11 +565,22 @@ def closed_loop(env, card_path, model):
                 raise BenchError(f"channel {channel}, trial {number}: count {count} against "
                                  f"{predicted:.2f} from the model's frequency at code {code}")
         print(f"  chosen code {loop['code']}, expected {expected}, start to done "
-              f"{loop['cal_s'] * 1e6:.3f} us, simulated in {time.monotonic() - clock:.0f} s",
-              flush=True)
+              f"{loop['cal_s'] * 1e6:.3f} us, simulated in {seconds:.0f} s", flush=True)
         outcomes.append((loop["code"], expected))
         times.append(loop["cal_s"])
     return afc.code_error(outcomes), max(times)
+
+
+def loop_run(env, card_path, image, channel, parameters):
+    """The closed loop's record for one channel and the seconds it took."""
+    clock = time.monotonic()
+    deck = afc.loop_deck(env["header"], card_path, image, channel, env["vdd"], IREF,
+                         LOOP_VTUNE, env["corner"], START)
+    name = afc.vcd_name(channel)
+    spice.run(env, name.removesuffix(".vcd"), deck + afc.loop_control(env["osdi"], channel,
+                                                                     parameters),
+              [name], analyses=1)
+    return afc.read_loop(env["dir"] / name), time.monotonic() - clock
 
 
 def main():
@@ -586,17 +616,18 @@ def main():
     print(f"characterised in {time.monotonic() - clock:.0f} s")
 
     # run the transistors and the model over every code and three tuning voltages
+    # with the supply-ripple run beside them
     top_deck = head(env, "ermlc transistors", ROOT / "blocks" / "ermlc.spice")
-    transistors = frequency_runs(env, top_deck, "fet", model=False)
-    model = frequency_runs(env, model_deck(env, card_path, "ermlc model"), "va", model=True)
+    transistors, model, (_, level) = concurrently([
+        (frequency_runs, (env, top_deck, "fet", False)),
+        (frequency_runs, (env, model_deck(env, card_path, "ermlc model"), "va", True)),
+        (spur_run, (env, card_path))])
     for point, f_fet in transistors.items():
         print(f"{point}: transistors {f_fet / 1e9:.5f} GHz, "
               f"model {model[point] / 1e9:.5f} GHz, {(model[point] - f_fet) / f_fet * 100:+.3f} %")
     worst, where = fit.worst_error(transistors, model)
     print(f"largest error at {where}")
     code_error, cal_time = closed_loop(env, card_path, model)
-
-    _, level = spur_run(env, card_path)
     print(f"bench done in {time.monotonic() - clock:.0f} s")
     print(f"ftune_err_pct = {worst:.4f}")
     print(f"spur_dbc = {level:.2f}")

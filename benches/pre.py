@@ -12,6 +12,9 @@ from ermlc.spice import RunError as BenchError  # noqa: E402
 
 # code, tuning voltage and pre_en of each run, in the order of clock.PRE_RUNS
 RUNS = [(0, 0.2, True), (0, 1.5, True), (7, 0.2, True), (7, 1.5, True), (0, 0.2, False)]
+# With "top", only the first run: the top of the tuning range, where the first stage has the
+# least time, for the mismatch samples
+TOP_RUNS = 1
 TRAN = "tran 2p 40n 0 4p"
 # pre_en rises after the operating point, so the prescaler starts from its held state
 ENABLE_DELAY = "1n"
@@ -57,7 +60,10 @@ def run_lines(env, index, code, vtune, enabled, nodes):
             "destroy all"]
 
 
-def main():
+def main(argv):
+    if argv not in ([], ["top"]):
+        raise BenchError("usage: pre.py [top]")
+    count = TOP_RUNS if argv else len(RUNS)
     env = spice.environment()
     top = metered_top(env)
     head = circuit_lines(env, top)
@@ -73,20 +79,20 @@ def main():
              f"i(v.xvco.{clock.METER.lower()})"] + [f"v({node})" for node in nodes]
     body = [".save " + " ".join(saves[start:start + 8]) for start in range(0, len(saves), 8)]
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for index, (code, vtune, enabled) in enumerate(RUNS, start=1):
+    for index, (code, vtune, enabled) in enumerate(RUNS[:count], start=1):
         control += run_lines(env, index, code, vtune, enabled, nodes)
     control += [".endc", ".end"]
 
-    outputs = [f"pre_{index}.txt" for index in range(1, len(RUNS) + 1)]
-    outputs += [f"pre_nodes_{index}.txt" for index in range(1, len(RUNS) + 1)]
-    spice.run(env, "pre", head + body + [""] + control, outputs, analyses=len(RUNS))
-    clock.pre(str(env["dir"]))
+    outputs = [f"pre_{index}.txt" for index in range(1, count + 1)]
+    outputs += [f"pre_nodes_{index}.txt" for index in range(1, count + 1)]
+    spice.run(env, "pre", head + body + [""] + control, outputs, analyses=count)
+    clock.pre(str(env["dir"]), runs=clock.PRE_RUNS[:count])
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (BenchError, clock.ClockError, netlist.NetlistError, OSError, ValueError) as exc:
         print(f"pre: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -12,13 +12,6 @@ Iac xvco.tn xvco.tp dc 0 ac 1
 Vkick kick 0 dc 0 trrandom(2 18.5p 0 1 0)
 Gkick xvco.tp xvco.tn kick 0 0
 
-* reference sink for the power-up runs, idle in the others
-* A kit mirror keeps iref above vss while the supply is still too low for Mref, where an
-* ideal sink would drive it far negative.
-Isink 0 gsink dc 0
-XMsinkd gsink gsink 0 0 sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XMsink iref gsink 0 0 sky130_fd_pr__nfet_01v8 w=30 l=1 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-
 .control
 set num_threads=1
 set wr_singlescale
@@ -75,52 +68,5 @@ foreach point 1 2
   * drop the save list, which would leave the next noise analysis with nothing
   delete all
 end
-
-* power-up at code 4, mid tuning: supply and reference ramp from zero over 1 us
-alter vb0 dc=0
-alter vb1 dc=0
-alter vb2 dc=$&vsupply
-alter vt dc=0.85
-alter @iref[dc] = 0
-alter @isink[dc] = $&irefdc
-alter @isink[pwl] = [ 0 0 1u $&irefdc ]
-alter @vsup[pwl] = [ 0 0 1u $&vsupply ]
-
-* seed the tank every 100 ns instead of the held kick
-* The kick's level changes every 18.5 ps would hold the step that short through 3 us. Run B
-* times the growth; these runs time the bias filter.
-alter @vkick[pulse] = [ 0 1 100n 100p 100p 800p 100n ]
-
-* run C: en held low, the filter node timed against its operating point
-alter @ven[dc] = 0
-alter @ven[pulse] = [ 0 0 0 1n 1n 1 2 ]
-op
-wrdata startup_powerup_low_op.txt v(vdd) v(xvco.xbias.vf) v(xvco.tailg)
-destroy all
-save v(vdd) v(xvco.xbias.vf) v(xvco.tailg) v(xvco.xbias.byp)
-tran 100p 3u 0 1n uic
-let vf = v(xvco.xbias.vf)
-let vgate = v(xvco.tailg)
-let byp = v(xvco.xbias.byp)
-wrdata startup_powerup_low.txt vdd vf vgate byp
-destroy all
-delete all
-
-* run D: en rising with the supply, the tail gate timed against its operating point
-alter @ven[dc] = $&vsupply
-alter @ven[pwl] = [ 0 0 1u $&vsupply ]
-op
-wrdata startup_powerup_high_op.txt v(vdd) v(xvco.xbias.vf) v(xvco.tailg)
-destroy all
-save v(vdd) v(xvco.xbias.vf) v(xvco.tailg) v(xvco.xbias.byp) v(xvco.tp) v(xvco.tn)
-* 25 ps, 16 points a period, because the filter settles over microseconds; the figure moved
-* 1 ns against a 10 ps limit at tt
-tran 25p 3u 0 25p uic
-let vf = v(xvco.xbias.vf)
-let vgate = v(xvco.tailg)
-let byp = v(xvco.xbias.byp)
-let vtank = v(xvco.tp) - v(xvco.tn)
-wrdata startup_powerup_high.txt vdd vf vgate byp vtank
-destroy all
 .endc
 .end

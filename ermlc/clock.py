@@ -157,12 +157,12 @@ def prescaler_devices(deck):
     return stress.rated_devices(netlist.read(deck, title=True), PRESCALER_CELL)
 
 
-def pre(folder, deck="pre.sp"):
+def pre(folder, deck="pre.sp", runs=PRE_RUNS):
     devices = prescaler_devices(os.path.join(folder, deck))
     print(f"prescaler: {len(devices)} rated devices, "
           f"{len(stress.needed_nodes(devices))} nodes for their voltages")
 
-    for index, name in enumerate(PRE_RUNS, start=1):
+    for index, name in enumerate(runs, start=1):
         data = read_run(os.path.join(folder, f"pre_{index}.txt"),
                         ("time", "vtank", "supply", "clock", "divided", "isup", "ipre"))
         inside = last_window(data["time"], PRE_WINDOW)

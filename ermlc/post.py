@@ -12,6 +12,11 @@ CYCLES = 20
 # The IP's top cell: its devices are the ones held to their rating, not the bench's loads
 IP_CELL = "ermlc"
 
+# The top's blocks by side. The tank side is judged apart from the clock path, whose clocked
+# CMOS passes 1.95 V at ff_cold by Miller overshoot of its own (design review R5-2).
+SIDES = {"xcore": "tank", "xbias": "tank", "xbank": "tank", "xbuf": "tank",
+         "xdbuf": "clock", "xpre": "clock"}
+
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -88,6 +93,7 @@ def osc(folder, vdd):
     devices = stress.rated_devices(netlist.read(deck, title=True), IP_CELL)
     print(f"{deck}: {len(devices)} devices of 1.8 V rating on "
           f"{len(stress.needed_nodes(devices))} nodes")
+    tank_side = tank_side_devices(devices)
 
     # print the main run's frequency under the judged name, the others under their own
     for index, name in enumerate(OSC_RUNS, start=1):
@@ -102,11 +108,27 @@ def osc(folder, vdd):
         # largest voltage across a 1.8 V device over the same window
         if "window" not in figures:
             print_figure(name, "vmax_v", None, refused["window"])
+            print_figure(name, "vmax_tank_v", None, refused["window"])
             continue
         waves = stress.read_nodes(os.path.join(folder, f"osc_nodes_{index}.txt"))
         worst = stress.worst(devices, waves, *figures["window"])
         print(f"run {name}: vmax {worst.describe()}")
         print(f"vmax_v = {worst.volts:.4f}")
+        worst = stress.worst(tank_side, waves, *figures["window"])
+        print(f"run {name}: tank side vmax {worst.describe()}")
+        print(f"vmax_tank_v = {worst.volts:.4f}")
+
+
+def tank_side_devices(devices):
+    """The devices of the tank-side blocks; a device in a block of neither side is an error,
+    so a renamed block cannot drop out of both figures."""
+    unknown = sorted({device.path[0] for device in devices} - set(SIDES))
+    if unknown:
+        raise ValueError(f"devices in blocks of no known side: {' '.join(unknown)}")
+    found = [device for device in devices if SIDES[device.path[0]] == "tank"]
+    if not found:
+        raise ValueError("no 1.8 V device on the tank side")
+    return found
 
 
 def resonance(f, yre, yim):

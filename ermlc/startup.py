@@ -163,17 +163,26 @@ def powerup(folder, name, run, column, op_column):
 def startup(folder, vdd):
     for label in POINTS:
         point(folder, vdd, label)
+
+
+def powerups(folder):
     for name, run, column, op_column in POWERUP_RUNS:
         powerup(folder, name, run, column, op_column)
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["powerup"]):
+        raise SystemExit("usage: python3 -m ermlc.startup [powerup]")
     folder = os.environ.get("SIGNOFF_DIR")
     vdd = os.environ.get("SIGNOFF_VDD")
     if not folder or not vdd:
         raise SystemExit("startup: SIGNOFF_DIR and SIGNOFF_VDD must be set")
     try:
-        startup(folder, float(vdd))
+        if argv:
+            powerups(folder)
+        else:
+            startup(folder, float(vdd))
     except (BenchError, ValueError, OSError) as error:
         print(f"startup: {error}", file=sys.stderr)
         sys.exit(1)

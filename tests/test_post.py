@@ -1,6 +1,7 @@
 """Bench post scripts: loop gain at resonance, pushing and the settle guard."""
 
 import os
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -173,8 +174,10 @@ def test_tail_headroom_file(tmp_path):
 
 @pytest.fixture(autouse=True)
 def stress_case_cell(monkeypatch):
-    """The stress case's deck holds the circuit in subcircuit pair, not ermlc."""
+    """The stress case's deck holds the circuit in subcircuit pair, not ermlc, as one
+    tank-side block."""
     monkeypatch.setattr(post, "IP_CELL", "pair")
+    monkeypatch.setattr(post, "SIDES", {"xp": "tank"})
 
 
 def osc_folder(folder, swing=1.2, drop=None, tank=None):
@@ -203,7 +206,37 @@ def test_osc_prints_vmax_for_every_run(tmp_path, capsys):
     values = [float(line.split(" = ")[1]) for line in out.splitlines()
               if line.startswith("vmax_v = ")]
     assert values == pytest.approx([2.3] * 5, abs=2e-3)
-    assert out.count("gate to source of xp.xmp (pfet_01v8)") == 5
+    assert out.count(": vmax 2.300 V gate to source of xp.xmp (pfet_01v8)") == 5
+
+
+def test_osc_prints_the_tank_side_for_every_run(tmp_path, capsys):
+    osc_folder(tmp_path)
+    post.osc(str(tmp_path), 1.8)
+    out = capsys.readouterr().out
+    values = [float(line.split(" = ")[1]) for line in out.splitlines()
+              if line.startswith("vmax_tank_v = ")]
+    assert values == pytest.approx([2.3] * 5, abs=2e-3)
+
+
+def test_osc_fails_with_no_tank_side_device(tmp_path, monkeypatch):
+    monkeypatch.setattr(post, "SIDES", {"xp": "clock"})
+    osc_folder(tmp_path)
+    with pytest.raises(ValueError, match="no 1.8 V device on the tank side"):
+        post.osc(str(tmp_path), 1.8)
+
+
+def test_tank_side_leaves_the_clock_path_out(monkeypatch):
+    monkeypatch.undo()
+    devices = [SimpleNamespace(path=(block, "xm1")) for block in post.SIDES]
+    found = post.tank_side_devices(devices)
+    assert sorted(device.path[0] for device in found) == ["xbank", "xbias", "xbuf", "xcore"]
+
+
+def test_tank_side_refuses_a_block_of_no_side(monkeypatch):
+    monkeypatch.undo()
+    devices = [SimpleNamespace(path=("xcore", "xm1")), SimpleNamespace(path=("xmixer", "xm1"))]
+    with pytest.raises(ValueError, match="no known side: xmixer"):
+        post.tank_side_devices(devices)
 
 
 def test_osc_fails_on_an_unsaved_node(tmp_path):

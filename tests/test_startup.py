@@ -25,6 +25,12 @@ def figures(text):
     return out
 
 
+def run_both(folder):
+    """The start-up post and the power-up post on one folder, as the two benches run them."""
+    startup.startup(folder, cases.VDD)
+    startup.powerups(folder)
+
+
 def run_case(tmp_path, kind, capsys):
     folder = tmp_path / kind
     cases.write_case(str(folder), kind)
@@ -46,7 +52,7 @@ def test_ok_case_gives_the_closed_form(tmp_path, capsys):
 
 def test_powerup_gives_the_closed_form(tmp_path, capsys):
     cases.write_case(str(tmp_path), "ok")
-    startup.startup(tmp_path, cases.VDD)
+    startup.powerups(tmp_path)
     got = [float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()
            if line.startswith("powerup_us = ")]
     expect = [cases.powerup_expected(name) * 1e6 for name in ("low", "high")]
@@ -76,7 +82,7 @@ def test_settle_time_from_above_and_below():
 def test_bad_case_fails(tmp_path, kind, error, match):
     cases.write_case(str(tmp_path), kind)
     with pytest.raises(error, match=match):
-        startup.startup(tmp_path, cases.VDD)
+        run_both(tmp_path)
 
 
 def test_kick_density_of_a_held_gaussian():
@@ -96,7 +102,7 @@ def test_missing_file_fails(tmp_path, name):
     cases.write_case(str(tmp_path), "ok")
     os.remove(tmp_path / name)
     with pytest.raises(OSError):
-        startup.startup(tmp_path, cases.VDD)
+        run_both(tmp_path)
 
 
 @pytest.mark.parametrize("name", ["startup_c7_v150_b.txt", "startup_powerup_low.txt"])
@@ -107,7 +113,7 @@ def test_garbled_file_fails(tmp_path, name):
     lines[100] = lines[100].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError):
-        startup.startup(tmp_path, cases.VDD)
+        run_both(tmp_path)
 
 
 def test_supply_short_of_its_level_fails(tmp_path):
@@ -116,7 +122,7 @@ def test_supply_short_of_its_level_fails(tmp_path):
     path.write_text(path.read_text().replace("1.80000000e+00 1.80000000e+00",
                                              "1.80000000e+00 2.10000000e+00", 1))
     with pytest.raises(startup.BenchError, match="never reaches"):
-        startup.startup(tmp_path, cases.VDD)
+        run_both(tmp_path)
 
 
 def test_noise_without_inductor_fails(tmp_path):

@@ -378,3 +378,25 @@ schematic.
 - Fix: trtol back at 7 and time steps of at most 8 ps in the loop only, which moves the frequency
   by about 0.06 % (a fifth of a count). Each channel still takes about a minute, so the model
   bench's limit is 45 minutes.
+
+## Prescaler drops edges under mismatch at ss_cold
+- Seen: `signoff sim signoff/ermlc.toml pre --corner ss_cold --samples 6`: sample 5 at code 0,
+  vtune 0.2 V (2.756 GHz) read count_error 5. The nominal run and every ss_hot sample divided
+  exactly. The toggle sweep (`make pre-speed`: divider buffer and prescaler from an ideal
+  0.8 V sine, ss_cold) found the nominal prescaler dividing up to 2.8 GHz and failing at
+  2.9 GHz, and samples 3 and 5 already failing at 2.8 GHz.
+- Cause: the MOS capacitors on stage 1's latch nodes, about 1.3 to 4 fF each, were added against
+  the clock's Miller overshoot. At ss, 1.71 V, -40 C they left stage 1 about 2 % of speed,
+  less than mismatch of its minimum-size devices takes.
+- Attempt 1: all 16 capacitors of stage 1 removed. The sweep then divides up to 3.2 GHz in the
+  nominal run and all six samples. `pre --corner ff_cold` reads 2.033 V (gate to source of
+  xm1tfn, ckp against mf1), against 1.987 V before.
+- Attempt 2, kept: the capacitors on ka1 and kb1 stay, because they only slow stage 2's clock,
+  which has twice the time. The sweep reads 3.2 GHz in all six samples (3.4 GHz fails in five),
+  pre at ff_cold again 2.033 V, and kb1's worst device 1.965 V against 1.998 V without them.
+  Row pre_division_mismatch (`pre_top`, code 0, vtune 0.2 V, six samples at ss_cold) reads 0.
+- Attempt 3, dropped: the capacitors of stages 2 to 4 and the output removed too. pre at
+  ff_cold read 2.040 V, and each of those stages rose from 1.94 to 1.99 V to 2.02 to 2.04 V,
+  so they stay.
+- Still open: rows vmax_v and pre_vmax_v at ff_cold, now set by stage 1's transmission gates
+  (section "Clock path above 1.95 V at ff_cold").
