@@ -25,11 +25,25 @@ sim: model extract
 check:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations are independent, so they run side by side; each log is printed whole
+# once its run has ended, and any run that fails fails the target
 signoff:
-	@for config in $(SIGNOFF_CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/signoff-logs; \
+	runs=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config started"; \
+		signoff run $$config > build/signoff-logs/$$name.log 2>&1 & \
+		runs="$$runs $$!:$$config"; \
+	done; \
+	status=0; \
+	for run in $$runs; do \
+		config=$${run#*:}; name=$$(basename $$config .toml); \
+		if wait $${run%%:*}; then result=ended; else result=FAILED; status=1; fi; \
+		echo "== signoff run $$config $$result"; \
+		cat build/signoff-logs/$$name.log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"
