@@ -120,12 +120,14 @@ def osc(folder, vdd):
 
 
 def tank_side_devices(devices):
-    """The devices of the tank-side blocks; a device in a block of neither side is an error,
-    so a renamed block cannot drop out of both figures."""
-    unknown = sorted({device.path[0] for device in devices} - set(SIDES))
+    """The devices of the tank-side blocks, each named by the instance under the IP's own;
+    a device in a block of neither side is an error, so a renamed block cannot drop out of
+    both figures."""
+    blocks = [device.path[1] if len(device.path) > 2 else "" for device in devices]
+    unknown = sorted(set(blocks) - set(SIDES))
     if unknown:
-        raise ValueError(f"devices in blocks of no known side: {' '.join(unknown)}")
-    found = [device for device in devices if SIDES[device.path[0]] == "tank"]
+        raise ValueError(f"devices in blocks of no known side: {' '.join(unknown) or '(top)'}")
+    found = [device for device, block in zip(devices, blocks) if SIDES[block] == "tank"]
     if not found:
         raise ValueError("no 1.8 V device on the tank side")
     return found

@@ -174,10 +174,10 @@ def test_tail_headroom_file(tmp_path):
 
 @pytest.fixture(autouse=True)
 def stress_case_cell(monkeypatch):
-    """The stress case's deck holds the circuit in subcircuit pair, not ermlc, as one
-    tank-side block."""
+    """The stress case's deck holds the circuit in subcircuit pair, not ermlc, with its
+    devices in no block: they count as the tank side."""
     monkeypatch.setattr(post, "IP_CELL", "pair")
-    monkeypatch.setattr(post, "SIDES", {"xp": "tank"})
+    monkeypatch.setattr(post, "tank_side_devices", lambda devices: devices)
 
 
 def osc_folder(folder, swing=1.2, drop=None, tank=None):
@@ -218,24 +218,32 @@ def test_osc_prints_the_tank_side_for_every_run(tmp_path, capsys):
     assert values == pytest.approx([2.3] * 5, abs=2e-3)
 
 
-def test_osc_fails_with_no_tank_side_device(tmp_path, monkeypatch):
-    monkeypatch.setattr(post, "SIDES", {"xp": "clock"})
-    osc_folder(tmp_path)
-    with pytest.raises(ValueError, match="no 1.8 V device on the tank side"):
-        post.osc(str(tmp_path), 1.8)
-
-
 def test_tank_side_leaves_the_clock_path_out(monkeypatch):
     monkeypatch.undo()
-    devices = [SimpleNamespace(path=(block, "xm1")) for block in post.SIDES]
+    devices = [SimpleNamespace(path=("xvco", block, "xm1")) for block in post.SIDES]
     found = post.tank_side_devices(devices)
-    assert sorted(device.path[0] for device in found) == ["xbank", "xbias", "xbuf", "xcore"]
+    assert sorted(device.path[1] for device in found) == ["xbank", "xbias", "xbuf", "xcore"]
 
 
 def test_tank_side_refuses_a_block_of_no_side(monkeypatch):
     monkeypatch.undo()
-    devices = [SimpleNamespace(path=("xcore", "xm1")), SimpleNamespace(path=("xmixer", "xm1"))]
+    devices = [SimpleNamespace(path=("xvco", "xcore", "xm1")),
+               SimpleNamespace(path=("xvco", "xmixer", "xm1"))]
     with pytest.raises(ValueError, match="no known side: xmixer"):
+        post.tank_side_devices(devices)
+
+
+def test_tank_side_refuses_a_device_in_the_top(monkeypatch):
+    monkeypatch.undo()
+    devices = [SimpleNamespace(path=("xvco", "xcore", "xm1")), SimpleNamespace(path=("xvco", "xm1"))]
+    with pytest.raises(ValueError, match="no known side: \\(top\\)"):
+        post.tank_side_devices(devices)
+
+
+def test_tank_side_needs_a_tank_device(monkeypatch):
+    monkeypatch.undo()
+    devices = [SimpleNamespace(path=("xvco", "xpre", "xm1"))]
+    with pytest.raises(ValueError, match="no 1.8 V device on the tank side"):
         post.tank_side_devices(devices)
 
 
