@@ -1,11 +1,14 @@
-* ermlc wire loads: estimated routing capacitance at block ports
-* Tank nets: about 200 um of wide metal from the core's edge to the inductor, bank and buffer,
-* 20 fF a side. The core's own wiring comes from its extraction.
+* ermlc wire loads: estimated routing capacitance between the blocks
+* Each drawn block's own wiring comes from its extraction, so only the straps between blocks
+* stay here, until the macro's extraction measures them.
+* Tank nets: 20 fF a side was estimated for about 200 um of wide metal from the core's edge to
+* the inductor, bank and buffer. The bank's and buffer's own tank straps now extract 13 and
+* 1 fF a side, which leaves 6 fF.
 * tailg: about 100 um from the bias filter to the tail gate. vbn: short run to the buffer sinks.
 
 .subckt ermlc_wireload vss tp tn tailg vbn
-Ctp tp vss 20f
-Ctn tn vss 20f
+Ctp tp vss 6f
+Ctn tn vss 6f
 Ctailg tailg vss 10f
 Cvbn vbn vss 5f
 .ends ermlc_wireload
