@@ -33,31 +33,6 @@ load ermlc_bias
 
 source [file join [file dirname [info script]] paint.tcl]
 
-# draw a tap strip with its contacts, kind p (substrate) or n (well)
-proc tap_strip {x1 y1 x2 y2 kind} {
-    set tap [expr {$kind eq "p" ? "psd" : "nsd"}]
-    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
-    foreach layer [list $tap li m1] {rect $layer $x1 $y1 $x2 $y2}
-    set cx [expr {($x1 + $x2) / 2.0}]
-    set cy [expr {($y1 + $y2) / 2.0}]
-    if {$x2 - $x1 > $y2 - $y1} {
-        set c [list [expr {$x1 + 0.5}] [expr {$cy - 0.085}] [expr {$x2 - 0.5}] [expr {$cy + 0.085}]]
-    } else {
-        set c [list [expr {$cx - 0.085}] [expr {$y1 + 0.5}] [expr {$cx + 0.085}] [expr {$y2 - 0.5}]]
-    }
-    rect $contact {*}$c
-    rect mcon {*}$c
-}
-
-# draw a substrate tap ring by its outer edges
-proc ring {x1 y1 x2 y2} {
-    global ring_w
-    tap_strip $x1 $y1 $x2 [expr {$y1 + $ring_w}] p
-    tap_strip $x1 [expr {$y2 - $ring_w}] $x2 $y2 p
-    tap_strip $x1 $y1 [expr {$x1 + $ring_w}] $y2 p
-    tap_strip [expr {$x2 - $ring_w}] $y1 $x2 $y2 p
-}
-
 # join metal layers lo to hi on one landing, cuts side by side
 proc stack {x1 y1 x2 y2 lo hi} {
     set metals {m1 m2 m3 m4}
@@ -186,8 +161,8 @@ proc end_via {end} {
 }
 
 # generate the device cells
-# unit_cell names its scratch instance by fingers, width and length alone, so widths of
-# devices that share those with another type are spelled apart (5.00 against 5.0)
+# The generator names its cells by a hash of the parameter text, and some sizes of different
+# devices hash alike, so those widths are spelled apart (5.00 against 5.0).
 set nmin   [unit_cell sky130::sky130_fd_pr__nfet_01v8 1.0 0.15 1 0.275]
 set n2     [unit_cell sky130::sky130_fd_pr__nfet_01v8 2.0 0.15 1 0.275]
 set nlong1 [unit_cell sky130::sky130_fd_pr__nfet_01v8 1.0 0.5 1 0.275]

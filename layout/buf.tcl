@@ -154,31 +154,6 @@ proc draw_row {dev prefix units cx cy sx1 sx2 ring_x buses} {
     return [dict create buses $bus_y top [expr {$by - 0.4}] sy1 $sy1 sy2 $sy2]
 }
 
-# draw a tap strip with its contacts, kind p (substrate) or n (well)
-proc tap_strip {x1 y1 x2 y2 kind} {
-    set tap [expr {$kind eq "p" ? "psd" : "nsd"}]
-    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
-    foreach layer [list $tap li m1] {rect $layer $x1 $y1 $x2 $y2}
-    set cx [expr {($x1 + $x2) / 2.0}]
-    set cy [expr {($y1 + $y2) / 2.0}]
-    if {$x2 - $x1 > $y2 - $y1} {
-        set c [list [expr {$x1 + 0.5}] [expr {$cy - 0.085}] [expr {$x2 - 0.5}] [expr {$cy + 0.085}]]
-    } else {
-        set c [list [expr {$cx - 0.085}] [expr {$y1 + 0.5}] [expr {$cx + 0.085}] [expr {$y2 - 0.5}]]
-    }
-    rect $contact {*}$c
-    rect mcon {*}$c
-}
-
-# draw a substrate tap ring by its outer edges
-proc ring {x1 y1 x2 y2} {
-    global ring_w
-    tap_strip $x1 $y1 $x2 [expr {$y1 + $ring_w}] p
-    tap_strip $x1 [expr {$y2 - $ring_w}] $x2 $y2 p
-    tap_strip $x1 $y1 [expr {$x1 + $ring_w}] $y2 p
-    tap_strip [expr {$x2 - $ring_w}] $y1 $x2 $y2 p
-}
-
 # join metal1 to metal3 on one landing, cuts side by side
 proc stack13 {x1 y1 x2 y2} {
     foreach layer {m1 m2 m3} {rect $layer $x1 $y1 $x2 $y2}

@@ -30,7 +30,8 @@ proc label_net {name layer x1 y1 x2 y2 {index 0}} {
 # generate one unit cell and note its finger geometry
 proc unit_cell {gen w l nf gate_offset} {
     box values -2000um -2000um -2000um -2000um
-    set tmp tmp_[string map {. _} "$nf$w$l"]
+    # name the scratch instance by generator and size, so two devices never share it
+    set tmp tmp_[string map {. _ :: _} "[namespace tail $gen]$nf$w$l"]
     magic::gencell $gen $tmp w $w l $l nf $nf guard 0
     select cell $tmp
     set bb [lmap v [box values] {magic::i2u $v}]
@@ -51,4 +52,32 @@ proc place_unit {dev name cx cy} {
     box values [um $x] [um $y] [um $x] [um $y]
     getcell [dict get $dev def]
     identify $name
+}
+
+# draw a tap strip with its contacts, kind p (substrate) or n (well)
+proc tap_strip {x1 y1 x2 y2 kind} {
+    set tap [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    foreach layer [list $tap li m1] {rect $layer $x1 $y1 $x2 $y2}
+    set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
+    if {$x2 - $x1 > $y2 - $y1} {
+        set c [list [expr {$x1 + 0.5}] [expr {$cy - 0.085}] [expr {$x2 - 0.5}] [expr {$cy + 0.085}]]
+    } else {
+        set c [list [expr {$cx - 0.085}] [expr {$y1 + 0.5}] [expr {$cx + 0.085}] [expr {$y2 - 0.5}]]
+    }
+    rect $contact {*}$c
+    rect mcon {*}$c
+}
+
+# draw a tap ring of width ring_w by its outer edges, with a well under an n ring
+proc ring {x1 y1 x2 y2 {kind p}} {
+    global ring_w
+    if {$kind eq "n"} {
+        rect nwell [expr {$x1 - 0.3}] [expr {$y1 - 0.3}] [expr {$x2 + 0.3}] [expr {$y2 + 0.3}]
+    }
+    tap_strip $x1 $y1 $x2 [expr {$y1 + $ring_w}] $kind
+    tap_strip $x1 [expr {$y2 - $ring_w}] $x2 $y2 $kind
+    tap_strip $x1 $y1 [expr {$x1 + $ring_w}] $y2 $kind
+    tap_strip [expr {$x2 - $ring_w}] $y1 $x2 $y2 $kind
 }
