@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 import numpy as np  # noqa: E402
 
-from ermlc import freq, phasenoise, spice  # noqa: E402
+from ermlc import freq, netlist, phasenoise, spice  # noqa: E402
 from ermlc.spice import RunError as BenchError  # noqa: E402
 
 TARGET = 2.44e9
@@ -34,9 +34,11 @@ TAIL_STOP = "30n"
 TAIL_NODE = "xvco.xcore.vtop"
 SUPPLY_RESISTANCE = 0.1  # Rsup in the harness
 # devices whose noise reaches the quad through the tail current; the buffer's bias leg
-# (Mleg, Mdio, Mpd in ermlc_bias) draws its own supply current beside the quad
+# (every device of ermlc_bias with a channel end on vbn) draws its own supply current beside
+# the quad, and is found by connectivity because the extracted bias's devices are renumbered
 TAIL_DEVICES = r"\.xvco\.x(core|bias)\."
-TAIL_EXCLUDED = r"\.xvco\.xbias\.xm(leg|dio|pd)\."
+BIAS_CELL = "ermlc_bias"
+LEG_PORT = "vbn"
 TAIL_DENSITY_RANGE = (1e-23, 1e-17)
 SUPPLY_SHARE_MIN = 0.98
 STEP_SHARE_RANGE = (0.3, 1.05)
@@ -44,9 +46,9 @@ STEP_SHARE_RANGE = (0.3, 1.05)
 # noise sources that must show up, each with a density above zero
 REQUIRED_SOURCES = {
     "inductor loss": r"onoise_r\.xvco\.xind\.rs[pn]$",
-    "bank poly resistors": r"onoise_r\.xvco\.xbank\.xr\w+\.rbody$",
-    "buffer poly resistors": r"onoise_r\.xvco\.xbuf\.xr\w+\.rbody$",
-    "bias poly resistor": r"onoise_r\.xvco\.xbias\.xr\w+\.rbody$",
+    "bank poly resistors": r"onoise_r\.xvco\.xbank\.[\w.]+\.rbody$",
+    "buffer poly resistors": r"onoise_r\.xvco\.xbuf\.[\w.]+\.rbody$",
+    "bias poly resistor": r"onoise_r\.xvco\.xbias\.[\w.]+\.rbody$",
 }
 
 # contributor groups for the report, first match wins
@@ -307,6 +309,25 @@ def core_groups(env):
             for role, devices in roles.items() for device in devices}
 
 
+def leg_pattern(env):
+    """Pattern of the noise names of the buffer's bias leg: the devices of the one ermlc_bias
+    with a channel end on its vbn port."""
+    deck = env["dir"] / "pn_leg_circuit.sp"
+    deck.write_text("\n".join(circuit(env) + [".end"]) + "\n")
+    parsed = netlist.read(str(deck), title=True)
+    paths = netlist.instances(parsed, BIAS_CELL)
+    if len(paths) != 1:
+        raise BenchError(f"{len(paths)} instances of {BIAS_CELL}, one expected")
+    cell, nets = netlist.instance_nets(parsed, paths[0])
+    vbn = nets[parsed.subckts[cell].ports.index(LEG_PORT)]
+    leg = [device for device in netlist.flatten(parsed, cell, paths[0], nets)
+           if vbn in (device.d, device.s)]
+    if not leg:
+        raise BenchError(f"no device of {BIAS_CELL} has a channel end on {LEG_PORT}")
+    print(f"buffer bias leg: {' '.join(device.name for device in leg)}")
+    return "|".join(re.escape(f".{device.name.lower()}.") for device in leg)
+
+
 def group_of(name, core):
     for path, label in core.items():
         if f".{path}." in name:
@@ -386,7 +407,7 @@ def main():
         raise BenchError(f"only {supply_share:.4f} of a current drawn from vdd at "
                          f"{OFFSET / 1e6:g} MHz passes Rsup")
     tail_densities, tail_flicker = phasenoise.read_supply_noise(
-        tail_path, OFFSET, SUPPLY_RESISTANCE, TAIL_DEVICES, TAIL_EXCLUDED)
+        tail_path, OFFSET, SUPPLY_RESISTANCE, TAIL_DEVICES, leg_pattern(env))
     tail_density = sum(tail_densities.values())
     if not TAIL_DENSITY_RANGE[0] <= tail_density <= TAIL_DENSITY_RANGE[1]:
         raise BenchError(f"tail current noise {tail_density:.3e} A^2/Hz is outside "
