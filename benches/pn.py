@@ -325,7 +325,12 @@ def leg_pattern(env):
     if not leg:
         raise BenchError(f"no device of {BIAS_CELL} has a channel end on {LEG_PORT}")
     print(f"buffer bias leg: {' '.join(device.name for device in leg)}")
-    return "|".join(re.escape(f".{device.name.lower()}.") for device in leg)
+    return exclusion(device.name for device in leg)
+
+
+def exclusion(names):
+    """Pattern of the noise names of the devices at the given instance paths."""
+    return "|".join(re.escape(f".{name.lower()}.") for name in names)
 
 
 def group_of(name, core):

@@ -254,8 +254,10 @@ def test_power_sum():
 
 def test_supply_noise_with_bench_patterns():
     bench = load_bench()
+    # the buffer's bias leg, as the bench finds it by connectivity
+    leg = bench.exclusion(["xvco.xbias.xmleg", "xvco.xbias.xmdio", "xvco.xbias.xmpd"])
     densities, flicker = pn.read_supply_noise(CASES / "noise_supply.txt", 3e6, 0.1,
-                                              bench.TAIL_DEVICES, bench.TAIL_EXCLUDED)
+                                              bench.TAIL_DEVICES, leg)
     print("tail current noise at 3 MHz:", {k: f"{v:.3e}" for k, v in densities.items()})
     # Mref 2e-11 V and Rf 1e-11 V across 0.1 ohm; the buffer leg, buffer and Rsup left out
     ref = "onoise.m.xvco.xcore.xmref.msky130_fd_pr__pfet_01v8"
@@ -265,7 +267,7 @@ def test_supply_noise_with_bench_patterns():
     assert flicker == pytest.approx(1e-20, rel=1e-6, abs=0)
     # the 2 MHz row holds 1.5 times the noise voltage
     low, _ = pn.read_supply_noise(CASES / "noise_supply.txt", 2.1e6, 0.1,
-                                  bench.TAIL_DEVICES, bench.TAIL_EXCLUDED)
+                                  bench.TAIL_DEVICES, leg)
     assert sum(low.values()) == pytest.approx(2.25 * 5e-20, rel=1e-6, abs=0)
 
 
