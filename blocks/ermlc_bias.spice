@@ -15,8 +15,9 @@ XMi2p enbuf enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 * multiplies, reaches the tail more than 40 dB down. No DC current flows in Rf, so its value
 * does not move the bias. Alone it would take about 100 us to settle the filter.
 XRf iref vf vss sky130_fd_pr__res_high_po w=0.35 l=400
-* Cf is drawn as a 6 x 6 array of equal 28.7 um units, 59.9 pF in all.
-XCf vdd vf sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 m=36
+* Cf is drawn as a 6 x 6 array of equal 28.7 um units, 59.9 pF in all. Its top plate is vf, so
+* the bottom plate's capacitance to the substrate, about 0.46 pF, loads vdd and not the filter.
+XCf vf vdd sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7 m=36
 
 * bypass the filter resistor to settle fast
 * On while en is low and for 1.0 to 1.8 us after en rises, so power-up and the enable charge

@@ -189,7 +189,7 @@ set width [expr {$cf_cols * $cf_dx - $cf_gap}]
 # floor plan, bottom to top
 # The ports sit on the bottom edge, which faces the core. Above it lies a band with the delay
 # capacitor, the resistors, the logic rows under the filter node's devices and the balance
-# capacitor. The vdd bar and the filter array take the far side.
+# capacitor. The vf bar and the filter array take the far side.
 set vss_y2        1.0
 set nrow_y        0.4
 set channel_y     5.5
@@ -309,12 +309,14 @@ set xs  [device $nxs  xMxs  95.6 $vf_y top b L]
 set xc  [device $n2   xMxc  99.5 $ring_y1 bottom b R]
 tie $xc
 
-# join the vf rails and drop the array's bottom plate onto them
+# join the vf rails and take them up to the bar, which gathers the array's top plates
 lassign [dict get $byp b] vx1 vy1
 lassign [dict get $xs b] - - vx2 vy2
 rect m2 $vx1 $vy1 $vx2 $vy2
-rect m3 80.0 [expr {$vy1 - 0.1}] 90.0 [expr {$array_y + 1.0}]
+# The metal3 stops low in the bar, 1.34 um clear of the bottom plates on vdd.
+rect m3 80.0 [expr {$vy1 - 0.1}] 90.0 [expr {$bar_y + 0.6}]
 cut via2 80.0 $vy1 90.0 $vy2 0.1 0.06
+cut via3 80.0 $bar_y 90.0 [expr {$bar_y + 0.6}] 0.1 0.1
 
 # filter resistor, iref at the bottom left and vf at the top right beside the vf rail
 set rf_x 59.0
@@ -379,12 +381,16 @@ stack [expr {$vss_x - 1.0}] 0 [expr {$vss_x + 1.0}] $vss_y2 m1 m4
 # balance capacitor, top plate on vdd, bottom plate on qx
 set cx [mim xCx $cx_side $cx_side [expr {$width - $cx_side / 2.0 - 0.93}] [expr {$band_top - $cx_side / 2.0 - 0.2}]]
 lassign [dict get $cx top] px1 py1 px2 py2
-rect m4 [expr {$px1 + 10.0}] [expr {$py2 - 1.0}] [expr {$px1 + 30.0}] [expr {$bar_y + 0.5}]
 
-# run vdd from the bar down to the vdd strip, beside the balance capacitor
+# run vdd from the vdd strip up beside the balance capacitor, across to its top plate, and on
+# metal3 under the bar to the array's bottom plates
 set vdd_x [expr {$logic_x + 56.0}]
-rect m4 [expr {$vdd_x - 1.0}] $vdd_y1 [expr {$vdd_x + 1.0}] [expr {$bar_y + 0.5}]
+set jog_y2 [expr {$bar_y - 0.4}]
+rect m4 [expr {$vdd_x - 1.0}] $vdd_y1 [expr {$vdd_x + 1.0}] $jog_y2
 stack [expr {$vdd_x - 1.0}] $vdd_y1 [expr {$vdd_x + 1.0}] $vdd_y2 m1 m4
+rect m4 [expr {$vdd_x - 1.0}] [expr {$py2 - 1.0}] [expr {$px1 + 30.0}] $jog_y2
+rect m3 [expr {$vdd_x - 1.0}] [expr {$py2 - 1.0}] [expr {$vdd_x + 1.0}] [expr {$array_y + 1.0}]
+cut via3 [expr {$vdd_x - 1.0}] [expr {$py2 - 1.0}] [expr {$vdd_x + 1.0}] $jog_y2 0.1 0.1
 
 # join qx from the balance switches to the capacitor's bottom plate
 lassign [dict get $xs a] qx1 qa1 - qa2
@@ -396,7 +402,10 @@ rect m2 $qx1 $qy1 $qx2 $qy2
 rect m3 [expr {$qx2 - 1.2}] [expr {$qy1 - 0.1}] [expr {[lindex [dict get $cx bottom] 0] + 1.0}] [expr {$qy2 + 0.1}]
 cut via2 [expr {$qx2 - 1.2}] $qy1 $qx2 $qy2 0.1 0.1
 
-# filter array, bottom plates joined on metal3 and top plates down each column to the vdd bar
+# filter array, bottom plates joined on metal3 to vdd and top plates down each column to the
+# bar on vf
+# The bottom plates' capacitance to the substrate then loads vdd. On vf it coupled about 0.8 %
+# of any supply ripple into the tail's source-gate voltage (0.46 pF against 60 pF).
 rect m4 0 $bar_y $width [expr {$bar_y + $bar_w}]
 set cf_top 0
 for {set c 0} {$c < $cf_cols} {incr c} {

@@ -400,3 +400,48 @@ schematic.
   so they stay.
 - Still open: rows vmax_v and pre_vmax_v at ff_cold, now set by stage 1's transmission gates
   (section "Clock path above 1.95 V at ff_cold").
+
+## Bank's extraction moves the band centre
+- Seen: with the bank simulated from its extraction, `signoff sim signoff/ermlc.toml osc
+  --corner tt` read 2.4120 GHz at code 4, vtune 0.85 V, 30 MHz under the band centre (row
+  function_tt still held, with 10 MHz to spare). `signoff sim signoff/bank.toml bank_ac`
+  read 868 fF differential at code 4 on the extraction against 797 fF on the schematic.
+- Cause: the off bits' plates gain about 23 fF a side to vss for bit 2 and their switches' finger
+  strips couple p to n, and the tank straps inside the bank add about 13 fF a side. Magic's
+  extraction also counts each MIM's top plate on m4 over its bottom plate on m3 as wiring
+  capacitance (9.5 fF for a 10 um unit, 32 fF for the 18.9 um fixed MIM), which the MIM model
+  already holds, so every drawn MIM reads about 4.6 % high.
+- Fix: the fixed pair went from 18.9 to 17 um, and the tank wire load from 20 to 6 fF a side,
+  since the bank's and buffer's own straps are now extracted. Code 4 at 0.85 V reads 2.4425 GHz
+  at tt. The centring follows the extraction that sign-off simulates, so on silicon the band
+  may sit up to about 0.5 % higher, where row coverage keeps at least 65 MHz of spare range.
+
+## Generated device cells sharing one name
+- Seen: `make layout-bank` then `signoff run signoff/bank.toml`: DRC errors and an LVS mismatch
+  in the bank's switches, one switch drawn with the other's fingers.
+- Cause: the kit's generator names each cell by a hash of its parameter text, and a 3.0 um,
+  2-finger device hashed as a 4.0 um, 6-finger one, so the second was drawn over the first.
+- Fix: the bank writes those widths as integers and stops if two sizes come back as one cell,
+  and the bias spells two widths apart (5.00 against 5.0). `unit_cell` in `layout/paint.tcl`
+  names its scratch instance by the generator too.
+
+## Phase-noise bench on extracted blocks
+- Seen: `signoff sim signoff/ermlc.toml pn --corner tt` with the bank extracted: "no noise from
+  the bank poly resistors in the .noise output".
+- Cause: the bench found the poly resistors and the buffer's bias leg by their schematic names
+  (xbank.xr..., xbias.xmleg), and Magic numbers the extracted devices.
+- Fix: any resistor body under the block counts, and the bias leg is found by connectivity
+  (every device of ermlc_bias with a channel end on vbn). At tt the tank and tail parts read
+  -131.51 and -144.75 dBc/Hz with all four blocks extracted.
+
+## Supply spur worse with the bias extracted
+- Seen: the clean-clone CI run with the bias drawn: row spur_transistor_stretch read -37.88 dBc
+  at ff_cold (-40.70 before) and -47.26 at tt (-49.49), and the model's spur_stretch moved with
+  it (-36.20 at ff_cold).
+- Cause: the filter array's bottom plates were on vf. Their 0.46 pF to the substrate, against
+  60 pF to vdd, coupled about 0.8 % of any supply ripple into the tail's source-gate voltage,
+  as much as the drive already put there.
+- Fix: the array turned over, top plates on vf and bottom plates on vdd (`layout/bias.tcl`,
+  `blocks/ermlc_bias.spice`). vf keeps 28 fF to vss, and `signoff sim signoff/ermlc.toml spur
+  --corner ff_cold,tt` reads -40.23 and -49.26 dBc. The metal3 riser from vf to the top
+  plates' bar stops 1.34 um short of the bottom plates (Magic's capm.11).
