@@ -6,9 +6,12 @@ Each review worked concrete cases through the plan in one area: ordinary operati
 errors and mode changes (L), and the budgets (B). A second reading of the plan and the
 specification added case R2-1. A review of the first landing, which read the landed netlists
 and benches and reran single points by hand, added R3-1 to R3-8. A review of the drawn core and
-the model, held on a clean clone's CI run and on runs at skewed corners, added R4-1 to R4-5. A review of the plan for the band selection, with the model's tuning tables
-at the four corners, added DR12 to DR15. Every finding below changed
-the plan, a block or a bench. The last column names the test or run that covers it;
+the model, held on a clean clone's CI run and on runs at skewed corners, added R4-1 to R4-5. A
+review of the plan for the band selection, with the model's tuning tables at the four corners,
+added DR12 to DR15. A review of the band selection's landing, with mismatch runs of the
+prescaler, added R5-1 to R5-6, and a review of the plan for the drawn blocks and the macro, by
+reading, added DR16 to DR20. DR17 to DR20 belong to the macro, which is not drawn yet, so they
+name the run that will cover them. Every finding below changed the plan, a block or a bench. The last column names the test or run that covers it;
 ``doc/review.md`` gives its present status.
 
 .. list-table::
@@ -244,3 +247,94 @@ the plan, a block or a bench. The last column names the test or run that covers 
        crossings, whose receivers are two-flop synchronizers or a count that is still when read.
      - Rows ``afc_setup_slack``, ``afc_hold_slack`` and ``afc_violations`` (bench
        ``afc_flow``), which fails unless each crossing is timed against its bound.
+   * - R5-1
+     - The prescaler dropped clock edges under mismatch at ss_cold. Sample 5 of six at code 0,
+       vtune 0.2 V (2.756 GHz) counted 69 tank periods in 4 ``fdiv`` periods, and the band
+       selection counts ``fdiv``, so a dropped edge is a wrong code. The MOS capacitors on stage
+       1's latch nodes, added against overshoot, took the speed that mismatch needed.
+     - L
+     - Stage 1 without its node capacitors (those on ``ka1`` and ``kb1``, which only slow stage
+       2's clock, stay). Under mismatch at ss_cold the prescaler now divides up to 3.2 GHz in
+       all six samples, against 2.8 GHz nominal before.
+     - Row ``pre_division_mismatch`` (bench ``pre_top``, six samples at ss_cold); ``make
+       pre-speed``.
+   * - R5-2
+     - Row ``vmax_v`` read only the clock path, whose clocked CMOS passes 1.95 V at ff_cold by
+       Miller overshoot of its own (the kit's ``sky130_fd_sc_hd`` inv_1 reaches 2.056 V at a
+       fan-out of one), so a regression on the tank side would hide behind a listed miss.
+     - B
+     - The osc post judges the core, bias, bank and mixer buffer apart. Rows ``vmax_v`` and
+       ``pre_vmax_v`` stay listed as unmet, with their analysis and attempts.
+     - Row ``vmax_tank_v`` (bench ``osc``); ``tests/test_post.py``.
+   * - R5-3
+     - The model's spur stretch row went from met to missed at ff_cold (model -38.6 dBc against
+       the transistors' -40.7), and the two were 2 to 3 dB apart at every corner.
+     - B
+     - A third recorded attempt at the model's supply path (``doc/failures.md``).
+     - Rows ``spur_stretch`` (bench ``model``) and ``spur_transistor_stretch`` (bench ``spur``).
+   * - R5-4
+     - CI took 50 to 62 minutes on a clean clone, with the configurations run one after another,
+       the power-up run after the start-up runs and the model bench's runs one by one, while
+       the next steps add five configurations.
+     - B
+     - The configurations run side by side. The power-up runs are their own bench, the model
+       bench runs its transistor and model frequency runs, its ripple run and its two loop
+       channels side by side, and the prescaler's mismatch samples run only the top of the
+       tuning range.
+     - ``.ci/run`` prints its wall time.
+   * - R5-5
+     - The datasheet's generated characteristics table still held the run before the divider
+       buffer and prescaler.
+     - O
+     - Every generated table is rewritten from the latest full run and names it; the drawn
+       blocks' own runs get a generated table too.
+     - ``make datasheet`` (``doc/datasheet.py``).
+   * - R5-6
+     - ``blocks/ermlc_pre.spice`` gave no reason beside any device and about 80 MOS capacitors
+       under one shared comment.
+     - O
+     - Each stage's devices carry the reason for their size, and each group of capacitors the
+       node it holds, the worst device voltage with and without it, and its cost.
+     - Reading the netlist; the ``pre`` runs that its comments quote.
+   * - DR16
+     - Once a block is simulated from its extraction, a fault planted in its netlist alone moves
+       nothing, so ``bias_balance_phase`` and ``buffer_gate_bias`` would go uncaught.
+     - L
+     - A fault in a drawn block patches its netlist and its layout script alike and is rebuilt
+       with ``make layout extract``, so LVS passes and the extracted row moves;
+       ``bank_bit_order`` stays in the top.
+     - The faults of ``signoff/ermlc.toml`` (rows ``power`` and ``buffer_swing``) and of
+       ``signoff/buf.toml`` (row ``buf_swing``).
+   * - DR17
+     - No check sees the tank straps' series inductance or resistance: 200 um straps add about
+       0.14 nH (code 4 at tt from 2.443 to about 2.32 GHz) and 0.6 ohm a side.
+     - B
+     - The inductor's pins at the core's tank bus on the macro's edge, straps at most 30 um, and
+       their L and R from the drawn geometry carried in the top (30 pH and 0.1 ohm a side).
+     - The macro, not drawn yet: the strap elements in the top, with their formula in the
+       macro's layout script.
+   * - DR18
+     - Two planned rows could not fail on what they guard. The macro's locked rows see only
+       hand-copied wire loads, and 390 kohm against 66 pF attenuates the bias's noise by about
+       54 dB at 3 MHz, so a 40 dB row passes once LVS does and never sees the pass switch.
+     - B
+     - The bias's row is the noise density at ``tailg`` at 3 MHz from ``.noise``, bounded so
+       that the tail part of the phase-noise estimate stays 10 dB under the tank part at tt.
+       The macro's row holds the extracted capacitance on ``tp``, ``tn``, ``tailg`` and
+       ``vbn`` within 5 fF of ``blocks/wireload.spice``.
+     - Row ``tailg_noise`` of ``signoff/bias.toml`` (with the pass switch at its earlier 40 um
+       it reads 0.716 against 0.56 nV/sqrt(Hz)); the macro's row once it is drawn.
+   * - DR19
+     - Simulating the whole extracted macro would take 45 minutes or more for the osc deck
+       alone, and its flattened names break the stress post.
+     - B
+     - The models configuration simulates leaf extractions only, and the macro's row reads
+       capacitance from its netlist.
+     - The macro, not drawn yet: CI wall time.
+   * - DR20
+     - A project test of the LEF would judge what the sign-off checks, and would pass with a pin
+       on the wrong net's metal.
+     - B
+     - The LEF named under ``[library]`` of the macro's configuration, judged by signoff's own
+       ``lef`` check.
+     - The macro, not drawn yet: the ``lef`` check of its configuration.

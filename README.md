@@ -48,12 +48,12 @@ SKY130 data by `ermlc/locus.py` (`make locus`, `doc/locus.png`).
 ## Results
 
 Every figure is from `signoff run signoff/ermlc.toml` (the CI run) at the corner named. The view
-is the same for all: the core extracted from its layout (capacitance only, fingers merged), the
-bias, bank, buffer, divider buffer and prescaler as schematics with junction areas and estimated
-wire loads. signoff's own table marks these rows "on the schematic", because five blocks are not
-drawn. The two model rows run the Verilog-A model, fitted at that corner, against the same
-transistors. tt is 1.8 V and 27 C, ss_hot 1.71 V and 85 C, ss_cold 1.71 V and -40 C, ff_cold
-1.89 V and -40 C.
+is the same for all: the core, bank, bias and mixer buffer extracted from their layouts
+(capacitance only, fingers merged), the divider buffer and prescaler as schematics with
+junction areas, and estimated wire loads between the blocks. signoff's own table marks these
+rows "on the schematic", because two blocks are not drawn. The two model rows run the Verilog-A
+model, fitted at that corner, against the same transistors. tt is 1.8 V and 27 C, ss_hot
+1.71 V and 85 C, ss_cold 1.71 V and -40 C, ff_cold 1.89 V and -40 C.
 
 | row | figure | tt | ss_hot | ss_cold | ff_cold | limit | status |
 |---|---|---|---|---|---|---|---|
@@ -214,20 +214,26 @@ own digital domain, so these figures are a reference run, not a hard macro.
 
 ## Layout
 
-![ermlc_core layout](doc/core_layout.png)
+Four blocks are drawn: the core, the bank, the bias and the mixer buffer. Each has one Magic
+script under `layout/` that places the kit's device generators and draws every strap itself,
+with a few shared painting helpers in `layout/paint.tcl`. `make layout` draws all four into
+build/layout/ in a few seconds, and each is signed off alone by its own configuration: DRC
+(KLayout and Magic), LVS, extraction with capacitance only, and one row on the block alone.
 
-`make layout` draws the core (`layout/core.tcl`, Magic in batch with the kit's generators) into
-build/layout/ermlc_core.gds in about 2 s. Each quad pair is placed in common centroid (ABBA over
-BAAB), the tail and its mirror reference are interdigitated with shorted dummies at every row
-end, the two varactor arrays are mirrored about the differential axis in their own n-wells, and
-the tail-node MIM sits below. The core measures 129.1 by 217.4 um (28,062 um2).
+| block | layout | size (um) | area (um2) | matching | row on the block alone |
+|---|---|---|---|---|---|
+| `ermlc_core` | ![core](doc/core_layout.png) | 129.1 x 217.4 | 28,062 | quad pairs in common centroid (ABBA over BAAB), tail and mirror reference interdigitated with shorted dummies, varactor arrays mirrored in their own n-wells | `core_gneg` (bench `core_gm`): differential negative conductance at 2.44 GHz, at least 19.6 mS |
+| `ermlc_bank` | ![bank](doc/bank_layout.png) | 71.7 x 84.9 | 5,949 | the three bits from one 10 um unit MIM pair (1, 2 and 4 units a side), both sides mirrored with equal straps, each bit's switches beside its units | `bank_q` (bench `bank_ac`): least Q over the eight codes at 2.44 GHz, at least 15 |
+| `ermlc_bias` | ![bias](doc/bias_layout.png) | 189.4 x 242.1 | 45,868 | the 60 pF filter as a 6 by 6 MIM array, serpentine filter and delay resistors, the filter node short and guarded on the side away from the tank | `tailg_noise` (bench `bias_noise`): tail-gate noise at 3 MHz, at most 0.56 nV/sqrt(Hz) |
+| `ermlc_buf` | ![buf](doc/buf_layout.png) | 38.0 x 54.2 | 2,121 | followers and sinks in common centroid with shorted dummies, coupling MIMs and bias resistors mirrored, equal output straps | `buf_swing` (bench `buf_drive`): swing into 50 fF a side at the ss_hot tank amplitude, at least 300 mV peak differential |
 
-`signoff/core.toml` signs the core off alone: DRC (KLayout and Magic), LVS, extraction with
-capacitance only, and row `core_gneg`, the core's differential negative conductance at
-2.44 GHz (bench `core_gm`, at least 19.6 mS, twice the inductor's parallel loss at 85 C). On
-the extraction (`signoff run signoff/core.toml`) it reads 35.3 mS at tt, 30.7 at ss_hot, 22.0
-at ss_cold, where the tail is in triode at bias, and 40.0 at ff_cold. Its planted fault swaps
-the cross-coupling of the nfet pair, and LVS catches it.
+The models configuration, `signoff/ermlc.toml`, simulates the four drawn blocks from their
+extractions and the divider buffer and prescaler as schematics. `blocks/wireload.spice` keeps
+only the estimated straps between blocks. The fixed MIM pair of the bank is the centring trim:
+with the bank extracted it is 17 um square, so code 4 at vtune 0.85 V reads 2.4425 GHz at tt.
+The planted faults of the bias and the buffer patch the netlist and the layout script alike,
+so LVS still passes and the extracted row moves. The core's planted fault swaps the
+cross-coupling of the nfet pair, and LVS catches it.
 
 Magic writes every finger as its own device, about 1000 transistors where the schematic has
 59, which made each transient about 20 times slower. `make extract` runs `signoff extract` and
@@ -273,8 +279,9 @@ sets.
 ```
 make sim       # simulate the whole VCO at typical and print its figures
 make check     # the Python tests: estimators, bench posts, netlist tools, locus, inductor
-make layout    # draw the core into build/layout/ermlc_core.gds
-make extract   # extract it and merge its fingers for the benches
+make layout    # draw every drawn block into build/layout/
+make extract   # extract each and merge its fingers for the benches
+make pre-speed # the prescaler's toggle limit at ss_cold under mismatch (outside CI)
 make crossed   # the rows at crossed corners, into doc/crossed.md (outside CI)
 make model     # compile model/ermlc_vco.va with OpenVAF into build/model
 make logic     # compile (Icarus) and synthesise (Yosys) the band-selection logic
@@ -313,7 +320,7 @@ doc/       datasheet and its generators, design review, review status, failures,
            corners, model records, plots
 ermlc/     product Python: frequency and amplitude, phase-noise estimate, bench posts,
            netlist roles, device stress, finger merge, locus, model fits, spur
-layout/    the core's Magic script and its plot generator
+layout/    one Magic script a drawn block, the shared painting helpers, the plot generator
 model/     the Verilog-A model and its subcircuit wrapper
 signoff/   configurations, locked limits, pending list
 flow/      the band selection's configuration, constraints and timing script for the stock flow

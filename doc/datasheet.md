@@ -165,13 +165,24 @@ these figures leave out the divider and the flip-flop that `ckp`, `ckn` and `fdi
 
 ## Area and layout
 
-![ermlc_core layout](core_layout.png)
+The core, the bank, the bias and the mixer buffer are drawn, and each is signed off alone on
+its extracted layout. The divider buffer and the prescaler are still simulated as schematics,
+and the inductor is outside the drawn blocks.
 
-The drawn core measures 129.1 by 217.4 um, 28,062 um2 (row `area`, the bounding box of
-`build/layout/ermlc_core.gds`). Each quad pair is placed in common centroid, the tail and its
-mirror reference are interdigitated with dummies at the row ends, and the two varactor arrays
-are mirrored about the differential axis. The bias, bank, buffer, divider buffer and prescaler
-blocks are not drawn yet, so their area is not reported, and the inductor is outside the core.
+| Core | Bank | Bias | Mixer buffer |
+|---|---|---|---|
+| ![ermlc_core layout](core_layout.png) | ![ermlc_bank layout](bank_layout.png) | ![ermlc_bias layout](bias_layout.png) | ![ermlc_buf layout](buf_layout.png) |
+
+In the core each quad pair is placed in common centroid, the tail and its mirror reference are
+interdigitated with dummies at the row ends, and the two varactor arrays are mirrored about the
+differential axis. The bank builds its three bits from one 10 um unit MIM pair (1, 2 and 4
+units a side), so the steps follow the unit under gradients and edge effects, and its fixed
+pair is the centring trim. The bias holds the 60 pF filter as a 6 by 6 MIM array, with the
+filter node short and guarded on the side away from the tank. The buffer's followers and sinks
+are interdigitated with dummies, with its coupling capacitors and outputs mirrored.
+
+<!-- blocks: begin -->
+<!-- blocks: end -->
 
 ## Phase noise
 
