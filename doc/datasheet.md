@@ -12,9 +12,10 @@ and a divide-by-16 prescaler gives `fdiv`, at most 174 MHz at CMOS levels, while
 high. The band-selection logic `ermlc_afc`, synthesizable SystemVerilog for sky130_fd_sc_hd,
 counts `fdiv` against a 32 MHz reference and picks the bank code for the channel you ask for.
 
-The quad, the tail with its mirror reference and the varactors form the drawn core
-(`ermlc_core`, Magic with the PDK's device generators). The bias, bank, buffer, divider buffer
-and prescaler blocks are transistor-level schematics. The inductor is not drawn, and the top netlist carries it as a
+The core (`ermlc_core`: the quad, the tail with its mirror reference and the varactors), the
+bank, the bias and the mixer buffer are drawn in Magic with the PDK's device generators, and the
+figures on this page simulate their extracted layouts. The divider buffer and the prescaler are
+transistor-level schematics. The inductor is not drawn, and the top netlist carries it as a
 lumped model between the tank nodes `tp` and `tn`.
 
 ## Pins
@@ -32,9 +33,10 @@ lumped model between the tank nodes `tp` and `tn`.
 | `pre_en` | input | 1.8 V logic | High runs the prescaler. Hold it low in normal operation |
 | `fdiv` | output, 1.8 V clock | f0/16, rail to rail | Prescaled clock for the band selection. Held at `vss` while `pre_en` is low |
 
-The `iref` pin sits 1.17 to 1.33 V below `vdd`, from 0.38 V at ss_cold to 0.59 V at ff_cold
-(mean over the last 5 ns of the osc bench's code 4, 0.85 V run, `signoff run
-signoff/ermlc.toml`, extracted core). Your current sink must hold 160 uA down to that voltage.
+The `iref` pin sits 1.16 to 1.33 V below `vdd`, from 0.38 V at ss_cold to 0.59 V at ff_cold
+(mean over the last 5 ns of the osc bench's code 4, 0.85 V run,
+`signoff run signoff/ermlc.toml`, extracted blocks). Your current sink must hold 160 uA down to
+that voltage.
 
 ## Operating conditions
 
@@ -45,11 +47,12 @@ signoff/ermlc.toml`, extracted core). Your current sink must hold 160 uA down to
 | Reference current | 160 uA sunk from `iref` | The tail carries 39 times this current |
 | Tuning voltage | 0.2 to 1.5 V | The testbenches drive `vtune` through 1 kohm and 9.8 pF, as the last pole of a loop filter |
 | Output load | 50 fF a side | A cap_mim_m3_1 of 4.85 by 4.85 um in the testbenches |
-| Tank inductor | 1.34 nH differential, Q 6.1 at 2.4 GHz and 27 C | Lumped, between `tp` and `tn`, outside the drawn core. Series loss 3.31 ohm with tc1 3.5e-3/K, so Q is 5.1 at 85 C |
+| Tank inductor | 1.34 nH differential, Q 6.1 at 2.4 GHz and 27 C | Lumped, between `tp` and `tn`, outside the drawn blocks. Series loss 3.31 ohm with tc1 3.5e-3/K, so Q is 5.1 at 85 C |
 | `en`, `b0` to `b2`, `pre_en` | 0 V or `vdd` | The testbenches drive them through 1 kohm with 1 ns edges |
 | Clock loads | `ckp`, `ckn`: a divide-by-2 stage's clock input and 20 fF each; `fdiv`: the clock pin of sky130_fd_sc_hd__dfxtp_1 and 20 fF | The testbenches' loads, on a supply of their own |
 
-The figures below are taken at four corners. Mismatch runs six samples at ss_hot and ff_cold.
+The figures below are taken at four corners. Mismatch runs six samples of the tuning range at
+ss_hot and ff_cold, and six of the prescaler at the top of the range at ss_cold.
 One-off runs at crossed corners (ss with low passives at 85 C, ff with high passives at -40 C,
 ff at 85 C and 1.71 V, sf and fs at both temperature ends) are recorded in `doc/crossed.md`.
 
@@ -66,22 +69,23 @@ Sink 160 uA from `iref`, set the bank code, then raise `en`. The oscillation rea
 steady amplitude within the time of row `startup_time`, and you can then close your
 synthesizer's loop on `vtune`, clocking its divider from `ckp` and `ckn`. Keep `pre_en` low
 outside a calibration. You can set the code yourself, or let `ermlc_afc` choose it before each
-lock (section "Band selection"). The table gives the
-code that the tune bench picks at each corner and the frequency at both ends of `vtune` for that
-code (transients of the tune bench, `signoff run signoff/ermlc.toml`, extracted core).
+lock (section "Band selection"). The table gives the code that the tune bench picks at each
+corner and the frequency at both ends of `vtune` for that code (transients of the tune bench,
+`signoff run signoff/ermlc.toml`, extracted blocks).
 
 | Corner | Code | At `vtune` 0.2 V (GHz) | At `vtune` 1.5 V (GHz) | Spare beyond the band (MHz) |
 |---|---|---|---|---|
-| tt | 5 | 2.56523 | 2.31256 | 82.23 |
-| ss_hot | 4 | 2.56577 | 2.29575 | 82.77 |
-| ss_cold | 4 | 2.56789 | 2.32951 | 72.49 |
-| ff_cold | 6 | 2.54877 | 2.32103 | 65.77 |
+| tt | 5 | 2.56663 | 2.31325 | 83.63 |
+| ss_hot | 4 | 2.56732 | 2.29650 | 84.32 |
+| ss_cold | 4 | 2.56973 | 2.33038 | 71.62 |
+| ff_cold | 6 | 2.54929 | 2.32110 | 66.29 |
 
 The tuning gain is far from constant. On the tune bench's small-signal resonances of the picked
-codes, the slope runs from 55 to 74 MHz/V at the top of the range to a peak of 586 to 728 MHz/V,
-which lies between 0.80 and 1.01 V at every corner (728 MHz/V at ss_cold). Each bank step moves the
-frequency by 32 to 42 MHz on average (osc bench, codes 0 and 7 at 0.85 V, ff_cold and ss_hot).
-The tuning curves per code, from the behavioural model, are under "Behavioural model" below.
+codes, the slope runs from 55 to 74 MHz/V at the top of the range to a peak of 586 to 729 MHz/V,
+which lies between 0.80 and 1.01 V at every corner (729 MHz/V at ss_cold). Each bank step moves
+the frequency by 31 to 42 MHz on average (osc bench, codes 0 and 7 at 0.85 V, ff_cold and
+ss_hot). The tuning curves per code, from the behavioural model, are under "Behavioural model"
+below.
 
 With `en` low the tail gate sits at `vdd`, the buffer sinks are off and the divider buffer's
 first stage is cut from the supply. The supply then draws 0.22 to 0.29 mA, most of it the
@@ -90,13 +94,13 @@ run B before `en` rises, every corner and both bench points).
 
 ## Electrical characteristics
 
-Every locked row of the specification and the project's own rows (`loop_gain_loaded_tank`,
-`vmax_v`) are listed. The phase-noise rows are estimates, as described below.
+Every locked row of the specification and the project's own rows (among them
+`loop_gain_loaded_tank`, `vmax_v`, `vmax_tank_v` and `pre_division_mismatch`) are listed. The
+phase-noise rows are estimates, as described below.
 
-The generated table below was last refreshed from the sign-off run before the divider buffer,
-the prescaler and the quieter bias block joined the design. The README's results table and the
-tables on this page hold the figures of the run with them; `make datasheet` after the next full
-run brings this table up to date.
+The generated tables on this page name the run and the view that they were made from, and
+`make datasheet` refreshes them from the last full run. The hand-written tables name the bench,
+run and view that their figures come from.
 
 <!-- table: begin -->
 <!-- Generated by doc/datasheet.py from build/signoff/ermlc/spec/values.csv; rerun the script instead of editing. -->
@@ -146,14 +150,14 @@ This table is generated by `doc/datasheet.py` from `build/signoff/ermlc/spec/val
 
 The supply power with `en` high is judged at tt only. The osc bench reports it at every corner
 and at each of its five points (code 4 at `vtune` 0.2, 0.85 and 1.5 V, codes 0 and 7 at
-0.85 V), from `signoff run signoff/ermlc.toml` on the extracted core.
+0.85 V), from `signoff run signoff/ermlc.toml` on the extracted blocks.
 
 | Corner | Power, `pre_en` low (mW) | Power, `pre_en` high (mW) | Steady supply current, code 4, 0.85 V (mA) |
 |---|---|---|---|
-| tt | 14.155 to 14.225 | 14.621 to 14.767 | 7.943 |
-| ss_hot | 13.344 to 13.448 | 13.715 to 13.934 | 7.890 |
-| ss_cold | 12.998 to 13.039 | 13.388 to 13.478 | 7.793 |
-| ff_cold | 14.855 to 14.925 | 15.384 to 15.494 | 7.947 |
+| tt | 14.158 to 14.231 | 14.567 to 14.704 | 7.886 |
+| ss_hot | 13.346 to 13.454 | 13.669 to 13.895 | 7.805 |
+| ss_cold | 13.007 to 13.053 | 13.352 to 13.447 | 7.792 |
+| ff_cold | 14.860 to 14.931 | 15.315 to 15.431 | 8.037 |
 
 The power with `pre_en` high is taken while calibrating, by the pre bench at its four points
 (codes 0 and 7 at `vtune` 0.2 and 1.5 V), and is printed as the stretch row
@@ -201,15 +205,15 @@ powers.
   block's devices.
 
 The bench first tunes each corner to 2.44 GHz within 4 MHz in transient. The contributors at
-3 MHz are in the table (pn bench, `signoff run signoff/ermlc.toml`, extracted core). The quad and
-inductor columns split the tank part by each group's share of the tank's noise density.
+3 MHz are in the table (pn bench, `signoff run signoff/ermlc.toml`, extracted blocks). The quad
+and inductor columns split the tank part by each group's share of the tank's noise density.
 
 | Corner | Code, `vtune` | f0 (GHz) | Tank part | Quad | Inductor | Tail FM | Total (dBc/Hz) |
 |---|---|---|---|---|---|---|---|
-| tt | 4, 0.8616 V | 2.44286 | -131.53 | -132.1 (87.4 %) | -140.9 (11.6 %) | -144.52 | -131.31 |
-| ss_hot | 4, 0.7680 V | 2.44017 | -129.89 | -130.6 (84.3 %) | -138.2 (14.6 %) | -149.26 | -129.84 |
-| ss_cold | 3, 0.9080 V | 2.44021 | -136.45 | -137.3 (82.3 %) | -144.6 (15.4 %) | -146.69 | -136.06 |
-| ff_cold | 5, 0.8276 V | 2.43696 | -133.63 | -134.1 (90.5 %) | -144.3 (8.6 %) | -136.73 | -131.90 |
+| tt | 4, 0.8616 V | 2.44256 | -131.51 | -132.1 (87.4 %) | -140.9 (11.6 %) | -144.75 | -131.31 |
+| ss_hot | 3, 0.9045 V | 2.44260 | -129.89 | -130.6 (84.3 %) | -138.2 (14.6 %) | -156.76 | -129.88 |
+| ss_cold | 3, 0.9248 V | 2.44031 | -136.43 | -137.3 (82.2 %) | -144.5 (15.4 %) | -146.96 | -136.06 |
+| ff_cold | 5, 0.8261 V | 2.43699 | -133.63 | -134.1 (90.4 %) | -144.3 (8.6 %) | -136.83 | -131.93 |
 
 ![Phase-noise contributors at 3 MHz](pn_contributors.png)
 
@@ -218,12 +222,12 @@ run, at all four corners.
 
 The quad dominates the tank part at every corner. The bias filter's corner sits near 6 kHz, so
 the mirror reference and the filter resistor no longer set the tail part. At ff_cold, where the
-tail moves the frequency fastest (Kit -20.1 GHz/A against -7.9 GHz/A at tt), the tail part is
--136.7 dBc/Hz, 3.1 dB under the tank part; there the tail device's own channel noise makes 73 %
-of the tail's current noise at 3 MHz, the pass switch 16 % and the filter resistor 8 %. At the
-other corners the tail part lies 10 to 19 dB under the tank part. As a cross-check, Leeson's
-formula with the inductor's Q and the noise factor of the same .noise run gives -131.30 dBc/Hz
-at tt against -131.53 for the tank part.
+tail moves the frequency fastest (Kit -20.0 GHz/A against -7.7 GHz/A at tt), the tail part is
+-136.8 dBc/Hz, 3.2 dB under the tank part. There the tail device's own noise makes 74 % of the
+tail's current noise at 3 MHz, the pass switch 16.5 % and the filter resistor 7 %. At the other
+corners the tail part lies 10.5 to 27 dB under the tank part. As a cross-check, Leeson's formula
+with the inductor's Q and the noise factor of the same .noise run gives -131.29 dBc/Hz at tt
+against -131.51 for the tank part.
 
 Note these limits of the estimate:
 
@@ -244,14 +248,14 @@ from .noise to the tank's own thermal noise, stands in for the noise that starts
 oscillation. Run A starts enabled and gives the steady amplitude. Run B settles with `en` low,
 checks that the tail gate has settled, then raises `en` at 5 ns through a 1 ns edge. The start-up
 time runs from `en` crossing `vdd`/2 to the last upward crossing of 90 % of the steady amplitude
-by the tank envelope (`signoff run signoff/ermlc.toml`, extracted core).
+by the tank envelope (`signoff run signoff/ermlc.toml`, extracted blocks).
 
 | Corner | t90, code 4, 0.85 V (ns) | t90, code 7, 1.5 V (ns) | Steady amplitude, code 7 (mV peak) |
 |---|---|---|---|
-| tt | 7.17 | 8.29 | 933.3 |
-| ss_hot | 8.64 | 9.51 | 767.2 |
-| ss_cold | 10.75 | 11.48 | 1104.2 |
-| ff_cold | 6.04 | 6.62 | 1097.1 |
+| tt | 7.41 | 8.23 | 931.3 |
+| ss_hot | 8.68 | 9.78 | 764.1 |
+| ss_cold | 10.59 | 11.63 | 1100.8 |
+| ff_cold | 6.25 | 6.64 | 1096.2 |
 
 ![Start-up envelope after enable](startup.png)
 
@@ -262,24 +266,26 @@ amplitude settles.
 With `en` low the tail gate rests at `vdd`. When `en` rises the gate joins the filtered bias,
 and a balance capacitor in `ermlc_bias`, held at `vss` while disabled, takes the gate's charge.
 So the filter node hardly moves, and start-up is set by the growth of the oscillation. No one
-balance capacitor fits every corner: 5 ns after the edge the filter node sits 15 mV high at
-ss_cold and 2 mV at tt.
+balance capacitor fits every corner. Five ns after the edge the tail gate sits 11 mV above its
+settled value at ss_cold and 1 mV at tt (run B at code 4, 0.85 V, against the mean of its last
+10 ns).
 
 The bias filter (about 390 kohm and 60 pF) has a corner near 6 kHz, a time constant near 26 us.
 An nfet across its resistor is on while `en` is low and for 1.0 to 1.8 us after `en` rises, timed
 inside the block by a 780 kohm and 3.3 pF delay. During that time the filter settles through the
-mirror reference's diode: the 15 mV left at ss_cold clears in about 70 ns. The startup bench
-also powers the circuit up, with the supply and the reference current ramping from zero over
-1 us, once with `en` held low (run C) and once with `en` rising with the supply (run D). Row
-`powerup_settle` takes the time from the supply reaching 90 % to the filter node (run C) or the
-tail gate (run D) staying within 1 % of its operating point.
+mirror reference's diode, and the 11 mV left at ss_cold falls under 2 mV within about 70 ns of
+the edge. The powerup bench (`benches/powerup.sp`) powers the circuit up, with the supply and the
+reference current ramping from zero over 1 us, once with `en` held low (run C) and once with
+`en` rising with the supply (run D). Row `powerup_settle` takes the time from the supply
+reaching 90 % to the filter node (run C) or the tail gate (run D) staying within 1 % of its
+operating point (`signoff run signoff/ermlc.toml`, extracted blocks).
 
 | Corner | Power-up, `en` low (us) | Power-up, `en` with the supply (us) |
 |---|---|---|
-| tt | 0.346 | 0.457 |
-| ss_hot | 0.437 | 0.561 |
-| ss_cold | 0.525 | 0.648 |
-| ff_cold | 0.281 | 0.387 |
+| tt | 0.386 | 0.503 |
+| ss_hot | 0.483 | 0.612 |
+| ss_cold | 0.573 | 0.703 |
+| ff_cold | 0.317 | 0.428 |
 
 Raise `en` after the supply has settled. If you tie `en` high, ramp the supply within about 1 us:
 a slower ramp would let the bypass open before the filter has settled, and that case was not
@@ -289,14 +295,14 @@ simulated.
 
 The push bench picks the code whose small-signal resonance at `vtune` 0.85 V lies nearest
 2.44 GHz and runs it at 1.71 and 1.89 V of supply at each corner's process and temperature
-(`signoff run signoff/ermlc.toml`, extracted core).
+(`signoff run signoff/ermlc.toml`, extracted blocks).
 
 | Corner | Code | At 1.71 V (GHz) | At 1.89 V (GHz) | Pushing (MHz/V) |
 |---|---|---|---|---|
-| tt | 5 | 2.407143 | 2.406521 | 3.451 |
-| ss_hot | 5 | 2.370195 | 2.370169 | 0.147 |
-| ss_cold | 3 | 2.451462 | 2.449832 | 9.054 |
-| ff_cold | 5 | 2.432075 | 2.429774 | 12.785 |
+| tt | 5 | 2.407974 | 2.407377 | 3.322 |
+| ss_hot | 5 | 2.372331 | 2.372327 | 0.021 |
+| ss_cold | 3 | 2.455375 | 2.453748 | 9.035 |
+| ff_cold | 5 | 2.431654 | 2.429374 | 12.665 |
 
 The uncascoded tail lets the supply move the tail current, and the current moves the tank's
 common mode and amplitude. Pushing is largest at ff_cold.
@@ -317,24 +323,33 @@ reaches the supply while `ckp` keeps running. The prescaler is meant to run only
 is being selected.
 
 The dbuf bench runs codes 0 and 7 at `vtune` 0.2 and 1.5 V with the loads of the operating
-conditions (2.29 to 2.61 GHz at these corners), and the pre bench the same four points with
-`pre_en` high and one more with it low (`signoff run signoff/ermlc.toml`, extracted core).
+conditions (2.19 to 2.78 GHz at these corners), and the pre bench the same four points with
+`pre_en` high and one more with it low (`signoff run signoff/ermlc.toml`, extracted blocks).
 
 | Corner | `ckp`, `ckn` swing (% of `vdd`) | Duty cycle (%) | Load divides by | Tank periods less 16 `fdiv` periods | `fdiv` swing (% of `vdd`) | Prescaler current, running (uA) | Prescaler current, `pre_en` low (uA) |
 |---|---|---|---|---|---|---|---|
-| tt | 105.3 to 105.5 | 50.0 to 50.8 | 2 | 0 | 102.4 | 251 to 308 | 0.003 |
-| ss_hot | 103.0 to 104.9 | 49.9 to 50.4 | 2 | 0 | 102.2 | 235 to 289 | 0.010 |
-| ss_cold | 104.1 to 106.3 | 47.7 to 48.9 | 2 | 0 | 103.0 | 226 to 272 | -0.002 |
-| ff_cold | 105.1 to 105.5 | 50.2 to 51.3 | 2 | 0 | 102.5 | 264 to 318 | 0.009 |
+| tt | 105.3 to 105.5 | 50.0 to 50.8 | 2 | 0 | 102.4 | 219 to 269 | 0.003 |
+| ss_hot | 103.0 to 104.8 | 49.9 to 50.4 | 2 | 0 | 102.2 | 207 to 259 | 0.010 |
+| ss_cold | 104.1 to 106.3 | 47.7 to 48.9 | 2 | 0 | 103.0 | 200 to 244 | -0.002 |
+| ff_cold | 105.1 to 105.5 | 50.2 to 51.3 | 2 | 0 | 102.5 | 229 to 275 | 0.008 |
+
+The prescaler's first stage has the least time at the top of the tuning range and the least
+drive at ss_cold, so the pre_top bench runs code 0 at `vtune` 0.2 V (about 2.76 GHz) at ss_cold
+under six mismatch samples. Every sample divides by exactly 16 (row `pre_division_mismatch`),
+with `fdiv` at 102.9 to 103.2 % of `vdd` and the prescaler drawing 243 to 244 uA. The first
+stage's latch nodes carry no capacitors, because with them it dropped edges there.
 
 A swing above 100 % counts the edges' overshoot past the rails. The prescaler's current is read
 from a 0 V source that the pre bench puts in series with the prescaler's supply pin in a copy of
 the top, averaged over whole clock periods of a transient; a reading of a few nA either side of
 zero is leakage at the meter's resolution.
 
-At ff_cold the clock path's edges push 1.8 V devices past their 1.95 V rating: 1.975 V on the
-held prescaler (row `vmax_v`) and 1.987 V on the running one (row `pre_vmax_v`). Both rows are
-open. At the other corners the worst device reads at most 1.893 V.
+At ff_cold the clock path's edges push 1.8 V devices past their 1.95 V rating, to 1.979 V on
+the held prescaler (row `vmax_v`) and 2.033 V on the running one (row `pre_vmax_v`). Both rows
+are listed in `signoff/pending` as out of reach in the project's judgement, with the analysis
+and the attempts made. At the other corners the worst device reads at most 1.934 V. Row
+`vmax_tank_v` holds the core, bias, bank and mixer buffer alone to the same rating, and they
+read at most 1.918 V (ff_cold, the bank's bit-2 series switch).
 
 ## Band selection
 
@@ -397,11 +412,11 @@ keeps at least 80.2 MHz of tuning range above and 73.2 MHz below, and any `OFFSE
 keeps the 40 MHz that the logic bench requires (`python3 benches/afc.py`, which reads
 `doc/tuning.csv`).
 
-The diagram shows a calibration for channel 6 in the closed loop around the model at tt
-(`signoff run signoff/ermlc.toml`, drawn by `python3 doc/plots.py`). Trial 1
-(code 4) counts 306, so bit 2 is kept. Trial 2 (code 6) counts 297, so bit 1 is kept. Trial 3
-(code 7) counts 293, under the target of 1180 quarter counts, so bit 0 is cleared and the
-result is code 6.
+The diagram shows a calibration for channel 23 in the closed loop around the model at tt
+(`signoff run signoff/ermlc.toml`, drawn by `python3 doc/plots.py`). The target is 1197
+quarter counts. Trial 1 (code 4) counts 306, so bit 2 is kept. Trial 2 (code 6) counts 297,
+under the target, so bit 1 is cleared. Trial 3 (code 5) counts 302, so bit 0 is kept and the
+result is code 5.
 
 ![Band selection timing](afc_timing.png)
 
@@ -414,25 +429,26 @@ count of its target. It also runs manual mode, a start while busy, `auto` fallin
 stopping in a window and a start with `fdiv` still, and a reset test that fails on any unknown
 output.
 
-In the closed loop (bench `model`, `signoff run signoff/ermlc.toml`) the tank of the fitted
-model is divided by 16 in four toggle flip-flops to give `fdiv`, `vtune` is held at 0.85 V, and
-the logic runs in ngspice's Icarus bridge. Each corner takes the two channels whose compare frequencies lie farthest from
-every code's frequency at 0.85 V, at least 16 MHz, one from each half of the band where both
-halves have one. At ff_cold the bank steps are near 30 MHz, so only channels 0 to 6 qualify. The
-counts in parentheses are those that the model's frequency at each trial code predicts. Every
-count lies within 0.76 of its prediction, and every corner picks the expected code for both
-channels, in 7.80 us.
+In the closed loop (bench `model`, `signoff run signoff/ermlc.toml`, model fitted on the
+extracted blocks) the tank of the fitted model is divided by 16 in four toggle flip-flops to
+give `fdiv`, `vtune` is held at 0.85 V, and the logic runs in ngspice's Icarus bridge. Each
+corner takes the two channels whose compare frequencies lie farthest from every code's frequency
+at 0.85 V, at least 16 MHz, one from each half of the band where both halves have one. At tt only
+channels 23 and 24 qualify, and at ff_cold, where the bank steps are near 30 MHz, only channels
+0 to 7. The counts in parentheses are those that the model's frequency at each trial code
+predicts. Every count lies within 0.97 of its prediction, and every corner picks the expected
+code for both channels, in 7.80 us.
 
 | Corner | Channel | Trial codes | Counts (predicted) | Code |
 |---|---|---|---|---|
-| tt | 6 (2414 MHz) | 4, 6, 7 | 306 (305.96), 297 (297.02), 293 (292.75) | 6 |
-| tt | 23 (2448 MHz) | 4, 6, 5 | 306 (305.96), 297 (297.02), 302 (301.41) | 5 |
-| ss_hot | 2 (2406 MHz) | 4, 6, 5 | 301 (301.76), 292 (291.64), 296 (296.57) | 5 |
-| ss_hot | 23 (2448 MHz) | 4, 6, 5 | 301 (301.76), 292 (291.64), 296 (296.57) | 4 |
-| ss_cold | 6 (2414 MHz) | 4, 6, 5 | 302 (302.23), 293 (292.72), 297 (297.35) | 5 |
-| ss_cold | 25 (2452 MHz) | 4, 6, 5 | 302 (302.23), 293 (292.72), 297 (297.35) | 4 |
-| ff_cold | 0 (2402 MHz) | 4, 6, 7 | 308 (308.40), 301 (300.80), 297 (297.19) | 7 |
-| ff_cold | 1 (2404 MHz) | 4, 6, 7 | 308 (308.40), 301 (300.80), 297 (297.19) | 7 |
+| tt | 23 (2448 MHz) | 4, 6, 5 | 306 (305.91), 297 (297.15), 302 (301.51) | 5 |
+| tt | 24 (2450 MHz) | 4, 6, 5 | 306 (305.91), 297 (297.15), 302 (301.51) | 5 |
+| ss_hot | 3 (2408 MHz) | 4, 6, 5 | 302 (301.87), 291 (291.86), 297 (296.82) | 5 |
+| ss_hot | 23 (2448 MHz) | 4, 6, 5 | 302 (301.87), 291 (291.86), 297 (296.82) | 4 |
+| ss_cold | 7 (2416 MHz) | 4, 6, 5 | 302 (302.38), 292 (292.97), 297 (297.64) | 5 |
+| ss_cold | 26 (2454 MHz) | 4, 6, 5 | 302 (302.38), 292 (292.97), 297 (297.64) | 4 |
+| ff_cold | 0 (2402 MHz) | 4, 6, 7 | 309 (308.20), 301 (300.82), 297 (297.40) | 7 |
+| ff_cold | 1 (2404 MHz) | 4, 6, 7 | 309 (308.20), 301 (300.82), 297 (297.40) | 7 |
 
 The reference run of the kit's stock OpenROAD flow on sky130hd (`afc_flow`, `signoff run
 signoff/ermlc.toml`) gives the block below, timed with OpenSTA on the routed design at the slow
@@ -498,7 +514,7 @@ The bench writes the parameter set of each corner as `ermlc_vco_fit.spice` into 
 `.options reltol=1e-5`. At the default tolerance ngspice stops its iterations before the
 varactor charge balances, and a DC current of about 80 uA leaks into `vtune`.
 
-Row `model_agreement` runs the model and the transistors (extracted core) in the same testbench
+Row `model_agreement` runs the model and the transistors (extracted blocks) in the same testbench
 at every code and at `vtune` 0.2, 0.85 and 1.5 V, and takes the largest frequency error.
 Row `spur_stretch` runs the model at code 4, `vtune` 0.85 V with 10 mV of 10 MHz ripple on the
 supply. Row `spur_transistor_stretch` runs the same point on the transistors (bench `spur`,
@@ -509,8 +525,7 @@ the deviation over the ripple frequency (`ermlc/spur.py`). The transistor run la
 is read over the one ripple period after 150 ns. The drift term takes up any slow settling
 left at the start of the run.
 
-The generated table below is from the same earlier run; the spur table under "Supply ripple
-spur" holds the present figures.
+The generated table below names the run that it comes from.
 
 <!-- model: begin -->
 <!-- Generated by doc/datasheet.py from build/signoff/ermlc/spec/values.csv; rerun the script instead of editing. -->
@@ -528,10 +543,11 @@ Limits: model_agreement ≤ 0.5 %, spur_stretch ≤ -40 dBc (stretch).
 
 <!-- model: end -->
 
-In the same run the model's frequency error lies between -0.29 and +0.30 % over the 24 points
-of each corner, and its tank amplitude between -6.4 and +3.3 % of the transistors' (read from
-the model bench's waveforms in `build/signoff/ermlc/spec/model/CORNER/`). The model has no noise
-sources, and its start-up from `en` is not fitted.
+In the CI run on the extracted blocks the model's frequency error lies between -0.20 and +0.32 %
+over the 24 points of each corner, and its tank amplitude between -6.2 and +3.4 % of the
+transistors' (read over the last 20 cycles of the model bench's waveforms in
+`build/signoff/ermlc/spec/model/CORNER/`). The model has no noise sources, and its start-up from
+`en` is not fitted.
 
 ![Tuning curves per code, model](tuning.png)
 
@@ -577,10 +593,11 @@ of the 250 ns run at both corners. At ss_hot the deviation is small (about 17 kH
 with a different time grid moved it by about 1.5 kHz, so the figure there is repeatable to about
 0.8 dB. These checks were not repeated with the present bias block.
 
-The records `doc/tuning.csv`, `tuning.png`, `doc/spur.csv` and `spur.png` were made by `make
-records` with the present model, fitted on the present view (extracted core, divider buffer and
-prescaler on the tank). The band selection's logic bench reads its tuning tables from
-`doc/tuning.csv`, so rerun `make records` whenever the tank changes.
+The records `doc/tuning.csv`, `tuning.png`, `doc/spur.csv` and `spur.png` were made by
+`make records` with the model fitted on the extracted core, with the divider buffer and the
+prescaler on the tank, before the bank, bias and mixer buffer were simulated from their layouts.
+The band selection's logic bench reads its tuning tables from `doc/tuning.csv`, so rerun
+`make records` whenever the tank changes.
 
 ## Porting note from the 3.3 V design
 
@@ -625,12 +642,12 @@ point at ss_cold on the schematic core, run for design review case R3-3, reads 0
 nfet_01v8_lvt and 0.914 V for pfet_01v8, 1.59 V together. That leaves about 0.12 V for the tail,
 where the specification had counted on 0.3 V, and a cascode would need its own saturation
 voltage on top. In `signoff run signoff/ermlc.toml` the loopgain bench reads the tail at bias
-at VSD 61.8 mV against a Vdsat of 222.2 mV at ss_cold (extracted core), so the tail is in
+at VSD 61.8 mV against a Vdsat of 222.2 mV at ss_cold (extracted blocks), so the tail is in
 triode there. Its headroom (VSD - Vdsat) is 80 mV at tt, -8 mV at ss_hot, -160 mV at ss_cold
 and 167 mV at ff_cold. Once oscillating, the swing pulls the tank's common mode down and the
 tail saturates. In the osc bench's code 4, 0.85 V run at ss_cold its VSD averages 0.44 V over
-the last 5 ns, twice the Vdsat read at bias. The cost of the missing cascode is supply pushing, 16.5 MHz/V at ff_cold against
-a limit of 30.
+the last 5 ns, twice the Vdsat read at bias. The cost of the missing cascode is supply pushing,
+12.7 MHz/V at ff_cold against a limit of 30.
 
 ### Coarse bank
 
@@ -640,29 +657,33 @@ corners (section 4).
 
 ermlc adds a 3-bit bank of cap_mim_m3_1 pairs (0.21, 0.41 and 0.82 pF a side) with nfet_01v8
 switches, beside a fixed MIM pair. On the 1.8 V supply `vtune` spans 0.2 to 1.5 V, and that
-window alone moves code 4 by 238 to 269 MHz (osc bench, transients at both ends, every corner).
+window alone moves code 4 by 239 to 271 MHz (osc bench, transients at both ends, every corner).
 This is about twice the 121 MHz that the band with 20 MHz at each end needs, but the corners
-move the same code too. Code 4 at 0.85 V runs from 2.4106 GHz at ss_hot to 2.4600 GHz at
-ff_cold, and its low end from 2.2954 to 2.3741 GHz. With code 4 fixed, the least spare would be
-27.9 MHz (ff_cold, where 1.5 V reaches only 2.3741 GHz). At the crossed corners of
-`doc/crossed.md` (`make crossed`, a `signoff sim` run outside CI on the same views), code 4 at
-0.85 V spans 2.3909 GHz (ff with high passives at -40 C) to
-2.4883 GHz (ss with low passives at 85 C), so mid tuning leaves the band at both ends. With the
-code chosen per corner the tune bench reads 64.23 MHz worst (ff_cold) and 61.57 MHz under
-mismatch, and 56.93 MHz at the crossed corners. Each bank step of about 37 MHz (tt) moves the
-whole range, which a fixed tank cannot do after fabrication.
+move the same code too. Code 4 at 0.85 V runs from 2.4120 GHz at ss_hot to 2.4589 GHz at
+ff_cold, and its low end from 2.2965 to 2.3735 GHz. With code 4 fixed, the least spare would be
+28.5 MHz (ff_cold, where 1.5 V reaches only 2.3735 GHz). At the crossed corners of
+`doc/crossed.md` (`make crossed`, a `signoff sim` run outside CI on the extracted core, before
+the other blocks were drawn), code 4 at 0.85 V spans 2.384 GHz (sf at 1.71 V and 85 C) to
+2.4928 GHz (fs at 1.89 V and 85 C), so mid tuning leaves the band at both ends. With the code
+chosen per corner the tune bench reads 66.29 MHz worst (ff_cold) and 63.77 MHz under mismatch,
+and 56.8 MHz in the crossed-corner record. Each bank step of about 37 MHz (tt)
+moves the whole range, which a fixed tank cannot do after fabrication.
 
 ## How the figures were made
 
-Every figure on this page comes from the latest full `signoff run signoff/ermlc.toml`, whose
-outputs are in `build/signoff/ermlc/` (`report.json`, `spec/values.csv`, and each bench's run
-folders under `spec/BENCH/CORNER/`), unless another run is named. The core is simulated from
-its extracted layout (capacitance only, fingers merged per schematic unit by `make extract`),
-the bias, bank, buffer, divider buffer and prescaler from their schematics with junction areas
-and estimated wire loads. The band selection's figures come from the same run: bench `afc`
-(the logic in Icarus against `doc/tuning.csv`), bench `afc_flow` (the stock OpenROAD flow and
-OpenSTA) and the closed loop inside bench `model`. The figures quoted from the design review and doc/failures.md are earlier runs on the views
-named there.
+Every figure on this page comes from the full `signoff run signoff/ermlc.toml` of the
+clean-clone CI run, whose outputs are in `build/signoff/ermlc/` (`report.json`,
+`spec/values.csv`, and each bench's run folders under `spec/BENCH/CORNER/`), unless another run
+or view is named. In that view, named extracted blocks on this page, the core, the bank, the
+bias and the mixer buffer are simulated from their extracted layouts (capacitance only, fingers
+merged per schematic unit by `make extract`), the divider buffer and the prescaler from their
+schematics with junction areas, and the straps between the blocks from the estimated wire loads
+of `blocks/wireload.spice`. The drawn blocks' own figures come from
+`signoff run signoff/NAME.toml` of the same CI run, in `build/signoff/NAME/`. The band
+selection's figures come from the models run too: bench `afc` (the logic in Icarus against
+`doc/tuning.csv`), bench `afc_flow` (the stock OpenROAD flow and OpenSTA) and the closed loop
+inside bench `model`. The figures quoted from the design review and `doc/failures.md` are
+earlier runs on the views named there.
 
 To refresh the generated parts after a new run, run these from the project's root with the
 packages of `requirements.txt`:

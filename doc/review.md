@@ -2,10 +2,10 @@
 
 The review table itself (failing case, severity, fix) is `doc/design_review.rst`. This page gives
 each case's present status and the test or run that shows it. Figures are from
-`signoff run signoff/ermlc.toml` (CI, all four corners) unless another run is named. The core is
-simulated from its extracted layout (capacitance only, fingers merged per schematic unit), the
-bias, bank, buffer, divider buffer and prescaler from their schematics with junction areas and
-estimated wire loads.
+`signoff run signoff/ermlc.toml` (CI, all four corners) unless another run is named. The core,
+bank, bias and mixer buffer are simulated from their extracted layouts (capacitance only,
+fingers merged per schematic unit), the divider buffer and prescaler from their schematics with
+junction areas, with estimated wire loads between the blocks.
 
 | Case | Status | Test or run that shows it |
 |---|---|---|
@@ -38,3 +38,15 @@ estimated wire loads.
 | DR13 calibration hangs when fdiv stops | fixed: a timeout of 8 reference cycles after the window closes, a check that the window's opening came back, and `auto` falling each end the calibration with `error` set and the previous code kept | row `afc_bench`: fdiv stopping in the first and the last window, a start with fdiv still, auto falling |
 | DR14 closed loop's expected code | met at every corner: the expected code comes from the fitted model's frequencies at 0.85 V with the logic's arithmetic, the two channels keep their compare frequencies at least 16 MHz from every code, and every trial's count lies within 0.76 of its prediction | rows `afc_code_error` (0) and `afc_cal_time` (7.80 us) in bench `model` |
 | DR15 crossings fail setup in one clock group | fixed: asynchronous groups with `-allow_paths`, each crossing bounded by one period of its receiving clock; without `-allow_paths` the crossings were not timed at all (doc/failures.md) | rows `afc_setup_slack` (1.66 ns), `afc_hold_slack` (0.17 ns) and `afc_violations` (0), bench `afc_flow` |
+| R5-1 prescaler drops edges under mismatch at ss_cold | fixed: stage 1 without its node capacitors; under mismatch at ss_cold the prescaler divides up to 3.2 GHz in all six samples (`make pre-speed`), against 2.8 GHz nominal before; pre_vmax_v at ff_cold rose from 1.987 to 2.033 V (`pre --corner ff_cold`), still listed | row `pre_division_mismatch` (bench `pre_top`, code 0, vtune 0.2 V, six samples at ss_cold): 0 at ss_cold in the nominal run and all six samples |
+| R5-2 tank side hidden behind the clock path's overshoot | fixed: row `vmax_tank_v` judges the core, bias, bank and mixer buffer alone; `vmax_v` and `pre_vmax_v` stay listed as out of reach in `signoff/pending` | row `vmax_tank_v`: 1.918 V worst (ff_cold, gate to drain of a bank switch) against 1.95 |
+| R5-3 model spur off by 2 to 3 dB | SPUR_STATUS | rows `spur_stretch` and `spur_transistor_stretch` |
+| R5-4 CI time | met: 48 min 52 s for `.ci/run` on a clean clone with an empty HOME, the models configuration's rows about 32 min and its faults 16 min, with the four block configurations beside it | `.ci/run` prints its wall time |
+| R5-5 stale generated tables | fixed: `make datasheet` rewrites the characteristics, model and drawn-block tables from the latest full run, and each names it | `doc/datasheet.py` |
+| R5-6 prescaler sizes without reasons | fixed: each stage's devices and each group of capacitors carry their reason, the node held and the cost | `blocks/ermlc_pre.spice` |
+| DR16 faults of drawn blocks | fixed: `bias_balance_phase` and `buffer_gate_bias` patch netlist and layout script alike and rebuild with `make layout extract` | the faults of `signoff/ermlc.toml` and `signoff/buf.toml`: both caught, with the two other faults of the models configuration |
+| DR17 tank straps' L and R | open until the macro is drawn | the macro's strap elements |
+| DR18 rows that cannot fail | bias: met by row `tailg_noise` (worst 0.512 nV/sqrt(Hz) at ss_hot against 0.56; 0.716 with the pass switch at its earlier 40 um); macro: open until it is drawn | `signoff run signoff/bias.toml` |
+| DR19 whole-macro simulation | followed: the models configuration lists leaf extractions only | CI wall time |
+| DR20 LEF judged by signoff | open until the macro is drawn | the macro's `lef` check |
+
