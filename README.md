@@ -84,8 +84,8 @@ model, fitted at that corner, against the same transistors. tt is 1.8 V and 27 C
 | pre_vmax_v | largest device voltage in the running prescaler, worst of 5 runs (V) | 1.934 | 1.858 | 1.898 | 2.033 | at most 1.95 | missed at ff_cold, out of reach, listed in `signoff/pending` |
 | area | drawn core (um2) | 28062 | | | | stretch | measured |
 | model_agreement | model against transistors, every code at vtune 0.2, 0.85 and 1.5 V (%) | 0.24 | 0.20 | 0.32 | 0.29 | at most 0.5 | met (model) |
-| spur_stretch | model spur from 10 mV of 10 MHz supply ripple, code 4, 0.85 V (dBc) | -52.4 | -59.2 | -46.6 | -38.6 | at most -40 | missed at ff_cold (stretch, model) |
-| spur_transistor_stretch | the same on the transistors (dBc) | -49.5 | -61.3 | -44.5 | -40.7 | at most -40 | met (stretch) |
+| spur_stretch | model spur from 10 mV of 10 MHz supply ripple, code 4, 0.85 V (dBc) | -52.7 | -57.9 | -47.0 | -38.3 | at most -40 | missed at ff_cold (stretch, model) |
+| spur_transistor_stretch | the same on the transistors (dBc) | -49.3 | -61.6 | -44.4 | -40.2 | at most -40 | met (stretch) |
 | afc_code_error | band selection in closed loop around the fitted model, chosen less expected code, 2 channels | 0 | 0 | 0 | 0 | 0 | met (model) |
 | afc_cal_time | the same, start to done (us) | 7.80 | 7.80 | 7.80 | 7.80 | at most 12 | met (model) |
 | afc_bench | failed checks of the logic bench, once (12 tuning tables, 40 channels, special cases) | 0 | | | | 0 | met (model tables) |
@@ -132,8 +132,9 @@ at 1.71 and 1.89 V, and a 10 MHz ripple on the supply for the path from the supp
 source-gate voltage), writes the parameter set into its run folder, and then runs the model and
 the transistors at every code at vtune 0.2, 0.85 and 1.5 V. The frequency runs, the ripple run
 and the two channels of the band selection's closed loop run side by side, and the bench takes
-14 to 15 minutes a corner in the CI run. The model's spur reads 3 dB pessimistic at ff_cold and
-within 2.5 dB of the transistors elsewhere.
+13 to 15 minutes a corner in the CI run, where every bench shares the cores (6 minutes alone at
+tt). The model's spur lies within 4 dB of the transistors'
+(3.7 dB pessimistic at ss_hot, 1.9 dB at ff_cold, 3.4 and 2.6 dB optimistic at tt and ss_cold).
 
 Four faults are planted as patches in `tests/faults/`, and CI runs each on a copy.
 `afc_trial_bit` (the trial bit kept and cleared the wrong way round in the first two trials of
@@ -310,10 +311,11 @@ make layout-png  # doc/NAME_layout.png of every drawn block
 `make extract`, `make logic`, then `make signoff`, which runs `signoff run` on every
 configuration in `signoff/` side by side and prints each log once its run has ended, then the
 pending list. `.ci/run` prints its wall time at the end. On a clean clone with an empty HOME and
-8 cores it took 48 min 52 s. The models configuration's rows took about 32 min and its four
-planted faults about 16 min, while the four block configurations ran beside it. The model bench
-is the longest run, 14 to 15 minutes a corner with its closed loop, and it runs once more under
-`bank_bit_order`. The merged extraction simulates about as fast as the schematic did, and
+8 cores the final run took 59 min 2 s, while other simulations shared the machine: the models
+configuration's rows 35 min and its four planted faults 23 min, with the four block
+configurations beside it. An earlier run of the same configurations on a less loaded machine
+took 48 min 52 s (32 and 16 min). The model bench is the longest run, with its closed loop, and
+it runs once more under `bank_bit_order`. The merged extraction simulates about as fast as the schematic did, and
 Magic's netlist as written would have made every transient about 20 times slower. To run one
 bench at one corner, use `signoff sim signoff/ermlc.toml BENCH --corner tt`. The benches are
 osc, tune, startup, powerup, loopgain, pn, push, spur, model, dbuf, pre and pre_top, and afc
