@@ -37,7 +37,11 @@ CV_STEP = 0.05
 SPUR_POINT = (4, 0.85)
 RIPPLE_VOLTS = 0.01
 RIPPLE_HZ = 10e6
-SPUR_SETTLE = 40e-9
+# The model is read after 150 ns, as the transistors are. Its vtune settles over the first
+# 50 ns or so, and a read from 40 ns took that drift for deviation: 1.47 MHz/V at ss_hot
+# against 1.22 to 1.27 in each later ripple period (model_spur of `signoff sim
+# signoff/ermlc.toml model --corner ss_hot`, read period by period).
+SPUR_SETTLE = 150e-9
 SPUR_PERIODS = 4
 RIPPLE_TOLERANCE = 0.2
 
@@ -49,6 +53,13 @@ GATE_PERIODS = 1
 
 CALIBRATION_STEPS = 2
 IREF = 160e-6  # the harness's reference current
+
+# pushing and the tail's coefficients refitted on the oscillating circuit at SPUR_POINT, from
+# static steps of the supply and of iref, each run long enough for the step to settle
+STATIC_SUPPLY_STEP = 0.02
+ISAT_STEP = 0.02
+STATIC_STOP = "60n"
+STATIC_ROUNDS = 3
 
 # closed loop of the band selection, vtune held mid-range
 LOOP_VTUNE = 0.85
@@ -238,10 +249,10 @@ def drive_active(env, top, supplies, amplitudes, name, irefs=None, gate=None):
     return points
 
 
-def gate_ripple(env, top, amplitude, gate, static):
-    """(gain, corner in Hz) of the high pass from the supply to the tail's VSG: the active
-    circuit under drive with RIPPLE_VOLTS at RIPPLE_HZ on the supply source, the VSG's tone
-    taken against the supply's, less the static slope."""
+def gate_ripple(env, top, amplitude, gate):
+    """The tail's VSG against the supply at RIPPLE_HZ, complex: the active circuit under drive
+    with RIPPLE_VOLTS at RIPPLE_HZ on the supply source, the VSG's tone taken against the
+    supply's."""
     stop = GATE_SETTLE + GATE_PERIODS / RIPPLE_HZ
     probes = [f"v({net})" for net in gate]
     lines = [f"alterparam amp={amplitude:g}", "reset",
@@ -257,12 +268,10 @@ def gate_ripple(env, top, amplitude, gate, static):
     if abs(abs(supply) - RIPPLE_VOLTS) > RIPPLE_TOLERANCE * RIPPLE_VOLTS:
         raise BenchError(f"model_gate: {abs(supply) * 1e3:.2f} mV of ripple on the supply, "
                          f"{RIPPLE_VOLTS * 1e3:g} mV asked")
-    response = vsg / supply - static
-    gain, corner = fit.high_pass(response, RIPPLE_HZ)
+    response = vsg / supply
     print(f"tail VSG ripple: {abs(response):.4f} V/V at {np.degrees(np.angle(response)):.1f} "
-          f"degrees against the supply at {RIPPLE_HZ / 1e6:g} MHz, static {static:.5f} V/V; "
-          f"high pass {gain:.4f} V/V above {corner / 1e6:.3f} MHz")
-    return gain, corner
+          f"degrees against the supply at {RIPPLE_HZ / 1e6:g} MHz")
+    return response
 
 
 def varactor_cv(env, top, vcm):
@@ -313,7 +322,7 @@ def bank(env, vcm, amplitude):
 
 # parameter set
 
-def parameters(env, tank, points, cv, bank_table, pushed, stepped, gate):
+def parameters(env, tank, points, cv, bank_table, pushed, stepped):
     points = sorted(points, key=lambda p: p["amplitude"])
     amplitudes = np.array([p["amplitude"] for p in points])
     working = fit.working_amplitude(
@@ -360,7 +369,6 @@ def parameters(env, tank, points, cv, bank_table, pushed, stepped, gate):
     tail_c = ((core_rest(high) - offset(high, rest)) - (core_rest(low) - offset(low, rest))) / step
     factors = [isat_factor(p["amplitude"], p["g"], gm, isat, gloss) for p in stepped]
     tail_isat = (factors[1] - factors[0]) / step
-    gain, corner = gate
     print(f"per volt of VSG: Vcm {tail_vcm:.4f} V, C {tail_c * 1e15:.2f} fF, "
           f"Isat {tail_isat:.3f}")
 
@@ -377,7 +385,6 @@ def parameters(env, tank, points, cv, bank_table, pushed, stepped, gate):
         "gm": gm, "isat": isat, "gloss": gloss,
         "vcm_ripple": ripple,
         "vdd0": env["vdd"], "push_vcm": push_vcm, "push_c": push_c, "push_isat": push_isat,
-        "gate_ripple": gain, "tau_gate": 1 / (2 * math.pi * corner),
         "tail_vcm": tail_vcm, "tail_c": tail_c, "tail_isat": tail_isat,
         "buf_gain": at("buf_gain"), "buf_dc": at("buf_dc"), "isup": at("isup"),
         "iref0": IREF, "vref0": at("vref"),
@@ -512,6 +519,149 @@ def calibrate(env, card, points):
     return card
 
 
+def held_bank_top(env):
+    """The top with the bank on a supply of its own, held at vdd. The bank's plate bias
+    follows the supply through RC corners of a few MHz and lags far behind its static part at
+    the ripple frequency, so the static steps leave the bank out and the model's pushing holds
+    the core's part alone."""
+    source = ROOT / "blocks" / "ermlc.spice"
+    lines, found = [], 0
+    for line in source.read_text().splitlines():
+        words = line.split()
+        if words and words[0][0] in "xX" and words[-1] == "ermlc_bank":
+            words[1] = "vbank_held"
+            line = " ".join(words)
+            found += 1
+        if words and words[0].lower() == ".include":
+            line = f".include {ROOT / 'blocks' / words[1]}"
+        lines.append(line)
+    if found != 1:
+        raise BenchError(f"{source}: expected one bank, found {found}")
+    path = env["dir"] / "held_bank_top.spice"
+    path.write_text("\n".join([".global vbank_held", *lines]) + "\n")
+    return path
+
+
+def static_points(env, deck, runs, name, osdi=None, gate=None):
+    """(frequency, fundamental amplitude, mean VSG) of the oscillation settled at SPUR_POINT
+    for each run's control lines, from one deck."""
+    code, vtune = SPUR_POINT
+    probes = [f"v({net})" for net in gate] if gate else []
+    lines, files = [], []
+    for k, run in enumerate(runs):
+        files.append(f"{name}_{k}.txt")
+        lines += [*run, *spice.setting_lines(env["vdd"], code, vtune),
+                  TRAN.format(stop=STATIC_STOP), "let vtank = v(xvco.tp) - v(xvco.tn)",
+                  f"wrdata {files[-1]} vtank {' '.join(probes)}", "destroy all"]
+    deck = deck + [START, ".save v(xvco.tp) v(xvco.tn) " + " ".join(probes)]
+    spice.run(env, name, deck + control(lines, osdi), files, analyses=len(files))
+    points = []
+    for path in files:
+        data = freq.read_wrdata(env["dir"] / path)
+        t, tank = data["time"], data["vtank"]
+        try:
+            frequency = freq.settled_frequency(t, tank, CYCLES)
+        except (KeyError, ValueError) as exc:
+            raise BenchError(f"{path}: {exc}") from None
+        amplitude, _ = fit.harmonic(t, tank, frequency, CYCLES)
+        vsg = None
+        if gate:
+            _, vsg = fit.harmonic(t, data[probes[0]] - data[probes[1]], frequency, CYCLES)
+        points.append((frequency, abs(amplitude), vsg))
+    return points
+
+
+def with_vsg(card, step):
+    """The card with the tail's VSG held at step from its bias, as the model's equations
+    take it: on the core's capacitance, the common mode and Isat."""
+    held = dict(card)
+    for k in range(len(SOURCE_AMPLITUDES)):
+        held[f"core_c{k}"] += card["tail_c"] * step
+        held[f"vcm{k}"] += card["tail_vcm"] * step
+    held["isat"] = card["isat"] * (1 + card["tail_isat"] * step)
+    return held
+
+
+def static_fit(env, card, ripple):
+    """Refit push_isat and push_c, and tail_isat and tail_c, until the model's oscillation at
+    SPUR_POINT moves in amplitude and frequency as the transistors' does for a static step of
+    the supply and of the tail's VSG (from steps of iref). Then the high pass to the VSG, from
+    its response to the supply ripple less the oscillating circuit's static slope.
+    The driven circuit gives the coefficients at its middle amplitude, and the knots carry
+    them to the working amplitude with slopes of the core's conductance and capacitance that
+    differ from the oscillator's there. Left that way the model's frequency moved 30 % too
+    little per volt of supply and 37 % too little per volt of VSG at tt (static round 0 of
+    `signoff sim signoff/ermlc.toml model --corner tt`)."""
+    low, high = (env["vdd"] * (1 + sign * STATIC_SUPPLY_STEP) for sign in (-1, 1))
+    span = high - low
+    top = held_bank_top(env)
+    gate = gate_nets(env, top)
+    deck = head(env, "ermlc transistors, static steps", top) + [
+        f"Vbank vbank_held 0 {env['vdd']:g}"]
+    steps = [[f"alter vsup dc={low:g}"], [f"alter vsup dc={high:g}"],
+             [f"alter iref dc={IREF * (1 - TAIL_STEP):g}"],
+             [f"alter iref dc={IREF * (1 + TAIL_STEP):g}"]]
+    found = concurrently([(static_points, (env, deck, [run], f"static_fet{k}", None, gate))
+                          for k, run in enumerate(steps)])
+    (f0, a0, v0), (f1, a1, v1), (f2, a2, v2), (f3, a3, v3) = (points[0] for points in found)
+    step = v3 - v2
+    if not step > 0:
+        raise BenchError(f"the iref steps moved the oscillating tail's VSG by {step * 1e3:.3g} mV")
+    target = {"push": ((a1 - a0) / span, (f1 - f0) / span),
+              "tail": ((a3 - a2) / step, (f3 - f2) / step)}
+    print(f"transistors, static: per V of supply {target['push'][0]:.4f} V and "
+          f"{target['push'][1] / 1e6:.3f} MHz, per V of VSG {target['tail'][0]:.3f} V and "
+          f"{target['tail'][1] / 1e6:.1f} MHz ({step * 1e3:.2f} mV of VSG)")
+
+    # the high pass to the VSG
+    # The static slope must come from the oscillating circuit. The drive's 26 ns runs at 1.71
+    # and 1.89 V read -7.0 mV of VSG per volt at ss_cold where the oscillator settles to +0.7
+    # (`signoff sim signoff/ermlc.toml model --corner ss_cold`), which doubled the gain.
+    static = (v1 - v0) / span
+    gain, corner = fit.high_pass(ripple - static, RIPPLE_HZ)
+    card["gate_ripple"], card["tau_gate"] = gain, 1 / (2 * math.pi * corner)
+    print(f"tail VSG: static {static:.5f} V/V, high pass {gain:.4f} V/V above "
+          f"{corner / 1e6:.3f} MHz")
+
+    for rounds in range(STATIC_ROUNDS):
+        varied = [card, with_vsg(card, -step / 2), with_vsg(card, step / 2),
+                  {**card, "isat": card["isat"] * (1 + ISAT_STEP)}]
+        runs = [[[]] + steps[:2], [[]], [[]], [[]]]
+        decks = [model_deck(env, write_card(env, held, f"static{rounds}_{k}.spice"),
+                            "ermlc model, static steps") for k, held in enumerate(varied)]
+        found = concurrently([(static_points, (env, deck, run, f"static{rounds}_va{k}",
+                                               env["osdi"]))
+                              for k, (deck, run) in enumerate(zip(decks, runs))])
+        (nominal, low_supply, high_supply), (low_vsg,), (high_vsg,), (isat,) = found
+        model = {"push": ((high_supply[1] - low_supply[1]) / span,
+                          (high_supply[0] - low_supply[0]) / span),
+                 "tail": ((high_vsg[1] - low_vsg[1]) / step,
+                          (high_vsg[0] - low_vsg[0]) / step)}
+        print(f"static round {rounds}: model against transistors, supply "
+              f"{model['push'][0] / target['push'][0] - 1:+.2%} in amplitude and "
+              f"{model['push'][1] / target['push'][1] - 1:+.2%} in frequency, VSG "
+              f"{model['tail'][0] / target['tail'][0] - 1:+.2%} and "
+              f"{model['tail'][1] / target['tail'][1] - 1:+.2%}")
+
+        # amplitude through Isat, then what is left of the frequency through the capacitance
+        # The amplitude's change moves the frequency by the model's own slope along Isat, and
+        # the capacitance by -f / (2 C) per farad, C from f and the inductor.
+        slope = (isat[0] - nominal[0]) / (isat[1] - nominal[1])
+        tank_c = 1 / ((2 * math.pi * nominal[0]) ** 2 * card["l_tank"])
+        hz_per_farad = -nominal[0] / (2 * tank_c)
+        for kind in ("push", "tail"):
+            (amplitude, frequency), (want_a, want_f) = model[kind], target[kind]
+            if not amplitude * want_a > 0:
+                raise BenchError(f"{kind}: the model's amplitude moves {amplitude:.4g} V per "
+                                 f"volt, the transistors' {want_a:.4g} V")
+            card[f"{kind}_isat"] *= want_a / amplitude
+            moved = frequency + slope * (want_a - amplitude)
+            card[f"{kind}_c"] += (want_f - moved) / hz_per_farad
+    print(f"static fit: push_isat {card['push_isat']:.4f}, push_c {card['push_c'] * 1e15:.2f} "
+          f"fF, tail_isat {card['tail_isat']:.3f}, tail_c {card['tail_c'] * 1e15:.2f} fF")
+    return card
+
+
 def spur_run(env, card_path, ripple_hz=RIPPLE_HZ, periods=SPUR_PERIODS, name="model_spur"):
     """(deviation in Hz, spur in dBc) of the model at SPUR_POINT with RIPPLE_VOLTS of supply
     ripple at ripple_hz, read over the last periods of the ripple."""
@@ -608,10 +758,10 @@ def main():
     stepped = drive_active(env, top, supplies, [SOURCE_AMPLITUDES[middle]] * 4, "push",
                            irefs, gate)
     pushed, stepped = stepped[:2], stepped[2:]
-    static = (pushed[1]["vsg"] - pushed[0]["vsg"]) / (PUSH_SUPPLIES[1] - PUSH_SUPPLIES[0])
-    path = gate_ripple(env, top, SOURCE_AMPLITUDES[middle], gate, static)
-    card = parameters(env, tank, points, cv, bank_table, pushed, stepped, path)
+    ripple = gate_ripple(env, top, SOURCE_AMPLITUDES[middle], gate)
+    card = parameters(env, tank, points, cv, bank_table, pushed, stepped)
     card = calibrate(env, card, points)
+    card = static_fit(env, card, ripple)
     card_path = write_card(env, card)
     print(f"characterised in {time.monotonic() - clock:.0f} s")
 

@@ -11,9 +11,10 @@ class FitError(ValueError):
     """A waveform or a data set that a fit can't use."""
 
 
-def resampled(time, x, frequency, periods, least=2):
+def resampled(time, x, frequency, periods, least=2, fine=False):
     """Uniform grid over the last PERIODS whole periods of x, the samples on it and its start.
-    ngspice's time step is not uniform, so every phasor fit works on this grid."""
+    ngspice's time step is not uniform, so every phasor fit works on this grid. With fine, the
+    grid is at least twice as dense as the record's own samples in the window."""
     time = np.asarray(time, dtype=float)
     x = np.asarray(x, dtype=float)
     if time.shape != x.shape or time.size < least:
@@ -27,7 +28,10 @@ def resampled(time, x, frequency, periods, least=2):
     start = time[-1] - periods / frequency
     if start < time[0]:
         raise FitError(f"record shorter than {periods} periods")
-    grid = np.linspace(start, time[-1], periods * SAMPLES_PER_CYCLE, endpoint=False)
+    count = periods * SAMPLES_PER_CYCLE
+    if fine:
+        count = max(count, 2 * int(np.count_nonzero(time >= start)))
+    grid = np.linspace(start, time[-1], count, endpoint=False)
     return grid, np.interp(grid, time, x), start
 
 
@@ -191,8 +195,10 @@ def high_pass(response, frequency):
 
 def tone(time, x, frequency, periods):
     """Phasor of the tone at frequency in x over its last whole periods, a constant and a
-    straight-line drift fitted with it. Phase is against cos(2 pi frequency time)."""
-    grid, samples, start = resampled(time, x, frequency, periods, least=3)
+    straight-line drift fitted with it. Phase is against cos(2 pi frequency time).
+    A ripple record also holds the carrier, which a grid of a few hundred points per ripple
+    period folds onto the tone, so the grid follows the record's own steps."""
+    grid, samples, start = resampled(time, x, frequency, periods, least=3, fine=True)
     phase = 2 * np.pi * frequency * grid
     basis = np.column_stack([np.ones_like(grid), np.cos(phase), np.sin(phase),
                              (grid - start) * frequency / periods - 0.5])

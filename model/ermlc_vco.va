@@ -14,7 +14,7 @@
 module ermlc_vco(vdd, vss, en, b0, b1, b2, vtune, iref, outp, outn, tp, tn);
 inout vdd, vss, en, b0, b1, b2, vtune, iref, outp, outn, tp, tn;
 electrical vdd, vss, en, b0, b1, b2, vtune, iref, outp, outn, tp, tn;
-electrical il, env, wp, wn, vg;
+electrical il, square, env, wp, wn, vg;
 
 // tank inductor, series loss with its temperature coefficient
 parameter real l_tank = 1.34e-9 from (0:inf);
@@ -89,7 +89,7 @@ parameter real vcm2 = 0.5;
 parameter real vcm3 = 0.5;
 parameter real vcm4 = 0.5;
 parameter real vcm_ripple = 0.0;
-parameter real tau_env = 2e-9 from (0:inf);
+parameter real tau_env = 0.25e-9 from (0:inf);
 parameter real gcm = 0.1 from (0:inf);
 
 // supply pushing about vdd0
@@ -210,7 +210,11 @@ analog begin
     I(vdd, vss) <+ isup * scale * ven;
 
     // envelope of the differential swing
-    I(env) <+ g_env * (ddt(tau_env * V(env)) + V(env) - vd * vd);
+    // One pole at 2 ns held the 2 f0 ripple to about 1.6 %, but its lag at 10 MHz turned the
+    // phase of the supply spur by several degrees through the core's capacitance. Two poles
+    // at 0.25 ns hold the ripple as low with a quarter of the lag.
+    I(square) <+ g_env * (ddt(tau_env * V(square)) + V(square) - vd * vd);
+    I(env) <+ g_env * (ddt(tau_env * V(env)) + V(env) - V(square));
 
     // common mode, with its twice-f0 ripple
     vcm_target = knots(m, env_m0, env_m1, env_m2, env_m3, env_m4, vcm0, vcm1, vcm2, vcm3, vcm4)

@@ -238,6 +238,18 @@ def test_tone_reads_a_ripple_on_a_drift(scale):
     assert np.angle(phasor) == pytest.approx(0.35, abs=1e-3)
 
 
+def test_tone_ignores_the_carrier_under_the_ripple():
+    rng = np.random.default_rng(5)
+    steps = rng.uniform(1e-12, 4e-12, 70000)
+    t = np.concatenate([[0.0], np.cumsum(steps)])
+    t = t[t <= 130e-9]
+    ripple = 0.005 * np.cos(2 * np.pi * 10e6 * t + 0.02)
+    x = 1.22 + ripple + 0.015 * np.sin(2 * OMEGA * t + 0.3) + 0.01 * np.sin(4 * OMEGA * t)
+    phasor = fit.tone(t, x, 10e6, 1)
+    assert abs(phasor) == pytest.approx(0.005, rel=2e-2)
+    assert np.angle(phasor) == pytest.approx(0.02, abs=5e-3)
+
+
 @pytest.mark.parametrize("damage", ["short", "nan", "reversed"])
 def test_tone_rejects_bad_records(damage):
     t = np.linspace(0, 130e-9, 5000)
