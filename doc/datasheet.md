@@ -512,12 +512,16 @@ transistor rows, inside the `model` bench (`benches/model.py`):
   and the loss, the quadrature current the capacitance, and the mean of the tank nodes Vcm.
 - The varactor's C-V and loss come from AC at the working Vcm with `vtune` swept, and the
   bank's capacitance and loss per code from `ermlc_bank` alone.
-- Pushing comes from the same drive at 1.71 and 1.89 V.
-- The tail's coefficients come from the same drive with `iref` 5 % below and above 160 uA,
-  each taken per volt of the tail's mean source-gate voltage.
-- The high pass comes from the same drive with 10 mV at 10 MHz on the supply source. The
-  source-gate voltage's tone against the supply's, less the static slope, is one complex
-  response: its phase gives the corner and its magnitude the gain.
+- Pushing comes first from the same drive at 1.71 and 1.89 V, and the tail's coefficients from
+  the same drive with `iref` 5 % below and above 160 uA, each taken per volt of the tail's mean
+  source-gate voltage.
+- Both are then refitted on the oscillating transistors at code 4, `vtune` 0.85 V: static steps
+  of the supply by 2 % and of `iref` by 5 %, each run for 60 ns with the bank on a supply of its
+  own held at `vdd`, until the model moves in amplitude and frequency as the transistors do.
+  The drive alone left the model's frequency moving about a third too little at tt.
+- The high pass comes from the drive with 10 mV at 10 MHz on the supply source. The
+  source-gate voltage's tone against the supply's, less the oscillating circuit's static
+  slope, is one complex response: its phase gives the corner and its magnitude the gain.
 - The core's capacitance at each amplitude is then corrected until the model, driven the same
   way, reads the transistors' capacitance.
 
@@ -534,8 +538,9 @@ supply. Row `spur_transistor_stretch` runs the same point on the transistors (be
 `benches/spur.sp`), with the ripple on the harness's supply source behind its 0.1 ohm. The spur
 is read from the deviation of the instantaneous frequency (zero crossings, a constant, a drift
 and a sine at the ripple frequency fitted together), as 20 log10(J1(beta)/J0(beta)) with beta
-the deviation over the ripple frequency (`ermlc/spur.py`). The transistor run lasts 250 ns and
-is read over the one ripple period after 150 ns. The drift term takes up any slow settling
+the deviation over the ripple frequency (`ermlc/spur.py`). Both are read after 150 ns, once
+`vtune` has settled: the model over four ripple periods, the transistors, whose run lasts
+250 ns, over one. The drift term takes up any slow settling
 left at the start of the run.
 
 The generated table below names the run that it comes from.

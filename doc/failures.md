@@ -224,7 +224,7 @@ schematic.
 - Still open: the row pre_standby reads the device sum, so it is not trusted. A method that
   agrees with the ammeter is still needed.
 
-## Model spur 8 dB optimistic at tt (first cut, within 3 dB on the second attempt)
+## Model spur 8 dB optimistic at tt (within 3 dB on the second attempt, within 0.4 dB at three corners on the third)
 - Seen: transistors at tt, code 4, 0.85 V, 10 mV of 10 MHz on the supply: 58.5 kHz of
   deviation, -50.7 dBc, against the model's -58.65. 630 ns runs of the spur deck (before the
   divider buffer and prescaler joined the top), read over one ripple period after 150 ns, gave
@@ -245,6 +245,29 @@ schematic.
   -61.47, -44.94 and -41.24 (`spur -j 2`, divider buffer and prescaler on the tank). The model
   is now 3.1 dB pessimistic at ff_cold, where the two had agreed, and misses the stretch row
   spur_stretch there. model_agreement holds (0.31 % worst).
+
+- Attempt 3, with the bank, bias and buffer drawn: the transistors read -49.26, -61.55, -44.42
+  and -40.23 dBc at tt, ss_hot, ss_cold and ff_cold, the model -52.65, -57.85, -46.97 and
+  -38.30 (final clean-clone CI run). Splitting both into 10 MHz phasors of frequency,
+  amplitude, common mode and tail VSG found four causes. The VSG's tone was sampled at 200
+  points a ripple period, which folds the carrier onto it (a false 17 degrees and about 10 % of
+  extra ripple). The static VSG slope subtracted before the high-pass fit came from 26 ns drive
+  runs, which at ss_cold read -7.0 mV/V where the oscillator settles to +0.7. The pushing and
+  tail coefficients fitted under drive, carried to the working amplitude by the knots, moved the
+  model's frequency 30 % too little per volt of supply and 37 % too little per volt of VSG at tt.
+  And the model's spur was read from 40 ns while its vtune still settled. Fix: tones sampled
+  finer than the record, pushing and tail coefficients refitted on the oscillating transistors
+  from static supply and iref steps with the bank on a held supply, a two-pole envelope filter
+  with a quarter of the lag, and the model read after 150 ns as the transistors are. `signoff
+  sim signoff/ermlc.toml model` then reads -49.44, -64.03, -44.81 and -40.29 dBc against the
+  transistors' -49.26, -61.55, -44.42 and -40.23: within 0.4 dB at tt, ss_cold and ff_cold, and
+  2.5 dB optimistic at ss_hot. model_agreement holds (0.29 % worst).
+- Still open at ss_hot: there the total is only about 1.7 MHz/V, a remainder of large terms
+  that cancel. With vtune held by a stiff source the two agree within 0.4 dB, so the gap is the
+  varactors' average charge against amplitude pushing into the vtune node through the
+  harness's 1 kohm and 9.8 pF (model 1.6 mV/V of vtune ripple against 0.3 on the transistors).
+  Conductance knots, an envelope from the inductor current and a shorter envelope filter were
+  tried and dropped, because they moved model_agreement at vtune 0.2 V or barely helped.
 
 ## TSPC nodes beyond the 1.95 V rating, static stages (still open at ff_cold)
 - Seen: the TSPC prescaler of the previous entry, 2.12 V at ff_cold in `signoff sim
