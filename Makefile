@@ -116,7 +116,8 @@ build/model/ermlc_vco.osdi: model/ermlc_vco.va
 pre-speed:
 	mkdir -p build
 	signoff sim sweeps/pre_speed.toml pre_speed --corner ss_cold --samples 6 -j 2 \
-		--out build/pre_speed | tee build/pre_speed.log
+		--out build/pre_speed > build/pre_speed.log 2>&1; \
+		status=$$?; cat build/pre_speed.log; exit $$status
 
 .PHONY: records
 
