@@ -233,13 +233,16 @@ script under `layout/` that places the kit's device generators and draws every s
 with a few shared painting helpers in `layout/paint.tcl`. `make layout` draws all four into
 build/layout/ in a few seconds, and each is signed off alone by its own configuration: DRC
 (KLayout and Magic), LVS, extraction with capacitance only, and one row on the block alone.
+The worst figures below are from `signoff run signoff/NAME.toml` in the final clean-clone CI
+run, on each block's extracted layout, and the datasheet's table of the drawn blocks is
+generated from the same runs.
 
-| block | layout | size (um) | area (um2) | matching | row on the block alone |
-|---|---|---|---|---|---|
-| `ermlc_core` | ![core](doc/core_layout.png) | 129.1 x 217.4 | 28,062 | quad pairs in common centroid (ABBA over BAAB), tail and mirror reference interdigitated with shorted dummies, varactor arrays mirrored in their own n-wells | `core_gneg` (bench `core_gm`): differential negative conductance at 2.44 GHz, at least 19.6 mS |
-| `ermlc_bank` | ![bank](doc/bank_layout.png) | 71.7 x 83.0 | 5,949 | the three bits from one 10 um unit MIM pair (1, 2 and 4 units a side), both sides mirrored with equal straps, each bit's switches beside its units | `bank_q` (bench `bank_ac`): least Q over the eight codes at 2.44 GHz, at least 15 |
-| `ermlc_bias` | ![bias](doc/bias_layout.png) | 189.4 x 242.2 | 45,868 | the 60 pF filter as a 6 by 6 MIM array, serpentine filter and delay resistors, the filter node short and guarded on the side away from the tank | `tailg_noise` (bench `bias_noise`): tail-gate noise at 3 MHz, at most 0.56 nV/sqrt(Hz) |
-| `ermlc_buf` | ![buf](doc/buf_layout.png) | 38.9 x 54.6 | 2,121 | followers and sinks in common centroid with shorted dummies, coupling MIMs and bias resistors mirrored, equal output straps | `buf_swing` (bench `buf_drive`): swing into 50 fF a side at the ss_hot tank amplitude, at least 300 mV peak differential |
+| block | layout | size (um) | area (um2) | matching | row on the block alone | worst (corner) |
+|---|---|---|---|---|---|---|
+| `ermlc_core` | ![core](doc/core_layout.png) | 129.1 x 217.4 | 28,062 | quad pairs in common centroid (ABBA over BAAB), tail and mirror reference interdigitated with shorted dummies, varactor arrays mirrored in their own n-wells | `core_gneg` (bench `core_gm`): differential negative conductance at 2.44 GHz, at least 19.6 mS | 22.0 mS (ss_cold) |
+| `ermlc_bank` | ![bank](doc/bank_layout.png) | 71.7 x 83.0 | 5,949 | the three bits from one 10 um unit MIM pair (1, 2 and 4 units a side), both sides mirrored with equal straps, each bit's switches beside its units | `bank_q` (bench `bank_ac`): least Q over the eight codes at 2.44 GHz, at least 15 | 19.8 (ss_hot) |
+| `ermlc_bias` | ![bias](doc/bias_layout.png) | 189.4 x 242.2 | 45,868 | the 60 pF filter as a 6 by 6 MIM array, serpentine filter and delay resistors, the filter node short and guarded on the side away from the tank | `tailg_noise` (bench `bias_noise`): tail-gate noise at 3 MHz, at most 0.56 nV/sqrt(Hz) | 0.512 (ss_hot) |
+| `ermlc_buf` | ![buf](doc/buf_layout.png) | 38.9 x 54.6 | 2,121 | followers and sinks in common centroid with shorted dummies, coupling MIMs and bias resistors mirrored, equal output straps | `buf_swing` (bench `buf_drive`): swing into 50 fF a side at the ss_hot tank amplitude, at least 300 mV peak differential | 620 mV (ss_hot) |
 
 The models configuration, `signoff/ermlc.toml`, simulates the four drawn blocks from their
 extractions and the divider buffer and prescaler as schematics. `blocks/wireload.spice` keeps
