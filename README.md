@@ -83,8 +83,8 @@ model, fitted at that corner, against the same transistors. tt is 1.8 V and 27 C
 | pre_standby | prescaler supply current with pre_en low (uA) | 0.003 | 0.010 | -0.002 | 0.008 | at most 1 | met |
 | pre_vmax_v | largest device voltage in the running prescaler, worst of 5 runs (V) | 1.934 | 1.858 | 1.898 | 2.033 | at most 1.95 | missed at ff_cold, out of reach, listed in `signoff/pending` |
 | area | drawn core (um2) | 28062 | | | | stretch | measured |
-| model_agreement | model against transistors, every code at vtune 0.2, 0.85 and 1.5 V (%) | 0.24 | 0.20 | 0.32 | 0.29 | at most 0.5 | met (model) |
-| spur_stretch | model spur from 10 mV of 10 MHz supply ripple, code 4, 0.85 V (dBc) | -52.7 | -57.9 | -47.0 | -38.3 | at most -40 | missed at ff_cold (stretch, model) |
+| model_agreement | model against transistors, every code at vtune 0.2, 0.85 and 1.5 V (%) | 0.23 | 0.20 | 0.29 | 0.29 | at most 0.5 | met (model) |
+| spur_stretch | model spur from 10 mV of 10 MHz supply ripple, code 4, 0.85 V (dBc) | -49.4 | -64.0 | -44.8 | -40.3 | at most -40 | met (stretch, model) |
 | spur_transistor_stretch | the same on the transistors (dBc) | -49.3 | -61.6 | -44.4 | -40.2 | at most -40 | met (stretch) |
 | afc_code_error | band selection in closed loop around the fitted model, chosen less expected code, 2 channels | 0 | 0 | 0 | 0 | 0 | met (model) |
 | afc_cal_time | the same, start to done (us) | 7.80 | 7.80 | 7.80 | 7.80 | at most 12 | met (model) |
@@ -133,8 +133,9 @@ source-gate voltage), writes the parameter set into its run folder, and then run
 the transistors at every code at vtune 0.2, 0.85 and 1.5 V. The frequency runs, the ripple run
 and the two channels of the band selection's closed loop run side by side, and the bench takes
 13 to 15 minutes a corner in the CI run, where every bench shares the cores (6 minutes alone at
-tt). The model's spur lies within 4 dB of the transistors'
-(3.7 dB pessimistic at ss_hot, 1.9 dB at ff_cold, 3.4 and 2.6 dB optimistic at tt and ss_cold).
+tt). The model's spur lies within 0.4 dB of the transistors'
+at tt, ss_cold and ff_cold and 2.5 dB under them at ss_hot, where the varactors pump charge into
+the `vtune` node as the amplitude ripples (`doc/failures.md`).
 
 Four faults are planted as patches in `tests/faults/`, and CI runs each on a copy.
 `afc_trial_bit` (the trial bit kept and cleared the wrong way round in the first two trials of

@@ -561,10 +561,11 @@ Limits: model_agreement ≤ 0.5 %, spur_stretch ≤ -40 dBc (stretch).
 
 <!-- model: end -->
 
-In the CI run on the extracted blocks the model's frequency error lies between -0.20 and +0.32 %
-over the 24 points of each corner, and its tank amplitude between -6.2 and +3.4 % of the
-transistors' (read over the last 20 cycles of the model bench's waveforms in
-`build/signoff/ermlc/spec/model/CORNER/`). The model has no noise sources, and its start-up from
+In the final CI run on the extracted blocks the model's frequency error lies between -0.28 and
++0.29 % over the 24 points of each corner. Its tank amplitude lay between -6.2 and +3.4 % of the
+transistors' in the CI run before the supply path was refitted (read over the last 20 cycles
+of the model bench's waveforms in `build/signoff/ermlc/spec/model/CORNER/`), and was not read
+again. The model has no noise sources, and its start-up from
 `en` is not fitted.
 
 ![Tuning curves per code, model](tuning.png)
@@ -584,26 +585,24 @@ pushing is largest, 10 mV below about 12 MHz gives more than -40 dBc.
 The table gives the spur from 10 mV of 10 MHz ripple at code 4, `vtune` 0.85 V, on the
 transistors (bench `spur`, extracted blocks with the divider buffer and prescaler as
 schematics) and on the model (bench `model`, the model fitted at each corner against the same
-view), both from `signoff run signoff/ermlc.toml` in the clean-clone CI run with the bias's
-filter array turned over (top plates on the filter node).
+view), both from `signoff run signoff/ermlc.toml` in the final clean-clone CI run.
 
 | Corner | Transistors (dBc) | Transistors (kHz of deviation) | Model (dBc) | Model (kHz of deviation) |
 |---|---|---|---|---|
-| tt | -49.26 | 68.8 | -52.65 | 46.6 |
-| ss_hot | -61.55 | 16.7 | -57.85 | 25.6 |
-| ss_cold | -44.42 | 120.2 | -46.97 | 89.6 |
-| ff_cold | -40.23 | 194.7 | -38.30 | 243.2 |
+| tt | -49.26 | 68.8 | -49.44 | 67.5 |
+| ss_hot | -61.55 | 16.7 | -64.03 | 12.6 |
+| ss_cold | -44.42 | 120.2 | -44.81 | 115.0 |
+| ff_cold | -40.23 | 194.7 | -40.29 | 193.4 |
 
 On the transistors the supply moves the frequency more at 10 MHz than it does statically,
 because the bias filter holds the tail gate to `vdd` only through its capacitor. Above the
-filter's corner about 0.7 to 1.4 % of the ripple is left on the tail's source-gate voltage, and a
-static pushing run never sees it. The model takes this path from the driven active circuit (a
-high pass of 0.0078, 0.0069, 0.0141 and 0.0087 V/V above 2.5, 2.3, 1.0 and 2.3 MHz at tt,
-ss_hot, ss_cold and ff_cold). With it the model's spur lies within 4 dB of the transistors' at
-every corner: optimistic at tt and ss_cold, pessimistic at ss_hot and ff_cold. At ff_cold the
-model misses the stretch row `spur_stretch` (-38.30 dBc) while the transistors meet
-`spur_transistor_stretch` (-40.23 dBc). Judge the spur by the transistor row, and treat the
-model's as accurate to about 4 dB.
+filter's corner about 0.6 to 0.7 % of the ripple is left on the tail's source-gate voltage (the
+model bench's drive runs), and a static pushing run never sees it. The model takes this path as
+a high pass fitted on that response, and its pushing and tail coefficients from static steps of
+the oscillating transistors. With them the model's spur lies within 0.4 dB of the transistors'
+at tt, ss_cold and ff_cold. At ss_hot, where the total is only about 1.7 MHz/V, a remainder of
+large terms that cancel, the model reads 2.5 dB low: it pumps more of the varactors' charge
+into the `vtune` node as the amplitude ripples. Both stretch rows are met at every corner.
 
 The filter array's bottom plates first sat on the filter node, and their capacitance to the
 substrate put as much ripple on the tail's source-gate voltage again: the transistors then read
