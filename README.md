@@ -315,10 +315,8 @@ make layout-png  # doc/NAME_layout.png of every drawn block
 `make extract`, `make logic`, then `make signoff`, which runs `signoff run` on every
 configuration in `signoff/` side by side and prints each log once its run has ended, then the
 pending list. `.ci/run` prints its wall time at the end. On a clean clone with an empty HOME and
-8 cores the final run took 59 min 2 s, while other simulations shared the machine: the models
-configuration's rows 35 min and its four planted faults 23 min, with the four block
-configurations beside it. An earlier run of the same configurations on a less loaded machine
-took 48 min 52 s (32 and 16 min). The model bench is the longest run, with its closed loop, and
+8 cores the final run took 42 min 6 s: the models configuration's rows 24 min and its four
+planted faults 17 min, with the four block configurations beside it. The model bench is the longest run, with its closed loop, and
 it runs once more under `bank_bit_order`. The merged extraction simulates about as fast as the schematic did, and
 Magic's netlist as written would have made every transient about 20 times slower. To run one
 bench at one corner, use `signoff sim signoff/ermlc.toml BENCH --corner tt`. The benches are

@@ -41,7 +41,7 @@ junction areas, with estimated wire loads between the blocks.
 | R5-1 prescaler drops edges under mismatch at ss_cold | fixed: stage 1 without its node capacitors; under mismatch at ss_cold the prescaler divides up to 3.2 GHz in all six samples (`make pre-speed`), against 2.8 GHz nominal before; pre_vmax_v at ff_cold rose from 1.987 to 2.033 V (`pre --corner ff_cold`), still listed | row `pre_division_mismatch` (bench `pre_top`, code 0, vtune 0.2 V, six samples at ss_cold): 0 at ss_cold in the nominal run and all six samples |
 | R5-2 tank side hidden behind the clock path's overshoot | fixed: row `vmax_tank_v` judges the core, bias, bank and mixer buffer alone; `vmax_v` and `pre_vmax_v` stay listed as out of reach in `signoff/pending` | row `vmax_tank_v`: 1.918 V worst (ff_cold, gate to drain of a bank switch) against 1.95 |
 | R5-3 model spur off by 2 to 3 dB | improved on a third attempt: the model lies within 0.4 dB of the transistors at tt, ss_cold and ff_cold and 2.5 dB optimistic at ss_hot (`signoff sim signoff/ermlc.toml model` and `spur` per corner on the present view); the cause at ss_hot, the varactors' charge pumped into the vtune node, is recorded in `doc/failures.md` | rows `spur_stretch` and `spur_transistor_stretch` |
-| R5-4 CI time | met: 59 min 2 s for `.ci/run` on a clean clone with an empty HOME while other simulations shared the machine (48 min 52 s in an earlier run on a less loaded machine); the models configuration's rows 35 min and its faults 23 min, with the four block configurations beside it | `.ci/run` prints its wall time |
+| R5-4 CI time | met: 42 min 6 s for `.ci/run` on a clean clone with an empty HOME; the models configuration's rows 24 min and its faults 17 min, with the four block configurations beside it | `.ci/run` prints its wall time |
 | R5-5 stale generated tables | fixed: `make datasheet` rewrites the characteristics, model and drawn-block tables from the latest full run, and each names it | `doc/datasheet.py` |
 | R5-6 prescaler sizes without reasons | fixed: each stage's devices and each group of capacitors carry their reason, the node held and the cost | `blocks/ermlc_pre.spice` |
 | DR16 faults of drawn blocks | fixed: `bias_balance_phase` and `buffer_gate_bias` patch netlist and layout script alike and rebuild with `make layout extract` | the faults of `signoff/ermlc.toml` and `signoff/buf.toml`: both caught, with the two other faults of the models configuration |
