@@ -457,9 +457,5 @@ foreach bit {0 1 2} {
 }
 
 # write the GDS
-select top cell
-set bb [lmap v [box values] {magic::i2u $v}]
-puts [format "ermlc_bank: %.2f x %.2f um" [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}]]
-file mkdir $out_dir
-gds write $out_dir/ermlc_bank.gds
+write_gds ermlc_bank $out_dir
 quit -noprompt

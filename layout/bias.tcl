@@ -452,9 +452,5 @@ foreach net {enbuf enb dly byp} {
 }
 
 # write the GDS
-select top cell
-set bb [lmap v [box values] {magic::i2u $v}]
-puts [format "ermlc_bias: %.2f x %.2f um" [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}]]
-file mkdir $out_dir
-gds write $out_dir/ermlc_bias.gds
+write_gds ermlc_bias $out_dir
 quit -noprompt

@@ -321,9 +321,5 @@ label_net gp m3 [expr {-$gate_x - 0.3}] [expr {$mim_y - 1.5}] [expr {-$gate_x + 
 label_net gn m3 [expr {$gate_x - 0.3}] [expr {$mim_y - 1.5}] [expr {$gate_x + 0.3}] [expr {$mim_y - 0.5}]
 
 # write the GDS
-select top cell
-set bb [lmap v [box values] {magic::i2u $v}]
-puts [format "ermlc_buf: %.2f x %.2f um" [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}]]
-file mkdir $out_dir
-gds write $out_dir/ermlc_buf.gds
+write_gds ermlc_buf $out_dir
 quit -noprompt

@@ -435,9 +435,5 @@ label_net tailg m4 [expr {$vdd_x - 0.5}] [expr {$t_top - 2.0}] [expr {$vdd_x + 0
 label_net vtop m4 [expr {-$vtop_x - 1.0}] [expr {$bar_y2 + 2.0}] [expr {-$vtop_x + 1.0}] [expr {$bar_y2 + 4.0}]
 
 # write the GDS
-select top cell
-set bb [lmap v [box values] {magic::i2u $v}]
-puts [format "ermlc_core: %.2f x %.2f um" [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}]]
-file mkdir $out_dir
-gds write $out_dir/ermlc_core.gds
+write_gds ermlc_core $out_dir
 quit -noprompt

@@ -81,3 +81,12 @@ proc ring {x1 y1 x2 y2 {kind p}} {
     tap_strip $x1 $y1 [expr {$x1 + $ring_w}] $y2 $kind
     tap_strip [expr {$x2 - $ring_w}] $y1 $x2 $y2 $kind
 }
+
+# print the top cell's size and write it as build/layout/CELL.gds
+proc write_gds {cell out_dir} {
+    select top cell
+    set bb [lmap v [box values] {magic::i2u $v}]
+    puts [format "%s: %.2f x %.2f um" $cell [expr {[lindex $bb 2] - [lindex $bb 0]}] [expr {[lindex $bb 3] - [lindex $bb 1]}]]
+    file mkdir $out_dir
+    gds write $out_dir/$cell.gds
+}
