@@ -100,22 +100,39 @@ def control(lines, osdi=None):
         + [".endc", ".end"]
 
 
-def active_top(env):
-    """The top without its bank and inductor: core, bias, buffer and wire loads as wired."""
+def top_copy(env, name, edit, head=()):
+    """A copy of the top in the run folder as NAME.spice, its includes made absolute and each
+    instance line's words passed through edit, which returns the words to keep or None."""
     source = ROOT / "blocks" / "ermlc.spice"
-    kept, dropped = [], []
+    lines = list(head)
     for line in source.read_text().splitlines():
         words = line.split()
-        if words and words[0][0] in "xX" and words[-1] in ("ermlc_bank", "ermlc_ind"):
-            dropped.append(words[-1])
-            continue
-        if words and words[0].lower() == ".include":
+        if words and words[0][0] in "xX":
+            words = edit(words)
+            if words is None:
+                continue
+            line = " ".join(words)
+        elif words and words[0].lower() == ".include":
             line = f".include {ROOT / 'blocks' / words[1]}"
-        kept.append(line)
+        lines.append(line)
+    path = env["dir"] / f"{name}.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return source, path
+
+
+def active_top(env):
+    """The top without its bank and inductor: core, bias, buffer and wire loads as wired."""
+    dropped = []
+
+    def drop(words):
+        if words[-1] in ("ermlc_bank", "ermlc_ind"):
+            dropped.append(words[-1])
+            return None
+        return words
+
+    source, path = top_copy(env, "active_top", drop)
     if sorted(dropped) != ["ermlc_bank", "ermlc_ind"]:
         raise BenchError(f"{source}: expected one bank and one inductor, found {dropped}")
-    path = env["dir"] / "active_top.spice"
-    path.write_text("\n".join(kept) + "\n")
     return path
 
 
@@ -524,21 +541,17 @@ def held_bank_top(env):
     follows the supply through RC corners of a few MHz and lags far behind its static part at
     the ripple frequency, so the static steps leave the bank out and the model's pushing holds
     the core's part alone."""
-    source = ROOT / "blocks" / "ermlc.spice"
-    lines, found = [], 0
-    for line in source.read_text().splitlines():
-        words = line.split()
-        if words and words[0][0] in "xX" and words[-1] == "ermlc_bank":
-            words[1] = "vbank_held"
-            line = " ".join(words)
-            found += 1
-        if words and words[0].lower() == ".include":
-            line = f".include {ROOT / 'blocks' / words[1]}"
-        lines.append(line)
-    if found != 1:
-        raise BenchError(f"{source}: expected one bank, found {found}")
-    path = env["dir"] / "held_bank_top.spice"
-    path.write_text("\n".join([".global vbank_held", *lines]) + "\n")
+    found = []
+
+    def hold(words):
+        if words[-1] == "ermlc_bank":
+            found.append(words[0])
+            words = [words[0], "vbank_held", *words[2:]]
+        return words
+
+    source, path = top_copy(env, "held_bank_top", hold, head=[".global vbank_held"])
+    if len(found) != 1:
+        raise BenchError(f"{source}: expected one bank, found {len(found)}")
     return path
 
 
