@@ -35,7 +35,7 @@ LABELS = {
     "loop_gain_loaded_tank": "Loop gain against the whole loaded tank",
     "phase_noise": "Phase noise at 3 MHz from 2.44 GHz (estimate)",
     "phase_noise_stretch": "The same, stretch row (estimate)",
-    "pushing": "Supply pushing over 1.71 to 1.89 V, vtune 0.85 V",
+    "pushing": "Supply pushing over 1.71 to 1.89 V, vtune 0.85 V, en and b0 to b2 at a fixed level (logic on the same supply adds)",
     "buffer_swing": "Buffer output, peak differential, 50 fF a side",
     "power": "Supply power, enabled",
     "vmax_v": "Largest VGS, VGD or VDS of a 1.8 V device",

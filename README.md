@@ -67,7 +67,7 @@ model, fitted at that corner, against the same transistors. tt is 1.8 V and 27 C
 | loop_gain_loaded_tank | the same at ss_hot | | 2.18 | | | at least 2 | met |
 | phase_noise | at 3 MHz from 2.44 GHz (dBc/Hz, estimate) | -131.3 | -129.9 | -136.1 | -131.9 | at most -120 | met |
 | phase_noise_stretch | the same | -131.3 | -129.9 | -136.1 | -131.9 | at most -124 | met (stretch) |
-| pushing | over 1.71 to 1.89 V, mid tuning (MHz/V) | 3.3 | 0.02 | 9.0 | 12.7 | at most 30 | met |
+| pushing | over 1.71 to 1.89 V, mid tuning, `en` and `b0` to `b2` at a fixed level; logic on the same supply adds to it (MHz/V) | 3.3 | 0.02 | 9.0 | 12.7 | at most 30 | met |
 | buffer_swing | output, worst of 5 points (mV peak differential) | 736 | 620 | 844 | 851 | at least 300 | met |
 | power | from the supply, enabled, pre_en low (mW) | 14.23 | | | | at most 20 at tt | met |
 | power_calibrating | the same with pre_en high (mW) | 14.70 | | | | 20 at tt | printed (stretch) |
@@ -108,7 +108,9 @@ source that it places in series with the prescaler's supply pin in a copy of the
 folder, because the product top has no ammeter. The same meter reads 200 to 275 uA while the
 prescaler runs.
 
-Rows `vmax_v` and `pre_vmax_v` are missed at ff_cold only. Both are listed in `signoff/pending`
+Rows `vmax_v` and `pre_vmax_v` are missed at 1.89 V and met at 1.71 and 1.8 V. They are missed
+at ff_cold, the only 1.89 V corner of CI, and at every 1.89 V corner of the crossed-corner record
+(`doc/crossed.md`, up to 1.992 V). Both are listed in `signoff/pending`
 as out of reach in the project's judgement, with the analysis. The clock edges of ckp and ckn
 take about 40 ps, and at 1.89 V they kick the prescaler's first stage past the rails through its
 transmission gates. In the osc runs at ff_cold, with the prescaler held, ckp overshoots to
